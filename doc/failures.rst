@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix.
+The figures come from the scratch benches of each block at the corner named.
+
+Delay lines
+-----------
+
+- **Stage delay of 90 ps out of reach.** With switching devices sized for 5 mV of sigma
+  Vth and a tap-buffer load on every stage, a stage took about 150 ps even with 400 uA of
+  starving current, and about 100 ps unstarved (typ). We kept the matching rule and let the
+  stage be slower. The LSB is the difference of the two lines, so it is still 10 ps, but
+  1 % of current ratio now moves it by about 0.4 ps.
+- **Off-path NMOS switch too slow.** The second inverter's NMOS switch, sized 1.2u/0.52u
+  for 5 mV, kept conducting against the rising output through its low long-channel
+  threshold and made the stage 17 % slower (124 to 145 ps). It is now 1.2u/0.26u. That
+  device is only on the falling path, and its 7 mV is accepted.
+- **Mismatch estimate from thresholds alone was low.** A threshold-only estimate gave
+  1.2 ps of stage LSB sigma where the kit's mismatch model gave 1.9 ps, because the kit
+  also draws about 2 nm of length mismatch per device, which moves a 0.13 um PMOS by
+  2.3 %. The rising-path switches moved to L = 0.2 um, for 1.58 ps.
+- **Internal node held high in power-down leaked 574 nA** at fast_hot, because every
+  stage kept a switch and starver pair across the supply. Both stage nodes are now held
+  low and the stage n-wells sit on the local rail, so only the PMOS rail stack leaks.
+- **Rail switches: drop against leakage.** A 40 um PMOS stack dropped 12 mV and a 120 um
+  stack 3.9 mV but leaked 141 nA. The stack is 20 um, with 25 mV of average drop at
+  100 MHz (typ), identical in both lines.
+- **Operating point failed at slow_cold** and in one mismatch sample, with gmin and source
+  stepping. A `.nodeset` on the control nets, local rails and stage nodes fixed it.
+
+Latches
+-------
+
+- **Rail droop with a rail per cell.** Each cell's own 2 um rail switches let the rail sag
+  to 0.90 V on falling tap edges (crowbar current in the 3 um input inverters on slow
+  taps), pulling q down to 0.95 V. One rail is now shared by all 16 cells, with a 2u/2u
+  MOS decoupling capacitor per cell, and sags by 37 mV.
+- **Offset sigma 2.37 ps in the first cut.** The StrongARM reset its inner nodes, so it
+  decided only after both buffered edges had settled and its own mismatch dominated.
+  Leaving the inner nodes unreset brought it to 2.06 ps, still above the 0.7 ps budget.
+- **Power-down current read during settling.** A window 20 to 40 ns after pd gave 58.7 nA.
+  The steady figure from 145 ns on is 46.7 nA (fast_hot).
+- **Bench faults.** In ngspice `.control`, `let x = a > b` is read as a redirect to a file,
+  so every code read 0 (use `gt`).
+
+Bias generator
+--------------
+
+- **`.param ln` clashed** with the natural-logarithm function and gave "Undefined parameter
+  [l]". Parameters were renamed (`ln_unit`).
+- **Series iref switch barely conducted at slow_cold.** Two stacked NMOS switches on pd_b
+  had their source near 0.45 V with body effect, so the pin rose to 0.95 V and starved the
+  reference. Two stacked transmission gates replaced them.
+- **Cascode bias did not track over corners.** A narrow PMOS diode fed by a short-channel
+  NMOS sink let the PMOS legs fall into triode at slow_cold. The cascode bias is now a
+  weak-inversion NMOS diode fed by a PMOS leg of the mirror, with start-up benches.
+- **NMOS cascodes do not fit at slow_cold.** Under the PMOS diodes only about 0.37 V is
+  left, and an NMOS needs at least 0.09 V of Vdsat, so the NMOS legs and the reference
+  diode are uncascoded. Both legs see nearly the same Vds, so the ratio holds.
+- **Narrow trim legs drifted over corners.** Legs of 0.2 to 1.4 um against a 20 um unit
+  moved the ratio at code 4 from 1.051 (slow_cold) to 1.078 (fast_hot) through the
+  narrow-width threshold shift. Legs are now single 1 um fingers of the unit, scaled by
+  length, with 1.065 to 1.069.
+- **Power-down current 192 nA** at fast_hot. An NMOS gate capacitor held at vdda tunnelled
+  127 nA, single 4 um cut switches above long low-threshold legs leaked about 9 nA each,
+  and PMOS cascode gates at 0 V drew gate current. A PMOS delay capacitor, stacked cut
+  switches and a clamped cascode bias brought it to 24.5 nA.
+- **Boosting the reference diode alone did not speed up wake-up**, and current-only boost
+  legs on the nets overshoot and then settle with the same time constant.
+
+Benches
+-------
+
+- **ngspice limits its step to the print step.** `tran 1p 9n` ran with 1 ps steps and took
+  two minutes for one edge through the macro. The benches print at 20 ps, which moved the
+  16-stage LSB by under 0.1 ps against 1 ps steps, at a seventh of the time.
+- **`.noise` at a stage's threshold did not converge** when the input source had no AC
+  value. The source now carries `ac 1`.
+- **`meas` has no derivative in `.control`.** The noise bench takes the slope from the 40 %
+  and 60 % crossings.

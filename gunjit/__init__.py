@@ -1,0 +1,1 @@
+"""Measurement and bench support for the gunjit Vernier jitter monitor."""

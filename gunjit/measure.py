@@ -1,0 +1,179 @@
+"""Figures of a Vernier TDC from simulated edges: LSB, DNL, INL, decoding error."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """An input that no figure can honestly be computed from."""
+
+
+def _finite_vector(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not numeric ({error})") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasurementError(f"{name}: need a list of at least {minimum} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: holds a missing or non-finite value")
+    return array
+
+
+# EDGES
+
+def crossing(time, voltage, level, rising=True, after=0.0):
+    """First time after `after` at which the waveform crosses `level` in the given direction."""
+    time = _finite_vector(time, "time", 2)
+    voltage = _finite_vector(voltage, "voltage", 2)
+    if time.size != voltage.size:
+        raise MeasurementError("time and voltage differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    above = voltage > level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    for index in hits:
+        if time[index + 1] <= after:
+            continue
+        v0, v1 = voltage[index], voltage[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if when > after:
+            return when
+    direction = "rising" if rising else "falling"
+    raise MeasurementError(f"no {direction} crossing of {level} after {after}")
+
+
+# TRANSFER
+
+def lsb_fit(positions):
+    """Least-squares slope of positions[i] against i: the LSB of a threshold or delay ladder."""
+    positions = _finite_vector(positions, "positions", 2)
+    index = np.arange(positions.size, dtype=float)
+    slope, _ = np.polyfit(index, positions, 1)
+    return float(slope)
+
+
+def thresholds(cut_delays, ref_delays, latch_offsets=None):
+    """Input offsets at which each latch flips: T_i = (D_cut,i - D_ref,i) + tau_i.
+
+    Delays run from the pins to each tap, so T_i is (i + 1) LSB for an ideal converter.
+    """
+    cut = _finite_vector(cut_delays, "cut delays")
+    ref = _finite_vector(ref_delays, "ref delays")
+    if cut.size != ref.size:
+        raise MeasurementError("cut and ref delays differ in length")
+    ladder = cut - ref
+    if latch_offsets is not None:
+        offsets = _finite_vector(latch_offsets, "latch offsets")
+        if offsets.size != ladder.size:
+            raise MeasurementError("latch offsets and delays differ in length")
+        ladder = ladder + offsets
+    return ladder
+
+
+def dnl(threshold_ladder):
+    """Code widths T_(i+1) - T_i in units of the best-fit LSB, less one."""
+    ladder = _finite_vector(threshold_ladder, "thresholds", 3)
+    lsb = lsb_fit(ladder)
+    if lsb <= 0:
+        raise MeasurementError(f"thresholds do not rise (fitted LSB {lsb})")
+    return np.diff(ladder) / lsb - 1.0
+
+
+def inl(threshold_ladder):
+    """Distance of each threshold from the best-fit straight line, in best-fit LSB."""
+    ladder = _finite_vector(threshold_ladder, "thresholds", 3)
+    index = np.arange(ladder.size, dtype=float)
+    slope, intercept = np.polyfit(index, ladder, 1)
+    if slope <= 0:
+        raise MeasurementError(f"thresholds do not rise (fitted LSB {slope})")
+    return (ladder - (intercept + slope * index)) / slope
+
+
+def worst(values):
+    """The largest magnitude, whatever its sign or place."""
+    values = _finite_vector(values, "values")
+    return float(np.max(np.abs(values)))
+
+
+# TRIM
+
+def best_code(lsb_by_code, target):
+    """Trim code whose LSB lies nearest the target; the lower code wins a tie."""
+    lsb = _finite_vector(lsb_by_code, "LSB by code", 1)
+    return int(np.argmin(np.abs(lsb - target)))
+
+
+def search_code(lsb_of, target, codes=8):
+    """Best trim code by bisection, calling lsb_of(code) for about half of the codes.
+
+    Each trim leg adds current to the fast line, so the LSB rises with the code. The first
+    code at or above the target and the one below it are compared, the lower winning a tie.
+    """
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if lsb_of(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
+    return candidates[best_code([lsb_of(code) for code in candidates], target)]
+
+
+# DECODING
+
+def code_of(bits):
+    """Thermometer code as firmware reads it: the count of ones, bubbles left where they lie."""
+    bits = list(bits)
+    if not bits:
+        raise MeasurementError("no latch outputs")
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasurementError(f"latch output {bit!r} is neither 0 nor 1")
+    return sum(bits)
+
+
+def decoded_offset(code, lsb):
+    """Offset that a code stands for: (k + 3/2) LSB, because S0 takes one LSB."""
+    if lsb <= 0 or not math.isfinite(lsb):
+        raise MeasurementError(f"LSB must be positive, got {lsb}")
+    return (code + 1.5) * lsb
+
+
+def decode_errors(offsets, codes, lsb):
+    """Decoding error of each stepped offset, in LSB."""
+    offsets = _finite_vector(offsets, "offsets")
+    if len(codes) != offsets.size:
+        raise MeasurementError("offsets and codes differ in length")
+    decoded = np.array([decoded_offset(code, lsb) for code in codes])
+    return np.abs(decoded - offsets) / lsb
+
+
+def logic_level(voltage, supply):
+    """A latch output sampled as a bit; a level between 30 % and 70 % of the supply is no bit."""
+    if voltage > 0.7 * supply:
+        return 1
+    if voltage < 0.3 * supply:
+        return 0
+    raise MeasurementError(f"output at {voltage:.3f} V of {supply:.3f} V is not a logic level")
+
+
+# WAKE-UP
+
+def settled_time(times, errors, limit=1.0):
+    """Time of the first sample from which every later error stays within the limit."""
+    times = _finite_vector(times, "times")
+    errors = _finite_vector(errors, "errors")
+    if times.size != errors.size:
+        raise MeasurementError("times and errors differ in length")
+    bad = np.nonzero(errors > limit)[0]
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    if first >= times.size:
+        raise MeasurementError("the code never settled within the record")
+    return float(times[first])
