@@ -27,6 +27,9 @@ class Session:
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
+        # When the plain operating point fails (the lines and latches together at slow_cold),
+        # a 200 ns settling transient finds it instead.
+        self.command("optran 1 1 1 20p 200n 0")
 
     def command(self, text):
         """Run one control command and return what it printed; any error ends the bench."""
