@@ -5,7 +5,6 @@ import os
 import numpy as np
 
 from gunjit import bench, measure
-from gunjit.ngspice import Session
 
 START = 2e-9
 PERIOD = 5e-9
@@ -22,21 +21,16 @@ def main():
     corner = bench.Corner()
     leads = [f"lead{cycle}" for cycle in range(STEPS)]
     parameters = {lead: 0 for lead in leads}
-    deck = os.path.join(corner.folder, "decode.sp")
-    with open(deck, "w") as handle:
-        handle.write(bench.macro_deck(corner, "decode", bench.clock_points(START, PERIOD, leads),
-                                      bench.clock_points(START, PERIOD, ["0"] * STEPS), [(0, 0), (1, 0)],
-                                      bench.tap_saves() + bench.q_saves(), parameters))
-    session = Session(deck, os.path.join(corner.folder, "decode.log"))
-    try:
+    deck = bench.macro_deck(corner, "decode", bench.clock_points(START, PERIOD, leads),
+                            bench.clock_points(START, PERIOD, ["0"] * STEPS), [(0, 0), (1, 0)],
+                            bench.tap_saves() + bench.q_saves(), parameters)
+    with bench.start(corner, "decode", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, START, SEARCH_STOP)
         lsb = lsb_by_code[best]
         offsets = offsets_lsb() * lsb
         session.alter(**{lead: f"{offset:.6e}" for lead, offset in zip(leads, offsets)})
         session.tran(bench.STEP, f"{START + (STEPS + 1) * PERIOD:.6e}")
         columns = session.waveforms("codes.txt", bench.q_saves())
-    finally:
-        session.close()
 
     edges = [START + cycle * PERIOD for cycle in range(STEPS + 1)]
     codes = bench.read_codes(columns, corner.vdd, edges, delays[best][1])

@@ -5,12 +5,12 @@ import os
 import numpy as np
 
 from gunjit import bench, measure
-from gunjit.ngspice import Session
 
 START = 2e-9
 SEARCH_STOP = 9e-9
-OFFSET_EDGE = 1e-9
-OFFSET_STOP = 3.5e-9
+WARM_EDGE = 1e-9
+OFFSET_EDGE = 4e-9
+OFFSET_STOP = 7e-9
 READ_AFTER = 2.5e-9         # every latch has resolved and none has precharged yet
 BRACKET = 30e-12            # latch offsets are searched within +-30 ps
 ITERATIONS = 10
@@ -21,16 +21,18 @@ def offset_deck(corner):
 
     Every tap sees the edge of a real stage, loaded by a next stage and by its latch, from a
     40 ps source behind 500 ohm. The stages run from a bias block of their own at code 4.
+    A first edge is decided and thrown away, because the first decision after the operating
+    point was wrong in some cells at leads of up to 30 ps.
     """
-    lines = [f"gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+    lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".option method=gear reltol=1e-4",
              ".param " + " ".join(f"lead{i}=0" for i in range(1, bench.TAPS + 1)),
              "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
-    edge = f"{OFFSET_EDGE:.3e}"
+    period = OFFSET_EDGE - WARM_EDGE
     for i in range(1, bench.TAPS + 1):
         for side, lead in (("c", f"lead{i}"), ("r", "0")):
-            source = bench.pwl([(0, 0), (f"{edge}-{lead}", 0), (f"{edge}-{lead}+{bench.EDGE}", "vdd"), (1, "vdd")])
+            source = bench.pwl(bench.clock_points(WARM_EDGE, period, [lead, lead])[:-2])
             lines += [f"v{side}{i} {side}_source{i} 0 {source}",
                       f"r{side}{i} {side}_source{i} {side}_in{i} 500"]
             for stage, (a, b) in enumerate(((f"{side}_in{i}", f"{side}_mid{i}"), (f"{side}_mid{i}", f"{side}{i}"),
@@ -60,8 +62,10 @@ def latch_offsets(session, corner):
         bits = np.array([measure.logic_level(np.interp(when, columns["time"], columns[n]), corner.vdd)
                          for n in names])
         half = corner.vdd / 2
-        pins = np.array([measure.crossing(columns["time"], columns[f"v(r{i})"], half)
-                         - measure.crossing(columns["time"], columns[f"v(c{i})"], half) for i in range(1, 17)])
+        after = OFFSET_EDGE - 0.5e-9
+        pins = np.array([measure.crossing(columns["time"], columns[f"v(r{i})"], half, after=after)
+                         - measure.crossing(columns["time"], columns[f"v(c{i})"], half, after=after)
+                         for i in range(1, 17)])
         return bits, pins - leads
 
     low_bits, _ = decide(low, "low")
@@ -82,23 +86,11 @@ def latch_offsets(session, corner):
 def main():
     corner = bench.Corner()
     edge = bench.single_edge(START)
-    macro = os.path.join(corner.folder, "lines.sp")
-    with open(macro, "w") as handle:
-        handle.write(bench.macro_deck(corner, "linearity", edge, edge, [(0, 0), (1, 0)], bench.tap_saves()))
-    session = Session(macro, os.path.join(corner.folder, "lines.log"))
-    try:
+    deck = bench.macro_deck(corner, "linearity", edge, edge, [(0, 0), (1, 0)], bench.tap_saves())
+    with bench.start(corner, "lines", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, START, SEARCH_STOP)
-    finally:
-        session.close()
-
-    latches = os.path.join(corner.folder, "latches.sp")
-    with open(latches, "w") as handle:
-        handle.write(offset_deck(corner))
-    session = Session(latches, os.path.join(corner.folder, "latches.log"))
-    try:
+    with bench.start(corner, "latches", offset_deck(corner)) as session:
         offsets = latch_offsets(session, corner)
-    finally:
-        session.close()
 
     ladder = measure.thresholds(*delays[best], offsets)
     with open(os.path.join(corner.folder, "stages.csv"), "w") as handle:

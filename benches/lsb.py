@@ -1,11 +1,8 @@
 """LSB of the two lines inside the macro at every trim code, and the best code."""
 
-import os
-
 import numpy as np
 
 from gunjit import bench, measure
-from gunjit.ngspice import Session
 
 START = 2e-9
 STOP = 9e-9
@@ -14,14 +11,9 @@ STOP = 9e-9
 def main():
     corner = bench.Corner()
     edge = bench.single_edge(START)
-    deck = os.path.join(corner.folder, "lsb.sp")
-    with open(deck, "w") as handle:
-        handle.write(bench.macro_deck(corner, "lsb", edge, edge, [(0, 0), (1, 0)], bench.tap_saves()))
-    session = Session(deck, os.path.join(corner.folder, "lsb.log"))
-    try:
+    deck = bench.macro_deck(corner, "lsb", edge, edge, [(0, 0), (1, 0)], bench.tap_saves())
+    with bench.start(corner, "lsb", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, START, STOP, every_code=True)
-    finally:
-        session.close()
 
     cut_delays, ref_delays = delays[best]
     ladder = measure.thresholds(cut_delays, ref_delays)

@@ -5,7 +5,6 @@ import os
 import numpy as np
 
 from gunjit import bench, measure
-from gunjit.ngspice import Session
 
 START = 5e-9
 PERIOD = 10e-9              # 100 MHz reference clock
@@ -24,13 +23,10 @@ def main():
     parameters = {lead: 0 for lead in leads}
     parameters["asleep"] = 0
     pd_points = [(0, "asleep*vdd"), (RELEASE, "asleep*vdd"), (RELEASE + bench.EDGE, 0)]
-    deck = os.path.join(corner.folder, "wake.sp")
-    with open(deck, "w") as handle:
-        handle.write(bench.macro_deck(corner, "wake", bench.clock_points(START, PERIOD, leads),
-                                      bench.clock_points(START, PERIOD, ["0"] * CYCLES), pd_points,
-                                      bench.tap_saves() + bench.q_saves(), parameters))
-    session = Session(deck, os.path.join(corner.folder, "wake.log"))
-    try:
+    deck = bench.macro_deck(corner, "wake", bench.clock_points(START, PERIOD, leads),
+                            bench.clock_points(START, PERIOD, ["0"] * CYCLES), pd_points,
+                            bench.tap_saves() + bench.q_saves(), parameters)
+    with bench.start(corner, "wake", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, START, SEARCH_STOP)
         lsb = lsb_by_code[best]
         offsets = np.array([OFFSETS_LSB[cycle % 2] for cycle in range(CYCLES)]) * lsb
@@ -38,8 +34,6 @@ def main():
         session.alter(asleep=1, **changes)
         session.tran(bench.STEP, f"{START + CYCLES * PERIOD:.6e}")
         columns = session.waveforms("wake.txt", bench.q_saves())
-    finally:
-        session.close()
 
     edges = [START + cycle * PERIOD for cycle in range(CYCLES)]
     codes = bench.read_codes(columns, corner.vdd, edges, delays[best][1])

@@ -67,7 +67,36 @@ Bias generator
   and PMOS cascode gates at 0 V drew gate current. A PMOS delay capacitor, stacked cut
   switches and a clamped cascode bias brought it to 24.5 nA.
 - **Boosting the reference diode alone did not speed up wake-up**, and current-only boost
-  legs on the nets overshoot and then settle with the same time constant.
+  legs on the nets overshoot and then settle with the same time constant. The first cut
+  settled in 338 ns (typ) and 425 ns (slow_cold). The release boost now doubles both the
+  diode width and the current of every branch for about 55 ns.
+- **Single wide fingers did not scale.** In this kit an NMOS carries more current per um as
+  its finger widens (a 24 um finger carried 4.0 times an 8 um one), and short boost copies
+  at L = 1 um carried only 0.54 to 0.75 of the expected current over corners. Every mirror
+  is now built of identical 1 um fingers, with fractional legs from finger counts and
+  stacks, and the boost copies keep the full geometry.
+- **Boost legs cut on one side only moved the nets.** Cutting only the drain dipped vgn by
+  about 25 mV, and cutting only the source moved vgn by +40 mV and vgp by -80 mV, from the
+  channel charge. Each boost device is now cut at source and drain on the same edge.
+
+Joining the blocks
+------------------
+
+- **LSB crept up under a running clock.** With the PMOS replica diodes on vdda, the slow
+  line's local rail sagged by about 55 mV at a 5 ns period, and vbp, coupled to that rail
+  through the starvers' gate capacitance, recovered towards its vdda-referred value over
+  about 50 ns. The starvers lost gate drive cycle by cycle, the LSB went from 10.2 to
+  12.4 ps in eight cycles, and decode_typ missed by 5.3 LSB (typ). A 3 pF decoupling
+  capacitor on each control net only slowed the creep. The PMOS replica diodes now hang
+  from each line's local rail, and the LSB holds within 0.15 ps from the second cycle on.
+- **Operating point of the whole macro failed at slow_cold.** The bias and the lines
+  together converged, and so did the latches alone, but the three together did not, with
+  node guesses, gmin or source stepping. The failing stepping took minutes per trim code.
+  The benches now find the operating point with a 300 ns settling transient in 2 ns steps
+  (ngspice's optran), which takes seconds and agrees with a 600 ns one within microvolts.
+- **First decision after the operating point.** In the latch-offset fixture, some cells
+  gave a 0 at a lead of +30 ps on the first edge after the operating point (typ). The
+  fixture now decides a first edge and throws it away.
 
 Benches
 -------

@@ -80,6 +80,14 @@ def _chunks(items, size):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
 
+def start(corner, name, deck):
+    """Write a deck into the run folder and open an ngspice session on it, logged beside it."""
+    path = os.path.join(corner.folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return Session(path, os.path.join(corner.folder, f"{name}.log"))
+
+
 def set_code(session, code):
     session.alter(code0=code & 1, code1=(code >> 1) & 1, code2=(code >> 2) & 1)
 

@@ -27,9 +27,7 @@ class Session:
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
-        # When the plain operating point fails (the lines and latches together at slow_cold),
-        # a 200 ns settling transient finds it instead.
-        self.command("optran 1 1 1 20p 200n 0")
+        self.settle()
 
     def command(self, text):
         """Run one control command and return what it printed; any error ends the bench."""
@@ -55,10 +53,19 @@ class Session:
                 raise SimulationError(f"'{text}': {line.strip()}")
         return lines
 
+    def settle(self):
+        """The plain operating point of the lines and latches together fails at slow_cold, and
+        gmin and source stepping take minutes before they fail too. A 300 ns settling
+        transient in 2 ns steps finds it in seconds, within microvolts of a 600 ns one.
+        A reset forgets this setting, so it is given again after every reset.
+        """
+        self.command("optran 0 0 0 2n 300n 0")
+
     def alter(self, **params):
         for name, value in params.items():
             self.command(f"alterparam {name}={value}")
         self.command("reset")
+        self.settle()
 
     def tran(self, step, stop, maximum=None):
         self.command(f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else ""))
@@ -67,6 +74,12 @@ class Session:
         """Write the vectors of the last analysis to a file and read them back as columns."""
         self.command(f"wrdata {path} " + " ".join(vectors))
         return read_wrdata(os.path.join(self.workdir, path), vectors)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
     def close(self):
         try:
