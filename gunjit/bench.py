@@ -22,7 +22,7 @@ class Corner:
 
     def __init__(self):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
+                                     "SIGNOFF_CORNER", "SIGNOFF_TEMP") if not os.environ.get(name)]
         if missing:
             raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
         self.header = os.environ["SIGNOFF_HEADER"]
@@ -30,6 +30,8 @@ class Corner:
         self.folder = os.environ["SIGNOFF_DIR"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ["SIGNOFF_CORNER"]
+        # the plain operating point of the whole macro fails below 0 C (slow_cold)
+        self.settle = float(os.environ["SIGNOFF_TEMP"]) < 0
 
 
 def pwl(points):
@@ -85,7 +87,7 @@ def start(corner, name, deck):
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    return Session(path, os.path.join(corner.folder, f"{name}.log"))
+    return Session(path, os.path.join(corner.folder, f"{name}.log"), settle=corner.settle)
 
 
 def set_code(session, code):

@@ -17,8 +17,9 @@ class SimulationError(RuntimeError):
 
 
 class Session:
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, settle=False):
         self.workdir = os.path.dirname(os.path.abspath(deck))
+        self.settling = settle
         self.log = open(log, "w")
         self.count = 0
         self.process = subprocess.Popen(
@@ -55,11 +56,13 @@ class Session:
 
     def settle(self):
         """The plain operating point of the lines and latches together fails at slow_cold, and
-        gmin and source stepping take minutes before they fail too. A 300 ns settling
-        transient in 2 ns steps finds it in seconds, within microvolts of a 600 ns one.
-        A reset forgets this setting, so it is given again after every reset.
+        gmin and source stepping take minutes before they fail too. There a 300 ns settling
+        transient in 2 ns steps finds it in seconds, within microvolts of a 600 ns one. At
+        typ that transient failed in the decode deck, where the plain operating point works,
+        so it is used only where asked for. A reset forgets it, so it is given again.
         """
-        self.command("optran 0 0 0 2n 300n 0")
+        if self.settling:
+            self.command("optran 0 0 0 2n 300n 0")
 
     def alter(self, **params):
         for name, value in params.items():
@@ -68,7 +71,17 @@ class Session:
         self.settle()
 
     def tran(self, step, stop, maximum=None):
-        self.command(f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else ""))
+        text = f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else "")
+        try:
+            self.command(text)
+        except SimulationError as error:
+            # Either way of finding the operating point fails in some circuits where the
+            # other works, so a failed one is tried once the other way.
+            if "op failed" not in str(error):
+                raise
+            self.settling = not self.settling
+            self.command("optran 0 0 0 2n 300n 0" if self.settling else "optran 1 1 1 100n 10u 0")
+            self.command(text)
 
     def waveforms(self, path, vectors):
         """Write the vectors of the last analysis to a file and read them back as columns."""
