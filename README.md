@@ -43,7 +43,47 @@ rail_f), so the lines' gate drive follows the rail's drop under load.
 
 ## Results
 
-Results are filled in from the sign-off run named in each row.
+All figures are schematic simulations (no layout exists yet). The runs named are
+`signoff sim signoff/gunjit.toml BENCH --corner C` in a scratch copy of this tree, and the
+clean-clone CI runs of 2026-12-20, with the circuits of this commit.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| lsb (LSB at best trim code) | 8 to 12 ps | 9.97 ps (code 4) | typ | first clean-clone run |
+| lsb | 8 to 12 ps | 10.40 ps (code 1) | slow_cold | second clean-clone run |
+| lsb | 8 to 12 ps | 10.19 ps (code 7) | fast_hot | second clean-clone run |
+| decode_typ (decoding error) | at most 1 LSB | DECODE_TYP | typ | DECODE_RUN |
+| decode | at most 1 LSB | 5.26 LSB, unmet | slow_cold | second clean-clone run |
+| decode | at most 1 LSB | 1.01 LSB, unmet | fast_hot | second clean-clone run |
+| dnl (worst of the samples) | at most 0.8 LSB | 0.98 LSB, unmet | typ, mismatch | signoff sim linearity (14 of 30 samples ran before it was stopped) |
+| inl (best fit, worst of the samples) | at most 1.5 LSB | 0.79 LSB | typ, mismatch | the same run |
+| wake | at most 150 ns | 150 ns | typ | signoff sim wake |
+| wake | at most 150 ns | 170 ns, unmet | slow_cold | second clean-clone run |
+| wake | at most 150 ns | 150 ns | fast_hot | second clean-clone run |
+| pd_current | at most 200 nA | 163 nA | fast_hot | second clean-clone run |
+| supply_current | at most 0.6 mA | 0.489 mA | typ | second clean-clone run |
+| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.59 ps | typ | signoff sim noise |
+
+The full `signoff run` in CI gives the figures of every corner and sample; its
+spec/table.md in build/signoff/gunjit/ is the record of each CI run.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| lsb | the macro at zero offset, trim codes 0 to 7, one edge each | lsb |
+| decode | trim search, then 36 offsets from 1 to 18 LSB at a 5 ns period | decode_typ, decode |
+| linearity | trim search and tap delays, then the 16 latch offsets by bisection, 30 samples | dnl, inl, inl_stretch |
+| wake | trim search, then power-down release at 20 ns with a 100 MHz clock, offsets of 15.1 and 16.9 LSB alternating | wake |
+| leak | power-down with both clocks running, current of each block | pd_current |
+| power | 100 MHz, 20 cycles, cut leading by 9.5 LSB | supply_current |
+| noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter |
+
+A trim search bisects the LSB against the code, which rises with the code, in four or
+five transients. One transient of the whole macro over 9 ns took about 20 s at typ on an
+idle core. The whole sign-off run took about 45 minutes on 8 cores in the clean-clone
+runs, most of it at slow_cold, where the operating point of the whole macro is found by a
+300 ns settling transient.
 
 ## Commands
 
