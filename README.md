@@ -52,9 +52,9 @@ clean-clone CI runs of 2026-12-20, with the circuits of this commit.
 | lsb (LSB at best trim code) | 8 to 12 ps | 9.97 ps (code 4) | typ | first clean-clone run |
 | lsb | 8 to 12 ps | 10.40 ps (code 1) | slow_cold | second clean-clone run |
 | lsb | 8 to 12 ps | 10.19 ps (code 7) | fast_hot | second clean-clone run |
-| decode_typ (decoding error) | at most 1 LSB | 0.71 LSB (code 4, LSB 9.97 ps) | typ | signoff sim decode |
-| decode | at most 1 LSB | 5.26 LSB, unmet | slow_cold | second clean-clone run |
-| decode | at most 1 LSB | 1.01 LSB, unmet | fast_hot | second clean-clone run |
+| decode_typ (decoding error) | at most 1 LSB | 0.71 LSB (code 4, LSB 9.97 ps) | typ | signoff sim decode, and the final clean-clone run |
+| decode | at most 1 LSB | 5.26 LSB, unmet | slow_cold | second and final clean-clone runs |
+| decode | at most 1 LSB | 0.96 LSB | fast_hot | final clean-clone run |
 | dnl (worst of the samples) | at most 0.8 LSB | 0.98 LSB, unmet | typ, mismatch | signoff sim linearity (14 of 30 samples ran before it was stopped) |
 | inl (best fit, worst of the samples) | at most 1.5 LSB | 0.79 LSB, listed because sample 11 finds no operating point | typ, mismatch | the same run, and the final clean-clone run |
 | wake | at most 150 ns | 150 ns | typ | signoff sim wake |
