@@ -56,7 +56,7 @@ clean-clone CI runs of 2026-12-20, with the circuits of this commit.
 | decode | at most 1 LSB | 5.26 LSB, unmet | slow_cold | second and final clean-clone runs |
 | decode | at most 1 LSB | 0.96 LSB | fast_hot | final clean-clone run |
 | dnl (worst of the samples) | at most 0.8 LSB | 0.98 LSB, unmet | typ, mismatch | signoff sim linearity (14 of 30 samples ran before it was stopped) |
-| inl (best fit, worst of the samples) | at most 1.5 LSB | 0.79 LSB, listed because sample 11 finds no operating point | typ, mismatch | the same run, and the final clean-clone run |
+| inl (best fit, worst of the samples) | at most 1.5 LSB | 0.79 LSB, listed because samples 11, 17 and 20 find no operating point | typ, mismatch | the same run, and the final clean-clone run |
 | wake | at most 150 ns | 150 ns | typ | signoff sim wake |
 | wake | at most 150 ns | 170 ns, unmet | slow_cold | second clean-clone run |
 | wake | at most 150 ns | 150 ns | fast_hot | second clean-clone run |
