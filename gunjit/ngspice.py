@@ -16,6 +16,10 @@ class SimulationError(RuntimeError):
     """ngspice stopped, or said something that voids the run."""
 
 
+SETTLING_OPTRAN = "optran 0 0 0 2n 300n 0"
+DEFAULT_OPTRAN = "optran 1 1 1 100n 10u 0"
+
+
 class Session:
     def __init__(self, deck, log, settle=False):
         self.workdir = os.path.dirname(os.path.abspath(deck))
@@ -62,7 +66,7 @@ class Session:
         so it is used only where asked for. A reset forgets it, so it is given again.
         """
         if self.settling:
-            self.command("optran 0 0 0 2n 300n 0")
+            self.command(SETTLING_OPTRAN)
 
     def alter(self, **params):
         for name, value in params.items():
@@ -70,8 +74,8 @@ class Session:
         self.command("reset")
         self.settle()
 
-    def tran(self, step, stop, maximum=None):
-        text = f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else "")
+    def tran(self, step, stop):
+        text = f"tran {step} {stop}"
         try:
             self.command(text)
         except SimulationError as error:
@@ -80,7 +84,7 @@ class Session:
             if "op failed" not in str(error):
                 raise
             self.settling = not self.settling
-            self.command("optran 0 0 0 2n 300n 0" if self.settling else "optran 1 1 1 100n 10u 0")
+            self.command(SETTLING_OPTRAN if self.settling else DEFAULT_OPTRAN)
             self.command(text)
 
     def waveforms(self, path, vectors):
