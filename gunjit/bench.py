@@ -1,6 +1,7 @@
 """The macro's bench fixture: sources, loads and the trim search shared by the command benches."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -39,6 +40,17 @@ def pwl(points):
     return "pwl(" + " ".join(f"{{{t}}} {{{v}}}" for t, v in points) + ")"
 
 
+def levels_above(corner, names=("gj_core", "gj_tdc")):
+    """Include lines for the levels above the listed cells, unless signoff's netlist has them.
+
+    A drawn gj_core comes extracted in $SIGNOFF_NETLIST, and a second definition from its
+    schematic would replace it.
+    """
+    with open(corner.netlist) as handle:
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
+    return "\n".join(f'.include "{ROOT}/circuits/{name}.spice"' for name in names if name not in defined)
+
+
 def macro_deck(corner, title, cut_points, ref_points, pd_points, saves, parameters=None):
     """A deck around gj_tdc in the benches' common fixture, with the given edges and power-down."""
     params = {"code0": 0, "code1": 0, "code2": 1}
@@ -46,8 +58,7 @@ def macro_deck(corner, title, cut_points, ref_points, pd_points, saves, paramete
     return f"""gunjit {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
-.include "{ROOT}/circuits/gj_core.spice"
-.include "{ROOT}/circuits/gj_tdc.spice"
+{levels_above(corner)}
 .include "{ROOT}/benches/fixture.spice"
 .option method=gear reltol=1e-4
 .param {" ".join(f"{k}={v}" for k, v in params.items())}
