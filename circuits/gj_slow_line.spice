@@ -42,16 +42,16 @@ xdummy17 s17 vddl vssl vssa gj_slow_dummy_buffer
 .subckt gj_slow_stage in out vbn vbp pd vddl vssl vssa
 
 * FIRST INVERTER
-xp_starve1 p1 vbp vddl vddl sg13_lv_pmos w=24u l=0.25u ng=4
-xp_switch1 mid in p1 vddl sg13_lv_pmos w=1.6u l=0.13u ng=2      $ falling path only
+xp_starve1 p1 vbp vddl vddl sg13_lv_pmos w=48u l=0.13u ng=8      $ falling path, short for current at the same gate area
+xp_switch1 mid in p1 vddl sg13_lv_pmos w=2u l=0.13u ng=2        $ falling path, minimum length to spare the input load
 xn_switch1 mid in n1 vssa sg13_lv_nmos w=3.1u l=0.2u ng=2       $ sigma Vth 5 mV, flat Vth against L at 0.2 um
 xn_starve1 n1 vbn vssl vssa sg13_lv_nmos w=8u l=0.5u ng=2
 
 * SECOND INVERTER
 xp_starve2 p2 vbp vddl vddl sg13_lv_pmos w=24u l=0.25u ng=4
 xp_switch2 out mid p2 vddl sg13_lv_pmos w=6u l=0.2u ng=2        $ longer than minimum against length mismatch
-xn_switch2 out mid n2 vssa sg13_lv_nmos w=1.2u l=0.26u ng=2     $ falling path only
-xn_starve2 n2 vbn vssl vssa sg13_lv_nmos w=8u l=0.5u ng=2
+xn_switch2 out mid n2 vssa sg13_lv_nmos w=2u l=0.13u ng=2        $ falling path
+xn_starve2 n2 vbn vssl vssa sg13_lv_nmos w=16u l=0.25u ng=4     $ falling path, short for current at the same gate area
 
 * POWER-DOWN HOLD
 * Both nodes are held low. A high internal node would leave a switch and starver pair
