@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer lsb wake power leak linearity clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise clean
 
 test: unit signoff
 
@@ -25,8 +25,12 @@ transfer:
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
 
-lsb wake power leak linearity:
+lsb decode wake power leak linearity noise:
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+crossings:
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build

@@ -1,4 +1,9 @@
-"""Stepped edge offsets through the whole macro at the best trim code, decoded as firmware does."""
+"""Stepped edge offsets through the whole macro at the best trim code, 100 MHz, decoded as firmware does.
+
+A second run near the top of the range holds the clock high for 35 % and then 65 % of the
+period. q is read at the falling clock edge, so a short high time leaves the last latches
+the least time to decide, and a long one leaves the lines the shortest low pulse to pass.
+"""
 
 import os
 
@@ -6,43 +11,54 @@ import numpy as np
 
 from gunjit import bench, measure
 
-START = 2e-9
-PERIOD = 5e-9
-SEARCH_STOP = START + PERIOD
-STEPS = 36
+STEPS = 18
+DUTY_OFFSETS_LSB = (15.7, 17.3)
 
 
 def offsets_lsb():
-    """36 offsets evenly spread over the range of 1 to 18 LSB, off the thresholds."""
+    """One offset a code, evenly spread over the range of 1 to 18 LSB and off the thresholds."""
     return 1.0 + 17.0 * (np.arange(STEPS) + 0.5) / STEPS
+
+
+def schedule():
+    """(high fraction, offset in LSB or None for a warm-up cycle) for every cycle of the run."""
+    cycles = [(0.5, None)] * bench.MEASURED_EDGE + [(0.5, offset) for offset in offsets_lsb()]
+    for high in (0.35, 0.65):
+        cycles += [(high, None)] + [(high, offset) for offset in DUTY_OFFSETS_LSB]
+    return cycles
 
 
 def main():
     corner = bench.Corner()
-    leads = [f"lead{cycle}" for cycle in range(STEPS)]
-    parameters = {lead: 0 for lead in leads}
-    deck = bench.macro_deck(corner, "decode", bench.clock_points(START, PERIOD, leads),
-                            bench.clock_points(START, PERIOD, ["0"] * STEPS), [(0, 0), (1, 0)],
-                            bench.tap_saves() + bench.q_saves(), parameters)
-    with bench.start(corner, "decode", deck) as session:
-        best, lsb_by_code, delays = bench.trim_search(session, corner, START, SEARCH_STOP)
-        lsb = lsb_by_code[best]
-        offsets = offsets_lsb() * lsb
-        session.alter(**{lead: f"{offset:.6e}" for lead, offset in zip(leads, offsets)})
-        session.tran(bench.STEP, f"{START + (STEPS + 1) * PERIOD:.6e}")
-        columns = session.waveforms("codes.txt", bench.q_saves())
+    with bench.start(corner, "trim", bench.macro_deck(corner, "trim", bench.tap_saves())) as session:
+        best, lsb_by_code, _ = bench.trim_search(session, corner)
+    lsb = lsb_by_code[best]
 
-    edges = [START + cycle * PERIOD for cycle in range(STEPS + 1)]
-    codes = bench.read_codes(columns, corner.vdd, edges, delays[best][1])
+    cycles = schedule()
+    edges = [bench.edge_time(cycle) for cycle in range(len(cycles))]
+    leads = {f"lead{n}": f"{offset * lsb:.6e}" for n, (_, offset) in enumerate(cycles) if offset is not None}
+    deck = bench.macro_deck(corner, "decode", ["v(ref)"] + bench.q_saves(), edges,
+                            high=[f"{high}" for high, _ in cycles],
+                            parameters={**bench.code_parameters(best), **leads})
+    with bench.start(corner, "decode", deck) as session:
+        bench.tran(session, edges[-1] + bench.PERIOD)
+        columns = session.waveforms("codes.txt", ["v(ref)"] + bench.q_saves())
+
+    measured = [n for n, (_, offset) in enumerate(cycles) if offset is not None]
+    offsets = np.array([cycles[n][1] for n in measured]) * lsb
+    codes = bench.read_codes(columns, corner, [edges[n] for n in measured])
     errors = measure.decode_errors(offsets, codes, lsb)
+    highs = np.array([cycles[n][0] for n in measured])
 
     with open(os.path.join(corner.folder, "transfer.csv"), "w") as handle:
-        handle.write("offset_lsb,code,decoded_lsb,error_lsb\n")
-        for offset, code, error in zip(offsets_lsb(), codes, errors):
-            handle.write(f"{offset:.4f},{code},{code + 1.5:.1f},{error:.4f}\n")
+        handle.write("high_fraction,offset_lsb,code,decoded_lsb,error_lsb\n")
+        for n, code, error in zip(measured, codes, errors):
+            high, offset = cycles[n]
+            handle.write(f"{high},{offset:.4f},{code},{code + 1.5:.1f},{error:.4f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
-    bench.figure("max_error_lsb", measure.worst(errors))
+    bench.figure("max_error_lsb", measure.worst(errors[highs == 0.5]))
+    bench.figure("duty_max_error_lsb", measure.worst(errors[highs != 0.5]))
 
 
 if __name__ == "__main__":

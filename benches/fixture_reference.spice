@@ -9,6 +9,9 @@ vreference_supply reference_supply 0 {vdd}
 ireference reference_gate 0 20u
 xreference_diode reference_gate reference_gate reference_supply reference_supply sg13_lv_pmos w=16u l=2u ng=2
 xreference_source iref reference_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=2
+* The mirror's gate is decoupled, as a reference distributed on a chip is. Without it the
+* gate follows the iref pin through the source's drain capacitance when pd moves it.
+xreference_decap reference_supply reference_gate reference_supply reference_supply sg13_lv_pmos w=10u l=10u
 
 .subckt flop_input d vdd vss
 * the input pair of the kit's sg13g2_dfrbp_1 D pin, plus about 20 um of wire

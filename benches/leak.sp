@@ -1,20 +1,26 @@
-gunjit power-down current with the clocks running
+gunjit power-down current entered from operation, clocks running
 .include circuits/gj_core.spice
 .include circuits/gj_tdc.spice
 .include benches/fixture.spice
 .param code0=0 code1=0 code2=1
 
-* the PLL and the reference clock run on while the macro sleeps
-vcut cut_source 0 pulse(0 {vdd} 4.9n 50p 50p 4.95n 10n)
-vref ref_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-vpd pd_source 0 {vdd}
+* CLOCKS
+* The PLL and the reference run on while the macro sleeps. cut leads by about 9.5 LSB.
+vcut cut_source 0 pulse(0 {vdd} 149.905n 50p 50p 4.95n 10n)
+vref ref_source 0 pulse(0 {vdd} 150n 50p 50p 4.95n 10n)
+
+* POWER-DOWN
+* Released after the clamped operating point, then asserted again 2 ns after the fourth
+* ref edge, while that edge is in the lines and the latches are deciding.
+vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 182n 0 182.05n {vdd})
 
 * BLOCK BY BLOCK
-* The same blocks again, each on a supply of its own, to show where the current goes.
+* The same blocks again, each on a supply of its own and through the same sequence, to
+* show where the current goes.
 vdd_bias vdd_bias 0 {vdd}
 vdd_core vdd_core 0 {vdd}
 vdd_gates vdd_gates 0 {vdd}
-xbias_alone iref_alone 0 0 vdd_bias pd_alone vbn_s_alone vbp_s_alone vbn_f_alone vbp_f_alone
+xbias_alone iref_alone trim0 trim1 trim2 pd_alone vbn_s_alone vbp_s_alone vbn_f_alone vbp_f_alone
 + rail_s_alone rail_f_alone vdd_bias vssa gj_bias
 xreference_alone iref_alone reference_gate vdd_bias vdd_bias sg13_lv_pmos w=16u l=2u ng=2
 xcore_alone in_s_alone in_f_alone vbn_s_alone vbp_s_alone vbn_f_alone vbp_f_alone rail_s_alone rail_f_alone pd_alone
@@ -23,19 +29,22 @@ xinputs_alone cut ref pd_alone in_s_alone in_f_alone vdd_gates vssa gj_inputs
 rpd_alone pd_source pd_alone 500
 
 .save i(vdda) i(vdd_bias) i(vdd_core) i(vdd_gates)
-.tran 10p 60n 0 100p
+.tran 20p 582n 0 1n
 
 .control
 set num_threads=1
 run
-meas tran ipd_avg avg i(vdda) from=20n to=60n
-meas tran bias_avg avg i(vdd_bias) from=20n to=60n
-meas tran core_avg avg i(vdd_core) from=20n to=60n
-meas tran gates_avg avg i(vdd_gates) from=20n to=60n
+* the current settles within about 150 ns of pd, so the window starts 300 ns after it
+meas tran ipd_avg avg i(vdda) from=482n to=582n
+meas tran early_avg avg i(vdda) from=282n to=382n
+meas tran bias_avg avg i(vdd_bias) from=482n to=582n
+meas tran core_avg avg i(vdd_core) from=482n to=582n
+meas tran gates_avg avg i(vdd_gates) from=482n to=582n
 let ipd_na = -ipd_avg * 1e9
+let early_na = -early_avg * 1e9
 let bias_na = -bias_avg * 1e9
 let core_na = -core_avg * 1e9
 let gates_na = -gates_avg * 1e9
-print ipd_na bias_na core_na gates_na
+print ipd_na early_na bias_na core_na gates_na
 .endc
 .end

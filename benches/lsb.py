@@ -1,19 +1,15 @@
-"""LSB of the two lines inside the macro at every trim code, and the best code."""
+"""LSB of the two lines inside the macro at the best trim code, in steady clocked operation."""
 
 import numpy as np
 
 from gunjit import bench, measure
 
-START = 2e-9
-STOP = 9e-9
-
 
 def main():
     corner = bench.Corner()
-    edge = bench.single_edge(START)
-    deck = bench.macro_deck(corner, "lsb", edge, edge, [(0, 0), (1, 0)], bench.tap_saves())
+    deck = bench.macro_deck(corner, "lsb", bench.tap_saves())
     with bench.start(corner, "lsb", deck) as session:
-        best, lsb_by_code, delays = bench.trim_search(session, corner, START, STOP, every_code=True)
+        best, lsb_by_code, delays = bench.trim_search(session, corner)
 
     cut_delays, ref_delays = delays[best]
     ladder = measure.thresholds(cut_delays, ref_delays)
@@ -32,6 +28,7 @@ def main():
         bench.figure(f"{name}_pin_to_tap1_ps", line[0] * 1e12)
         bench.figure(f"{name}_stage2_ps", (line[1] - line[0]) * 1e12)
         bench.figure(f"{name}_stage3_ps", (line[2] - line[1]) * 1e12)
+        bench.figure(f"{name}_pin_to_tap16_ps", line[-1] * 1e12)
 
 
 if __name__ == "__main__":

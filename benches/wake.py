@@ -6,11 +6,9 @@ import numpy as np
 
 from gunjit import bench, measure
 
-START = 5e-9
-PERIOD = 10e-9              # 100 MHz reference clock
+FIRST = 5e-9                # the clocks run through power-down, as the PLL does
 RELEASE = 20e-9
-CYCLES = 28                 # 25 of them after the release
-SEARCH_STOP = START + PERIOD
+CYCLES = 18                 # 16 of them after the release
 # Two offsets near the top of the range, alternating, so that a code left over from
 # power-down (all zeros) or a code from a half-charged bias never passes, and stage 16,
 # which is the last to settle, decides every other code.
@@ -19,34 +17,29 @@ OFFSETS_LSB = (15.1, 16.9)
 
 def main():
     corner = bench.Corner()
-    leads = [f"lead{cycle}" for cycle in range(CYCLES)]
-    parameters = {lead: 0 for lead in leads}
-    parameters["asleep"] = 0
-    pd_points = [(0, "asleep*vdd"), (RELEASE, "asleep*vdd"), (RELEASE + bench.EDGE, 0)]
-    deck = bench.macro_deck(corner, "wake", bench.clock_points(START, PERIOD, leads),
-                            bench.clock_points(START, PERIOD, ["0"] * CYCLES), pd_points,
-                            bench.tap_saves() + bench.q_saves(), parameters)
-    with bench.start(corner, "wake", deck) as session:
-        best, lsb_by_code, delays = bench.trim_search(session, corner, START, SEARCH_STOP)
-        lsb = lsb_by_code[best]
-        offsets = np.array([OFFSETS_LSB[cycle % 2] for cycle in range(CYCLES)]) * lsb
-        changes = {lead: f"{offset:.6e}" for lead, offset in zip(leads, offsets)}
-        session.alter(asleep=1, **changes)
-        session.tran(bench.STEP, f"{START + CYCLES * PERIOD:.6e}")
-        columns = session.waveforms("wake.txt", bench.q_saves())
+    with bench.start(corner, "trim", bench.macro_deck(corner, "trim", bench.tap_saves())) as session:
+        best, lsb_by_code, _ = bench.trim_search(session, corner)
+    lsb = lsb_by_code[best]
 
-    edges = [START + cycle * PERIOD for cycle in range(CYCLES)]
-    codes = bench.read_codes(columns, corner.vdd, edges, delays[best][1])
-    awake = [cycle for cycle in range(len(codes)) if edges[cycle] > RELEASE]
-    errors = measure.decode_errors(offsets[awake], [codes[c] for c in awake], lsb)
+    offsets = np.array([OFFSETS_LSB[cycle % 2] for cycle in range(CYCLES)]) * lsb
+    edges = [bench.edge_time(cycle, FIRST) for cycle in range(CYCLES)]
+    leads = {f"lead{cycle}": f"{offset:.6e}" for cycle, offset in enumerate(offsets)}
+    deck = bench.macro_deck(corner, "wake", ["v(ref)"] + bench.q_saves(), edges,
+                            parameters={**bench.code_parameters(best), **leads}, release=RELEASE)
+    with bench.start(corner, "wake", deck) as session:
+        bench.tran(session, edges[-1] + bench.PERIOD)
+        columns = session.waveforms("wake.txt", ["v(ref)"] + bench.q_saves())
+
+    awake = [cycle for cycle in range(CYCLES) if edges[cycle] > RELEASE]
+    codes = bench.read_codes(columns, corner, [edges[cycle] for cycle in awake])
+    errors = measure.decode_errors(offsets[awake], codes, lsb)
     # a code counts at the falling clock edge, where the sequencer captures it
-    captured = np.array([edges[c] + PERIOD / 2 for c in awake])
+    captured = np.array([edges[cycle] + bench.PERIOD / 2 for cycle in awake])
 
     with open(os.path.join(corner.folder, "codes.csv"), "w") as handle:
         handle.write("time_ns,offset_lsb,code,error_lsb\n")
-        for cycle, error in zip(awake, errors):
-            handle.write(f"{(edges[cycle] + PERIOD / 2) * 1e9:.1f},{OFFSETS_LSB[cycle % 2]},{codes[cycle]},"
-                         f"{error:.3f}\n")
+        for cycle, when, code, error in zip(awake, captured, codes, errors):
+            handle.write(f"{when * 1e9:.1f},{OFFSETS_LSB[cycle % 2]},{code},{error:.3f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
     bench.figure("wake_ns", (measure.settled_time(captured, errors) - RELEASE) * 1e9)

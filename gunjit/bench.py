@@ -1,4 +1,4 @@
-"""The macro's bench fixture: sources, loads and the trim search shared by the command benches."""
+"""The macro's bench fixture: sources, loads, the clocked LSB measurement and the trim search."""
 
 import os
 import re
@@ -13,9 +13,30 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TAPS = 16
 TARGET_LSB = 10e-12
 EDGE = 50e-12          # linear ramp, 40 ps from 10 % to 90 %
-# ngspice limits its step to the print step; 20 ps moved the 16-stage LSB by under 0.1 ps
-# against 1 ps, at a seventh of the time.
-STEP = "20p"
+
+# TIMING
+# Every transient starts from the operating point in power-down, where every node is
+# clamped, and releases pd at RELEASE. The clocks start once the bias has settled, and
+# every LSB comes from the third rising edge of a burst, so the local rails run in
+# steady state. A trim search runs its codes in bursts of one transient, and changes the
+# trim pins while it is paused before each burst.
+RELEASE = 1e-9
+SETTLE = 200e-9        # release to the first edge
+PERIOD = 10e-9         # 100 MHz reference clock
+MEASURED_EDGE = 2      # edges 0 and 1 of a burst warm the rails up
+BURST = MEASURED_EDGE + 1
+QUIET = 60e-9          # trim change to the next burst, for the bias to settle
+LINE_SPAN = 4.5e-9     # the longest pin to tap 16 delay, slow_cold included
+BURSTS = 5             # the most codes a trim search measures
+FIRST_EDGE = RELEASE + SETTLE
+SETUP = 0.1e-9         # q must be a logic level this long before the capturing edge
+
+# SIMULATOR STEP
+# The step follows the local truncation error during edges. Between them it may grow to
+# TMAX, which keeps the quiet settling cheap. Every edge is a PWL corner, where ngspice
+# always places a time point.
+PRINT_STEP = "20p"
+TMAX = "1n"
 
 
 class Corner:
@@ -23,7 +44,7 @@ class Corner:
 
     def __init__(self):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER", "SIGNOFF_TEMP") if not os.environ.get(name)]
+                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
         if missing:
             raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
         self.header = os.environ["SIGNOFF_HEADER"]
@@ -31,14 +52,56 @@ class Corner:
         self.folder = os.environ["SIGNOFF_DIR"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ["SIGNOFF_CORNER"]
-        # the plain operating point of the whole macro fails below 0 C (slow_cold)
-        self.settle = float(os.environ["SIGNOFF_TEMP"]) < 0
 
+
+# SOURCES
 
 def pwl(points):
     """A PWL source body from (time, value) pairs, each an expression or number."""
     return "pwl(" + " ".join(f"{{{t}}} {{{v}}}" for t, v in points) + ")"
 
+
+def edge_time(cycle, first=FIRST_EDGE):
+    return first + cycle * PERIOD
+
+
+def pause_time(burst):
+    """When the trim is changed for a burst: once the measured edge of the one before has
+    passed the last tap. The last falling edge then runs down the lines while the bias
+    settles."""
+    return burst_edge(burst) - QUIET
+
+
+def burst_edge(burst):
+    """First rising edge of a burst."""
+    return FIRST_EDGE + burst * (MEASURED_EDGE * PERIOD + LINE_SPAN + QUIET)
+
+
+def burst_edges():
+    return [burst_edge(burst) + cycle * PERIOD for burst in range(BURSTS) for cycle in range(BURST)]
+
+
+def clock_points(edges, leads, high="0.5"):
+    """Rising edges at the given times, each ahead by its lead, high for `high` of a period.
+
+    Leads may be parameter names, so one deck serves every offset. `high` is one fraction
+    for every cycle or a list of one for each.
+    """
+    highs = high if isinstance(high, (list, tuple)) else [high] * len(edges)
+    points = [(0, 0)]
+    for edge, lead, high in zip(edges, leads, highs):
+        rise = f"{edge:.6e}-{lead}"
+        fall = f"{rise}+{high}*{PERIOD:.6e}"
+        points += [(rise, 0), (f"{rise}+{EDGE}", "vdd"), (fall, "vdd"), (f"{fall}+{EDGE}", 0)]
+    return points
+
+
+def release_points(release=RELEASE):
+    """pd high at the operating point, low from `release` on."""
+    return [(0, "vdd"), (release, "vdd"), (f"{release}+{EDGE}", 0)]
+
+
+# DECKS
 
 def levels_above(corner, names=("gj_core", "gj_tdc")):
     """Include lines for the levels above the listed cells, unless signoff's netlist has them.
@@ -51,46 +114,57 @@ def levels_above(corner, names=("gj_core", "gj_tdc")):
     return "\n".join(f'.include "{ROOT}/circuits/{name}.spice"' for name in names if name not in defined)
 
 
-def macro_deck(corner, title, cut_points, ref_points, pd_points, saves, parameters=None):
-    """A deck around gj_tdc in the benches' common fixture, with the given edges and power-down."""
+def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, release=RELEASE):
+    """A deck around gj_tdc in the benches' common fixture.
+
+    The clocks rise at `edges` (the trim-search bursts by default), and cut leads ref by
+    the parameter lead<n> at edge n.
+    """
+    return _deck(corner, title, saves, f'{levels_above(corner)}\n.include "{ROOT}/benches/fixture.spice"',
+                 edges, high, parameters, release)
+
+
+def lines_deck(corner, title, saves, edges=None, parameters=None):
+    """The input gates, the bias and both lines, each tap loaded by a latch cell's input.
+
+    The loads are the lines' own dummy tap buffers, the ones that S0 and S17 carry, and the
+    wire loads are gj_core's. The latches' comparators and SR latches are left out, which
+    halves the cost of a transient.
+    """
+    taps = " ".join(f"c{i}" for i in range(1, TAPS + 1)), " ".join(f"r{i}" for i in range(1, TAPS + 1))
+    body = [f'.include "{ROOT}/circuits/gj_tdc.spice"',
+            f'.include "{ROOT}/benches/fixture_reference.spice"',
+            f'.include "{ROOT}/benches/fixture_sources.spice"',
+            "xinputs cut ref pd in_s in_f vdda vssa gj_inputs",
+            "xbias iref trim0 trim1 trim2 pd vbn_s vbp_s vbn_f vbp_f rail_s rail_f vdda vssa gj_bias",
+            f"xslow in_s {taps[0]} vbn_s vbp_s pd rail_s vdda vssa gj_slow_line",
+            f"xfast in_f {taps[1]} vbn_f vbp_f pd rail_f vdda vssa gj_fast_line"]
+    for i in range(1, TAPS + 1):
+        body += [f"xload_c{i} c{i} vdda vssa vssa gj_slow_dummy_buffer", f"cw_c{i} c{i} vssa 2f",
+                 f"xload_r{i} r{i} vdda vssa vssa gj_fast_dummy_buffer", f"cw_r{i} r{i} vssa 2f"]
+    body += [f"cw_{net} {net} vssa 150f" for net in ("vbn_s", "vbp_s", "vbn_f", "vbp_f")]
+    return _deck(corner, title, saves, "\n".join(body), edges, "0.5", parameters, RELEASE)
+
+
+def _deck(corner, title, saves, body, edges, high, parameters, release):
+    edges = burst_edges() if edges is None else edges
     params = {"code0": 0, "code1": 0, "code2": 1}
+    params.update({f"lead{n}": 0 for n in range(len(edges))})
     params.update(parameters or {})
+    leads = [f"lead{n}" for n in range(len(edges))]
     return f"""gunjit {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
-{levels_above(corner)}
-.include "{ROOT}/benches/fixture.spice"
-.option method=gear reltol=1e-4
+{body}
 .param {" ".join(f"{k}={v}" for k, v in params.items())}
 
-vcut cut_source 0 {pwl(cut_points)}
-vref ref_source 0 {pwl(ref_points)}
-vpd pd_source 0 {pwl(pd_points)}
-
-{nodesets()}
+vcut cut_source 0 {pwl(clock_points(edges, leads, high))}
+vref ref_source 0 {pwl(clock_points(edges, ["0"] * len(edges), high))}
+vpd pd_source 0 {pwl(release_points(release))}
 
 .save {" ".join(saves)}
 .end
 """
-
-
-def nodesets():
-    """Starting guesses for the operating point with the lines awake and both inputs low.
-
-    Without them the operating point of the lines fails at slow_cold and in some mismatch
-    samples, with gmin and source stepping alike.
-    """
-    guesses = ["v(xdut.vbn_s)=0.6", "v(xdut.vbn_f)=0.6", "v(xdut.vbp_s)={vdd-0.7}", "v(xdut.vbp_f)={vdd-0.7}"]
-    for line, rail in (("xslow", "rail_s"), ("xfast", "rail_f")):
-        prefix = f"xdut.xcore.{line}"
-        guesses += [f"v(xdut.{rail})={{vdd}}", f"v({prefix}.vssl)=0", f"v({prefix}.s0)=0", f"v({prefix}.s17)=0"]
-        guesses += [f"v({prefix}.xstage{stage}.mid)={{vdd}}" for stage in range(18)]
-    taps = [f"v(xdut.xcore.{side}{i})=0" for side in "cr" for i in range(1, TAPS + 1)]
-    return "\n".join(".nodeset " + " ".join(group) for group in _chunks(guesses + taps, 6))
-
-
-def _chunks(items, size):
-    return [items[i:i + size] for i in range(0, len(items), size)]
 
 
 def start(corner, name, deck):
@@ -98,100 +172,103 @@ def start(corner, name, deck):
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    return Session(path, os.path.join(corner.folder, f"{name}.log"), settle=corner.settle)
+    return Session(path, os.path.join(corner.folder, f"{name}.log"))
 
 
-def set_code(session, code):
-    session.alter(code0=code & 1, code1=(code >> 1) & 1, code2=(code >> 2) & 1)
+def tran(session, stop):
+    session.tran(PRINT_STEP, f"{stop:.6e}", TMAX)
 
 
-def tap_names():
-    cut = [f"v(xdut.xcore.c{i})" for i in range(1, TAPS + 1)]
-    ref = [f"v(xdut.xcore.r{i})" for i in range(1, TAPS + 1)]
+def code_parameters(code):
+    return {"code0": code & 1, "code1": (code >> 1) & 1, "code2": (code >> 2) & 1}
+
+
+# NAMES
+
+def tap_names(prefix="xdut.xcore."):
+    cut = [f"v({prefix}c{i})" for i in range(1, TAPS + 1)]
+    ref = [f"v({prefix}r{i})" for i in range(1, TAPS + 1)]
     return cut, ref
-
-
-def tap_delays(session, corner, start, stop, label):
-    """Delays from each pin to each tap on the rising edge, from one transient."""
-    cut, ref = tap_names()
-    session.tran(STEP, stop)
-    columns = session.waveforms(f"taps_{label}.txt", ["v(cut)", "v(ref)"] + cut + ref)
-    time = columns["time"]
-    half = corner.vdd / 2
-    cut_pin = measure.crossing(time, columns["v(cut)"], half, after=start)
-    ref_pin = measure.crossing(time, columns["v(ref)"], half, after=start)
-    delays = []
-    for names, pin in ((cut, cut_pin), (ref, ref_pin)):
-        line = []
-        for name in names:
-            try:
-                line.append(measure.crossing(time, columns[name], half, after=pin) - pin)
-            except measure.MeasurementError as error:
-                raise measure.MeasurementError(f"{label}, {name}: {error}") from None
-        delays.append(np.array(line))
-    return delays[0], delays[1]
-
-
-def single_edge(start):
-    return [(0, 0), (start, 0), (start + EDGE, "vdd"), (1, "vdd")]
-
-
-def clock_points(start, period, leads):
-    """Rising edges one period apart, each ahead of the grid by its lead, with half-period pulses."""
-    points = [(0, 0)]
-    for cycle, lead in enumerate(leads):
-        rise = f"{start + cycle * period:.6e}-{lead}"
-        fall = f"{start + cycle * period + period / 2:.6e}-{lead}"
-        points += [(rise, 0), (f"{rise}+{EDGE}", "vdd"), (fall, "vdd"), (f"{fall}+{EDGE}", 0)]
-    return points
-
-
-def read_codes(columns, vdd, edges, ref_delays, margin=0.1e-9):
-    """The code of each edge, each latch read just before the next edge reaches it.
-
-    A latch holds its output from its own decision until the next ref edge arrives, and the
-    last taps decide late at slow corners, so a common sampling instant would be wrong.
-    """
-    names = [f"v(q{i})" for i in range(TAPS)]
-    codes = []
-    for cycle in range(len(edges) - 1):
-        bits = []
-        for name, delay in zip(names, ref_delays):
-            when = edges[cycle + 1] + delay - margin
-            bits.append(measure.logic_level(np.interp(when, columns["time"], columns[name]), vdd))
-        codes.append(measure.code_of(bits))
-    return codes
 
 
 def q_saves():
     return [f"v(q{i})" for i in range(TAPS)]
 
 
-def tap_saves():
-    cut, ref = tap_names()
+def tap_saves(prefix="xdut.xcore."):
+    cut, ref = tap_names(prefix)
     return ["v(cut)", "v(ref)"] + cut + ref
 
 
-def trim_search(session, corner, start, stop, every_code=False):
-    """Tap delays and LSB by trim code; the code whose LSB lies nearest 10 ps is left applied.
+# MEASUREMENTS
 
-    The first transient runs to `stop`, and the later ones end shortly after its last tap.
+def tap_delays(columns, corner, edge, prefix="xdut.xcore."):
+    """Delays from each pin to each tap on the rising edge at `edge`."""
+    cut, ref = tap_names(prefix)
+    time = columns["time"]
+    half = corner.vdd / 2
+    delays = []
+    for names, pin_name in ((cut, "v(cut)"), (ref, "v(ref)")):
+        pin = measure.crossing(time, columns[pin_name], half, after=edge - PERIOD / 4)
+        line = []
+        for name in names:
+            try:
+                line.append(measure.crossing(time, columns[name], half, after=pin) - pin)
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"edge at {edge:.3e} s, {name}: {error}") from None
+        delays.append(np.array(line))
+    return delays[0], delays[1]
+
+
+def read_codes(columns, corner, edges):
+    """The code of each cycle, every q read SETUP before the falling ref edge at the pin.
+
+    That edge is where the sequencer captures q, so a latch that has not decided by then
+    counts with its old value, as it would in the product.
+    """
+    time = columns["time"]
+    half = corner.vdd / 2
+    codes = []
+    for edge in edges:
+        rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
+        fall = measure.crossing(time, columns["v(ref)"], half, rising=False, after=rise)
+        bits = [measure.logic_level(np.interp(fall - SETUP, time, columns[name]), corner.vdd)
+                for name in q_saves()]
+        codes.append(measure.code_of(bits))
+    return codes
+
+
+def trim_search(session, corner, prefix="xdut.xcore."):
+    """LSB and tap delays by trim code, one burst a code; the best code is the one nearest 10 ps.
+
+    The deck must start at code 4, the search's first code. The run is left paused after
+    the last burst measured.
     """
     delays, lsb = {}, {}
+    order = []
 
     def evaluate(code):
-        if code not in lsb:
-            set_code(session, code)
-            length = stop if not delays else start + 1.3 * max(max(d[0][-1], d[1][-1]) for d in delays.values()) + 0.3e-9
-            delays[code] = tap_delays(session, corner, start, min(stop, length), f"code{code}")
-            lsb[code] = measure.lsb_fit(measure.thresholds(*delays[code]))
+        if code in lsb:
+            return lsb[code]
+        burst = len(order)
+        if burst >= BURSTS:
+            raise measure.MeasurementError(f"the trim search needs more than {BURSTS} bursts")
+        if burst == 0:
+            if code != 4:
+                raise measure.MeasurementError(f"the search starts at code {code}, the deck at code 4")
+            session.start_paused(PRINT_STEP, f"{burst_edge(BURSTS):.6e}", TMAX, pause_time(1))
+        else:
+            for pin, level in code_parameters(code).items():
+                session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
+            session.resume_paused(pause_time(burst + 1))
+        order.append(code)
+        columns = session.waveforms(f"taps_code{code}.txt", tap_saves(prefix))
+        edge = burst_edge(burst) + MEASURED_EDGE * PERIOD
+        delays[code] = tap_delays(columns, corner, edge, prefix)
+        lsb[code] = measure.lsb_fit(measure.thresholds(*delays[code]))
         return lsb[code]
 
-    if every_code:
-        for code in range(8):
-            evaluate(code)
     best = measure.search_code(evaluate, TARGET_LSB)
-    set_code(session, best)
     return best, lsb, delays
 
 

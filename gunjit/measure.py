@@ -109,21 +109,38 @@ def best_code(lsb_by_code, target):
     return int(np.argmin(np.abs(lsb - target)))
 
 
-def search_code(lsb_of, target, codes=8):
-    """Best trim code by bisection, calling lsb_of(code) for about half of the codes.
+def search_code(lsb_of, target, codes=8, start=4):
+    """Best trim code by a walk from `start`, calling lsb_of(code) once for each code visited.
 
-    Each trim leg adds current to the fast line, so the LSB rises with the code. The first
-    code at or above the target and the one below it are compared, the lower winning a tie.
+    Each trim leg adds current to the fast line, so the LSB rises with the code. The walk
+    steps towards the target until the LSB crosses it, then the two codes on either side
+    are compared, the lower winning a tie. Where the first step shows that the target lies
+    beyond the last code, the last code is tried next. A trim that is centred on the
+    target ends the walk after two codes.
     """
-    low, high = 0, codes
-    while low < high:
-        middle = (low + high) // 2
-        if lsb_of(middle) >= target:
-            high = middle
-        else:
-            low = middle + 1
-    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
-    return candidates[best_code([lsb_of(code) for code in candidates], target)]
+    if not 0 <= start < codes:
+        raise MeasurementError(f"start code {start} outside 0 to {codes - 1}")
+    code, value = start, lsb_of(start)
+    step = 1 if value < target else -1
+    end = codes - 1 if step > 0 else 0
+    while code != end:
+        following = lsb_of(code + step)
+        if (following - value) * step <= 0:
+            raise MeasurementError(f"LSB does not rise with the code between codes {code} and {code + step}")
+        if crossed(following, target, step):
+            pair = sorted([code, code + step])
+            return pair[best_code([lsb_of(c) for c in pair], target)]
+        reach = code + step + (target - following) / ((following - value) * step)
+        code, value = code + step, following
+        if (reach - end) * step > 0.5 and code != end:
+            last = lsb_of(end)
+            if not crossed(last, target, step):
+                return end
+    return code
+
+
+def crossed(value, target, step):
+    return value >= target if step > 0 else value < target
 
 
 # DECODING

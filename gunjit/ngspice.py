@@ -3,27 +3,28 @@
 import os
 import re
 import subprocess
+import time
 
 import numpy as np
 
 from gunjit.measure import MeasurementError
 
+# The operating point must come from the clamped power-down state by Newton, gmin or source
+# stepping. A transient operating point is a fallback that can leave latches half-way.
 ERROR = re.compile(r"(^|\s)(error|fatal)\b|simulation interrupted|timestep too small|singular matrix"
-                   r"|no such vector|unknown subckt|could not find", re.IGNORECASE)
+                   r"|no such vector|unknown subckt|could not find|transient op started", re.IGNORECASE)
+
+
+PAUSE = re.compile(r"simulation interrupted\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     """ngspice stopped, or said something that voids the run."""
 
 
-SETTLING_OPTRAN = "optran 0 0 0 2n 300n 0"
-DEFAULT_OPTRAN = "optran 1 1 1 100n 10u 0"
-
-
 class Session:
-    def __init__(self, deck, log, settle=False):
+    def __init__(self, deck, log):
         self.workdir = os.path.dirname(os.path.abspath(deck))
-        self.settling = settle
         self.log = open(log, "w")
         self.count = 0
         self.process = subprocess.Popen(
@@ -32,15 +33,19 @@ class Session:
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
-        self.settle()
 
-    def command(self, text):
-        """Run one control command and return what it printed; any error ends the bench."""
+    def command(self, text, pausing=False):
+        """Run one control command and return what it printed; any error ends the bench.
+
+        A command that runs into a stop prints that the simulation was interrupted, which
+        is an error unless the caller set the stop.
+        """
         self.count += 1
         marker = f"@@done{self.count}"
         self.process.stdin.write(text + "\n" + f"echo {marker}\n")
         self.process.stdin.flush()
         self.log.write(f"> {text}\n")
+        begun = time.monotonic()
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -50,42 +55,34 @@ class Session:
         else:
             self.log.flush()
             raise SimulationError(f"ngspice ended during '{text}'")
+        self.log.write(f"# {time.monotonic() - begun:.1f} s\n")
         self.log.flush()
         for line in lines:
             if "->" in line and line.rstrip().endswith(text.strip()):
+                continue
+            if pausing and PAUSE.search(line):
                 continue
             if ERROR.search(line):
                 raise SimulationError(f"'{text}': {line.strip()}")
         return lines
 
-    def settle(self):
-        """The plain operating point of the lines and latches together fails at slow_cold, and
-        gmin and source stepping take minutes before they fail too. There a 300 ns settling
-        transient in 2 ns steps finds it in seconds, within microvolts of a 600 ns one. At
-        typ that transient failed in the decode deck, where the plain operating point works,
-        so it is used only where asked for. A reset forgets it, so it is given again.
-        """
-        if self.settling:
-            self.command(SETTLING_OPTRAN)
-
     def alter(self, **params):
         for name, value in params.items():
             self.command(f"alterparam {name}={value}")
         self.command("reset")
-        self.settle()
 
-    def tran(self, step, stop):
-        text = f"tran {step} {stop}"
-        try:
-            self.command(text)
-        except SimulationError as error:
-            # Either way of finding the operating point fails in some circuits where the
-            # other works, so a failed one is tried once the other way.
-            if "op failed" not in str(error):
-                raise
-            self.settling = not self.settling
-            self.command(SETTLING_OPTRAN if self.settling else DEFAULT_OPTRAN)
-            self.command(text)
+    def tran(self, step, stop, tmax):
+        self.command(f"tran {step} {stop} 0 {tmax}")
+
+    def start_paused(self, step, stop, tmax, pause):
+        """A transient that stops at the first time point past `pause`."""
+        self.command(f"stop when time > {pause:.6e}")
+        self.command(f"tran {step} {stop} 0 {tmax}", pausing=True)
+
+    def resume_paused(self, pause):
+        self.command("delete all")
+        self.command(f"stop when time > {pause:.6e}")
+        self.command("resume", pausing=True)
 
     def waveforms(self, path, vectors):
         """Write the vectors of the last analysis to a file and read them back as columns."""

@@ -218,11 +218,42 @@ def test_search_code_finds_the_nearest_code():
         return table[code]
 
     assert measure.search_code(lsb_of, 10.0) == 6
-    assert len(set(asked)) <= 5
+    assert asked[0] == 4 and set(asked) == {4, 5, 6}
     assert measure.search_code(lambda code: table[code], 9.7) == 5
+
+
+def test_search_code_centred_trim_asks_two_codes():
+    table = [7.0, 7.6, 8.2, 8.9, 9.6, 10.3, 11.0, 11.8]
+    asked = set()
+
+    def lsb_of(code):
+        asked.add(code)
+        return table[code]
+
+    assert measure.search_code(lsb_of, 10.0) == 5
+    assert asked == {4, 5}
+    assert measure.search_code(lambda code: table[code], 9.0) == 3
+
+
+def test_search_code_refuses_a_falling_trim():
+    with pytest.raises(MeasurementError):
+        measure.search_code(lambda code: 12.0 - code, 10.0)
 
 
 def test_search_code_at_both_ends():
     assert measure.search_code(lambda code: 12.0 + code, 10.0) == 0
     assert measure.search_code(lambda code: 2.0 + code, 10.0) == 7
 
+
+
+def test_search_code_jumps_to_the_last_code_when_the_target_lies_beyond_it():
+    table = [3.0, 4.0, 5.0, 6.0, 7.0, 7.5, 8.0, 8.5]
+    asked = set()
+
+    def lsb_of(code):
+        asked.add(code)
+        return table[code]
+
+    assert measure.search_code(lsb_of, 10.0) == 7
+    assert asked == {4, 5, 7}
+    assert measure.search_code(lambda code: 10.0 + table[code], 12.0) == 0
