@@ -11,13 +11,13 @@ vref ref_source 0 pulse(0 {vdd} 200n 50p 50p 4.95n 10n)
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 .save i(vdda) v(q0) v(q15)
-.tran 20p 280n 0 1n
+.tran 20p 250n 0 1n
 
 .control
 set num_threads=1
 run
-* three cycles warm the rails up, then five are averaged
-meas tran idd_avg avg i(vdda) from=230n to=280n
+* two cycles warm the rails up, then three are averaged
+meas tran idd_avg avg i(vdda) from=220n to=250n
 let idd_ma = -idd_avg * 1e3
 print idd_ma
 .endc

@@ -27,7 +27,18 @@ Delay lines
   stack 3.9 mV but leaked 141 nA. The stack is 20 um, with 25 mV of average drop at
   100 MHz (typ), identical in both lines.
 - **Operating point failed at slow_cold** and in one mismatch sample, with gmin and source
-  stepping. A `.nodeset` on the control nets, local rails and stage nodes fixed it.
+  stepping. A `.nodeset` on the control nets, local rails and stage nodes fixed it for a
+  while. The benches now start from the clamped power-down state instead (see Benches).
+- **Falling edge twice as slow as the rising edge.** The falling-path switches (1.6u/0.13u
+  PMOS, 1.2u/0.26u NMOS) were much weaker than the rising-path ones, so at slow_cold a
+  falling edge took about 360 ps a stage against 190 ps, and the low pulse of a 5 ns clock
+  was gone by tap 12. Latches 13 to 16 were never clocked again and the code stuck at 11
+  (decode 5.26 LSB). The falling-path switches are now 2u/0.13u and the falling-path
+  starvers twice as wide at half the length, which keeps their gate area and so the load
+  on the control nets. In a five-stage chain at code 4 with a 10 ns clock, rise and fall
+  are 133 and 145 ps at typ, 176 and 218 ps at slow_cold and 111 and 109 ps at fast_hot.
+  Switches as large as the rising-path ones (6u/0.2u and 3.1u/0.2u) balanced the stage too,
+  but slowed the rising edge from 131 to 195 ps at typ through the extra input load.
 
 Latches
 -------
@@ -100,6 +111,25 @@ Joining the blocks
 
 Benches
 -------
+
+- **Operating point by two methods.** The plain operating point of the awake macro needed
+  gmin stepping at typ (15 s) and failed every stepping method at slow_cold, and the
+  transient operating point that ngspice falls back to failed at typ with "timestep too
+  small". The first cut switched between the two. Every bench now takes the operating
+  point in power-down, where the lines, latches and bias are clamped, and releases pd at
+  1 ns. That point converges at every corner by gmin or source stepping (3.7 s at
+  slow_cold, 22 s at typ, 10 s at fast_hot), and a run that falls back to the transient
+  operating point fails.
+- **Reference gate with no capacitance.** With method=trap the bench's reference mirror
+  stopped with "timestep too small" at its gate node at slow_cold, when the release moved
+  the iref pin. The mirror's gate now carries a 10u/10u PMOS capacitor, as a distributed
+  reference would.
+- **reltol.** Against a run at reltol=2e-5, reltol=1e-4 (trap) puts the 16 thresholds of a
+  nominal macro within 0.35 ps rms (0.73 ps at worst) and the LSB within 0.05 ps, and
+  shows a DNL of 0.10 LSB where the finer run shows 0.05 LSB (typ, code 4). reltol=3e-4
+  doubles the threshold error and reltol=1e-3 gives a DNL of 1.5 LSB, so the benches keep
+  1e-4. Trap took 184 s where gear took 246 s for the same 234 ns (1828 against 2543
+  time points).
 
 - **ngspice limits its step to the print step.** `tran 1p 9n` ran with 1 ps steps and took
   two minutes for one edge through the macro. The benches print at 20 ps, which moved the
