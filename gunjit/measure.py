@@ -177,3 +177,60 @@ def settled_time(times, errors, limit=1.0):
     if first >= times.size:
         raise MeasurementError("the code never settled within the record")
     return float(times[first])
+
+
+# LATCH OFFSETS
+
+def zero_of_line(x0, y0, x1, y1):
+    """Where the straight line through two points crosses zero; the points must lie on either side."""
+    values = _finite_vector([x0, y0, x1, y1], "points", 4)
+    x0, y0, x1, y1 = values
+    if x0 == x1:
+        raise MeasurementError("both points lie at the same abscissa")
+    if not (y0 < 0 < y1 or y1 < 0 < y0):
+        raise MeasurementError(f"the points do not lie on either side of zero ({y0}, {y1})")
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def flip_index(bits):
+    """Index of the last 0 in bits ordered by rising lead, which must read 0...0 1...1 with both present."""
+    bits = list(bits)
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasurementError(f"decision {bit!r} is neither 0 nor 1")
+    if 1 not in bits or 0 not in bits:
+        raise MeasurementError(f"the latch does not flip within the bracket (decisions {bits})")
+    first_one = bits.index(1)
+    if any(bit == 0 for bit in bits[first_one:]):
+        raise MeasurementError(f"the decisions are not monotonic in the lead ({bits})")
+    return first_one - 1
+
+
+def flip_lead(leads, bits, responses, limit):
+    """Lead at which a comparator flips, from a few edges on either side of its flip.
+
+    responses[k][m] is the early differential output of edge k at readout time m, with the
+    readout times in rising order. The latest readout at which the two edges around the flip
+    lie on the side of zero that their decisions give, each within `limit` of zero, is used,
+    and every edge must rise with the lead there. The flip is the zero of the line through
+    the two edges.
+    """
+    leads = _finite_vector(leads, "leads", 2)
+    if np.any(np.diff(leads) <= 0):
+        raise MeasurementError("leads do not rise")
+    try:
+        responses = np.asarray(responses, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"responses: not numeric ({error})") from None
+    if responses.ndim != 2 or responses.shape[0] != leads.size or not np.all(np.isfinite(responses)):
+        raise MeasurementError(f"responses of shape {responses.shape} do not fit {leads.size} leads")
+    if len(bits) != leads.size:
+        raise MeasurementError("bits and leads differ in length")
+    low = flip_index(bits)
+    for readout in range(responses.shape[1] - 1, -1, -1):
+        below, above = responses[low, readout], responses[low + 1, readout]
+        if -limit < below < 0 < above < limit:
+            if np.any(np.diff(responses[:, readout]) < -0.01 * limit):
+                raise MeasurementError(f"the response does not rise with the lead ({responses[:, readout].tolist()})")
+            return zero_of_line(leads[low], below, leads[low + 1], above)
+    raise MeasurementError("no readout time has both edges around the flip within the limit and on their sides")

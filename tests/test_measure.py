@@ -226,3 +226,87 @@ def test_search_code_at_both_ends():
     assert measure.search_code(lambda code: 12.0 + code, 10.0) == 0
     assert measure.search_code(lambda code: 2.0 + code, 10.0) == 7
 
+
+
+# LATCH OFFSETS
+
+def test_zero_of_line_in_both_orders():
+    assert measure.zero_of_line(1e-12, -0.1, 5e-12, 0.3) == pytest.approx(2e-12, abs=1e-18)
+    assert measure.zero_of_line(5e-12, 0.3, 1e-12, -0.1) == pytest.approx(2e-12, abs=1e-18)
+    assert measure.zero_of_line(0.0, 0.2, 4e-12, -0.6) == pytest.approx(1e-12, abs=1e-18)
+
+
+def test_zero_of_line_needs_points_on_either_side():
+    with pytest.raises(MeasurementError):
+        measure.zero_of_line(0.0, 0.1, 1e-12, 0.3)
+    with pytest.raises(MeasurementError):
+        measure.zero_of_line(1e-12, -0.1, 1e-12, 0.3)
+    with pytest.raises(MeasurementError):
+        measure.zero_of_line(0.0, float("nan"), 1e-12, 0.3)
+
+
+def test_flip_index():
+    assert measure.flip_index([0, 0, 1, 1]) == 1
+    assert measure.flip_index([0, 1, 1, 1]) == 0
+    assert measure.flip_index([0, 0, 0, 1]) == 2
+
+
+def test_flip_index_without_a_flip_fails():
+    for bits in ([0, 0, 0, 0], [1, 1, 1, 1], [1, 1, 0, 0], [0, 1, 0, 1], [0, 0.5, 1], []):
+        with pytest.raises(MeasurementError):
+            measure.flip_index(bits)
+
+
+LEADS = np.array([-6.0, -2.0, 2.0, 6.0]) * 1e-12
+
+
+def linear_responses(offset, gain, readouts=(0.5, 1.0, 2.0)):
+    """Responses that grow with the readout time and saturate at +-1 V."""
+    return [[float(np.clip(gain * scale * (lead - offset), -1.0, 1.0)) for scale in readouts] for lead in LEADS]
+
+
+def test_flip_lead_known_offsets():
+    for offset in (-3.5e-12, 0.7e-12, 4.1e-12):
+        bits = [int(lead > offset) for lead in LEADS]
+        found = measure.flip_lead(LEADS, bits, linear_responses(offset, 0.03e12), 0.3)
+        assert found == pytest.approx(offset, abs=1e-16)
+
+
+def test_flip_lead_takes_the_latest_linear_readout():
+    # Saturation at the last readout would pull a two-point line off the flip.
+    responses = [[-0.06, -0.12, -1.0], [-0.01, -0.02, -0.04], [0.03, 0.06, 0.12], [0.07, 0.14, 1.0]]
+    found = measure.flip_lead(LEADS, [0, 0, 1, 1], responses, 0.3)
+    assert found == pytest.approx(-2e-12 + 4e-12 * 0.04 / 0.16, abs=1e-16)
+
+
+def test_flip_lead_rejects_a_sign_against_the_decision():
+    responses = linear_responses(0.7e-12, 0.03e12)
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [0, 1, 1, 1], responses, 0.3)
+
+
+def test_flip_lead_rejects_a_falling_response():
+    responses = [[-0.05], [-0.2], [0.1], [0.2]]
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [0, 0, 1, 1], responses, 0.3)
+
+
+def test_flip_lead_rejects_a_latch_that_never_flips():
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [1, 1, 1, 1], linear_responses(-9e-12, 0.03e12), 0.3)
+
+
+def test_flip_lead_rejects_falling_leads_and_garbled_responses():
+    responses = linear_responses(0.7e-12, 0.03e12)
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS[::-1], [0, 0, 1, 1], responses, 0.3)
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [0, 0, 1, 1], responses[:3], 0.3)
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [0, 0, 1, 1], [["x"]] * 4, 0.3)
+
+
+def test_flip_lead_fails_when_every_readout_is_saturated():
+    responses = [[-1.0], [-1.0], [1.0], [1.0]]
+    with pytest.raises(MeasurementError):
+        measure.flip_lead(LEADS, [0, 0, 1, 1], responses, 0.3)
