@@ -2,8 +2,6 @@
 
 import os
 
-import numpy as np
-
 from gunjit import bench, latch, measure
 
 START = 2e-9
