@@ -1,4 +1,4 @@
-"""Latch time offsets from the comparators' early differential output, a transient or two a sample."""
+"""Latch time offsets from the comparators' early differential output, two transients a sample."""
 
 import numpy as np
 
@@ -6,9 +6,12 @@ from gunjit import bench, measure
 
 WARM_EDGE = 0.2e-9
 PERIOD = 4e-9
-LEADS = np.array([-10.0, -5.0, 0.0, 5.0, 10.0]) * 1e-12     # of c over r at the sources
+LEADS = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])               # steps of a row of leads of c over r
+COARSE = 5e-12                                              # step of the first row
+FINE = 1e-12                                                # step of the row around a found flip
 SHIFT = 20e-12                                              # moves the row for a cell that did not flip
-READOUTS = np.arange(20e-12, 400e-12, 10e-12)               # after each r pin crossing
+PASSES = 4
+READOUTS = np.arange(20e-12, 1000e-12, 10e-12)              # after each r pin crossing
 LINEAR = 0.25                                               # of the supply, for out_p - out_m
 SETTLED = 1.5e-9                                            # q is read this long after the r pin crossing
 MAX_STEP = "200p"
@@ -27,21 +30,22 @@ def stop_time():
     return edge_times()[-1] + SETTLED + 0.5e-9
 
 
-def offset_deck(corner, shifts):
+def offset_deck(corner):
     """Every latch cell driven by its own pair of stages and decided at its own row of rising leads.
 
     Each tap is driven by one stage and loaded by the next stage and its latch, with the stage
     fed from a 40 ps source behind 500 ohm. The stages run from a bias block of their own at
     code 4. A first edge is decided and thrown away, because the first decision after the
-    operating point was wrong in some cells.
+    operating point was wrong in some cells. Cell i is decided at the source leads
+    centre{i} + step{i} * LEADS, after a warm-up edge at the first of them.
     """
     lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".option method=gear reltol=1e-4",
+             ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
              "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
-    for i, shift in enumerate(shifts, start=1):
-        row = LEADS + shift
-        cut_leads = [f"{lead:.4e}" for lead in [row[0], *row]]
+    for i in range(1, bench.TAPS + 1):
+        cut_leads = [f"(centre{i}+step{i}*({lead:g}))" for lead in [LEADS[0], *LEADS]]
         for side, leads in (("c", cut_leads), ("r", ["0"] * len(cut_leads))):
             source = bench.pwl(bench.clock_points(WARM_EDGE, PERIOD, leads))
             lines += [f"v{side}{i} {side}_source{i} 0 {source}",
@@ -85,32 +89,54 @@ def cell_edges(columns, index, vdd):
 def latch_offsets(corner, decision_times=False):
     """The lead of c over r, at the latch pins, at which each latch flips from 0 to 1, in seconds.
 
-    A cell whose flip lies outside its row of leads is decided again with the row moved
-    towards it. With decision_times, the slower decision of the two edges around each flip
-    is returned as well.
+    Every cell is first decided at leads 5 ps apart. A cell that flips within its row is
+    decided again at leads 1 ps apart around the flip found, where out_p - out_m stays
+    small until the pair locks, and the second figure is kept. A cell that does not flip
+    within its row is decided again with the row moved towards its flip. With
+    decision_times, the slower decision of the two edges around each flip is returned as
+    well.
     """
-    shifts = np.zeros(bench.TAPS)
+    centres = np.zeros(bench.TAPS)
+    steps = np.full(bench.TAPS, COARSE)
     offsets = np.full(bench.TAPS, np.nan)
     slowest = np.full(bench.TAPS, np.nan)
-    for attempt in range(2):
-        with bench.start(corner, f"latches{attempt}", offset_deck(corner, shifts)) as session:
+    with bench.start(corner, "latches", offset_deck(corner)) as session:
+        for attempt in range(PASSES):
+            pending = np.nonzero(np.isnan(offsets))[0]
+            if pending.size == 0:
+                break
+            parameters = {}
+            for index in range(bench.TAPS):
+                parameters[f"centre{index + 1}"] = f"{centres[index]:.6e}"
+                parameters[f"step{index + 1}"] = f"{steps[index]:.3e}"
+            session.alter(**parameters)
             session.tran(bench.STEP, f"{stop_time():.4e} 0 {MAX_STEP}")
             columns = session.waveforms(f"latches{attempt}.txt", saves())
-        outside = []
-        for index in np.nonzero(np.isnan(offsets))[0]:
-            leads, bits, responses, decisions = cell_edges(columns, index, corner.vdd)
-            if attempt == 0 and (all(bit == 0 for bit in bits) or all(bit == 1 for bit in bits)):
-                shifts[index] = SHIFT if bits[0] == 0 else -SHIFT
-                outside.append(index)
-                continue
-            try:
-                offsets[index] = measure.flip_lead(leads, bits, responses, LINEAR * corner.vdd)
-            except measure.MeasurementError as error:
-                raise measure.MeasurementError(f"latch {index}: {error}") from None
-            low = measure.flip_index(bits)
-            slowest[index] = max(decisions[low], decisions[low + 1])
-        if not outside:
-            break
+            for index in pending:
+                leads, bits, responses, decisions = cell_edges(columns, index, corner.vdd)
+                if all(bit == bits[0] for bit in bits):
+                    if steps[index] == FINE:
+                        raise measure.MeasurementError(f"latch {index}: no flip within 2 ps of the one found "
+                                                       f"at {centres[index] * 1e12:.2f} ps (decisions {bits})")
+                    centres[index] += SHIFT if bits[0] == 0 else -SHIFT
+                    continue
+                try:
+                    flip = measure.flip_lead(leads, bits, responses, LINEAR * corner.vdd)
+                except measure.MeasurementError as error:
+                    raise measure.MeasurementError(f"latch {index}: {error}") from None
+                if steps[index] == COARSE:
+                    # the row is set at the sources, so the skew of this edge's stages is taken off
+                    middle = LEADS.size // 2
+                    skew = leads[middle] - (centres[index] + COARSE * LEADS[middle])
+                    centres[index] = flip - skew
+                    steps[index] = FINE
+                    continue
+                offsets[index] = flip
+                low = measure.flip_index(bits)
+                slowest[index] = max(decisions[low], decisions[low + 1])
+    if np.any(np.isnan(offsets)):
+        missing = np.nonzero(np.isnan(offsets))[0].tolist()
+        raise measure.MeasurementError(f"latches {missing} did not flip within {PASSES} transients")
     if decision_times:
         return offsets, slowest
     return offsets

@@ -213,7 +213,8 @@ def flip_lead(leads, bits, responses, limit):
     readout times in rising order. The latest readout at which the two edges around the flip
     lie on the side of zero that their decisions give, each within `limit` of zero, is used,
     and every edge must rise with the lead there. The flip is the zero of the line through
-    the two edges.
+    the two edges. Where no readout qualifies and one of the two edges is still within a
+    tenth of the other when the other leaves the limit, that edge is taken as the flip.
     """
     leads = _finite_vector(leads, "leads", 2)
     if np.any(np.diff(leads) <= 0):
@@ -233,4 +234,10 @@ def flip_lead(leads, bits, responses, limit):
             if np.any(np.diff(responses[:, readout]) < -0.01 * limit):
                 raise MeasurementError(f"the response does not rise with the lead ({responses[:, readout].tolist()})")
             return zero_of_line(leads[low], below, leads[low + 1], above)
+    # An edge still within a tenth of its neighbour when the neighbour leaves the limit is
+    # balanced on the flip itself.
+    for edge, other in ((low, low + 1), (low + 1, low)):
+        left = np.nonzero(np.abs(responses[other]) >= limit)[0]
+        if left.size and abs(responses[edge, left[0]]) < 0.1 * abs(responses[other, left[0]]):
+            return float(leads[edge])
     raise MeasurementError("no readout time has both edges around the flip within the limit and on their sides")

@@ -310,3 +310,11 @@ def test_flip_lead_fails_when_every_readout_is_saturated():
     responses = [[-1.0], [-1.0], [1.0], [1.0]]
     with pytest.raises(MeasurementError):
         measure.flip_lead(LEADS, [0, 0, 1, 1], responses, 0.3)
+
+
+def test_flip_lead_takes_an_edge_balanced_on_the_flip():
+    # The third edge has not resolved when its neighbours have saturated.
+    responses = [[-0.05, -1.0], [-0.02, -0.8], [-0.01, -0.02], [0.03, 0.9]]
+    assert measure.flip_lead(LEADS, [0, 0, 1, 1], responses, 0.3) == pytest.approx(2e-12, abs=1e-18)
+    assert measure.flip_lead(LEADS, [0, 1, 1, 1], [[-0.5, -1.0], [0.01, 0.02], [0.03, 0.8], [0.05, 1.0]],
+                             0.3) == pytest.approx(-2e-12, abs=1e-18)
