@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer lsb wake power leak linearity clean
+.PHONY: test unit signoff transfer lsb wake power leak linearity latch clean
 
 test: unit signoff
 
@@ -25,7 +25,7 @@ transfer:
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
 
-lsb wake power leak linearity:
+lsb wake power leak linearity latch:
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
 
 clean:

@@ -43,6 +43,29 @@ Latches
   The steady figure from 145 ns on is 46.7 nA (fast_hot).
 - **Bench faults.** In ngspice `.control`, `let x = a > b` is read as a redirect to a file,
   so every code read 0 (use `gt`).
+- **Offset sigma stays near 1.7 ps.** One-device gate offsets at typ gave 0.12 to
+  0.17 ps/mV for the tap-buffer NMOS, the input pair and the cross-coupled PMOS alike,
+  because every device's mismatch current acts until the pair locks. Wider devices ran at
+  a higher gm/I and longer ones locked later, so no size change gained more than about
+  10 %, and all-long sizes (L = 0.25 to 0.3 um) doubled the sigma to 3.6 ps. A 6 um tail,
+  a weak buffer PMOS and an equalizer took the estimate from 2.07 to 1.71 ps. The 0.7 ps
+  budget is not met.
+- **Decisions against the previous one.** A trial with long devices and no equalizer,
+  decided at rising leads 1.6 ns apart, read 1, 0, 1, 0 at leads 3.5 ps apart (typ). An
+  NMOS across node_p and node_m, on while ref_b is high, cleared it.
+- **Offset from one row of leads was up to 0.9 ps off.** Reading out_p - out_m at leads
+  5 ps apart put the flip 0.41 ps above the bisection on average, with 0.29 ps of spread
+  (typ, one sample), because the zero of out_p - out_m drifts as the pair regenerates. A
+  second row 1 ps apart around the first estimate brought the spread to 0.15 ps.
+- **A cell balanced on its flip.** In the 1 ps row one edge lay within a few fs of the
+  flip, and out_p - out_m stayed at -23 mV up to 400 ps while q later went high, so no
+  readout fitted. Such an edge is now taken as the flip.
+- **A mismatch sample's flip outside the row.** A row of +-6 ps missed one cell of a
+  sample (typ). The first row is now +-10 ps and a cell outside it is tried again 20 ps
+  further on.
+- **Timestep too small with every cell on its flip.** A bisection transient with all
+  sixteen cells at their final leads stopped at "trouble with node reference_gate" (typ).
+  The check bisection took the skew from its last step instead.
 
 Bias generator
 --------------

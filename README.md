@@ -73,7 +73,8 @@ spec/table.md in build/signoff/gunjit/ is the record of each CI run.
 |---|---|---|
 | lsb | the macro at zero offset, trim codes 0 to 7, one edge each | lsb |
 | decode | trim search, then 36 offsets from 1 to 18 LSB at a 5 ns period | decode_typ, decode |
-| linearity | trim search and tap delays, then the 16 latch offsets by bisection, 30 samples | dnl, inl, inl_stretch |
+| linearity | trim search and tap delays, then the 16 latch offsets (gunjit/latch.py), 30 samples | dnl, inl, inl_stretch |
+| latch | the 16 latch offsets of one sample, their sigma and worst, and the time taken | none (design figures) |
 | wake | trim search, then power-down release at 20 ns with a 100 MHz clock, offsets of 15.1 and 16.9 LSB alternating | wake |
 | leak | power-down with both clocks running, current of each block | pd_current |
 | power | 100 MHz, 20 cycles, cut leading by 9.5 LSB | supply_current |
