@@ -8,33 +8,28 @@ Xrail_clamp rail pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u      ; pulls every inn
 Xdecap vssa rail vssa vssa sg13_lv_nmos w=2u l=2u
 
 * TAP BUFFERS
-Xcut_n cut_b c vssa vssa sg13_lv_nmos w=4u l=0.3u       ; sigma Vth 3.6 mV, 0.12 ps/mV on the tap ramp
-Xcut_p cut_b c rail rail sg13_lv_pmos w=0.6u l=0.13u     ; weak, so cut_b falls early and fast
-Xref_n ref_b r vssa vssa sg13_lv_nmos w=4u l=0.3u       ; sigma Vth 3.6 mV, 0.12 ps/mV on the tap ramp
-Xref_p ref_b r rail rail sg13_lv_pmos w=0.6u l=0.13u     ; weak, so ref_b falls early and fast
+Xcut_n cut_b c vssa vssa sg13_lv_nmos w=3u l=0.2u      ; sigma Vth 5 mV
+Xcut_p cut_b c rail rail sg13_lv_pmos w=3u l=0.13u
+Xref_n ref_b r vssa vssa sg13_lv_nmos w=3u l=0.2u      ; sigma Vth 5 mV
+Xref_p ref_b r rail rail sg13_lv_pmos w=3u l=0.13u
 
 * CLOCK DUMMY ON CUT
-Xdummy_tail rail cut_b rail rail sg13_lv_pmos w=6u l=0.13u
+Xdummy_tail rail cut_b rail rail sg13_lv_pmos w=2u l=0.13u
 Xdummy_reset_p vssa cut_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xdummy_reset_m vssa cut_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xdummy_equalize vssa cut_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * STRONGARM
-* Evaluates while ref_b is low. Every device's mismatch acts until the pair locks, so the
-* devices are sized for speed: a wider or longer pair lowered sigma Vth less than it slowed
-* the decision. The inner nodes are equalized in precharge, so that no trace of the last
-* decision is left, but not reset, because a reset there let the latch pair decide after
-* the input edges had settled.
-Xtail tail ref_b rail rail sg13_lv_pmos w=6u l=0.13u        ; strong, for an early start
-Xinput_p node_p cut_b tail rail sg13_lv_pmos w=2u l=0.2u     ; 0.15 ps/mV, 0.5 ps
-Xinput_m node_m ref_b tail rail sg13_lv_pmos w=2u l=0.2u     ; 0.15 ps/mV, 0.5 ps
-Xcross_pp out_p out_m node_p rail sg13_lv_pmos w=1u l=0.13u  ; 0.15 ps/mV, 0.9 ps, the largest share
-Xcross_pm out_m out_p node_m rail sg13_lv_pmos w=1u l=0.13u  ; 0.15 ps/mV, 0.9 ps, the largest share
+* Evaluates while ref_b is low. The inner nodes node_p and node_m are not reset, because
+* a reset there let the latch pair decide after the input edges had settled.
+Xtail tail ref_b rail rail sg13_lv_pmos w=2u l=0.13u
+Xinput_p node_p cut_b tail rail sg13_lv_pmos w=2u l=0.2u
+Xinput_m node_m ref_b tail rail sg13_lv_pmos w=2u l=0.2u
+Xcross_pp out_p out_m node_p rail sg13_lv_pmos w=1u l=0.13u
+Xcross_pm out_m out_p node_m rail sg13_lv_pmos w=1u l=0.13u
 Xcross_np out_p out_m vssa vssa sg13_lv_nmos w=0.6u l=0.13u
 Xcross_nm out_m out_p vssa vssa sg13_lv_nmos w=0.6u l=0.13u
 Xreset_p out_p ref_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xreset_m out_m ref_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xequalize node_p ref_b node_m vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT INVERTERS
 Xset_n set_b out_p vssa vssa sg13_lv_nmos w=0.3u l=0.13u
