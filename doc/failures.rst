@@ -43,13 +43,14 @@ Latches
   The steady figure from 145 ns on is 46.7 nA (fast_hot).
 - **Bench faults.** In ngspice `.control`, `let x = a > b` is read as a redirect to a file,
   so every code read 0 (use `gt`).
-- **Offset sigma stays near 1.7 ps.** One-device gate offsets at typ gave 0.12 to
-  0.17 ps/mV for the tap-buffer NMOS, the input pair and the cross-coupled PMOS alike,
+- **Resizing did not lower the offset sigma.** One-device gate offsets at typ gave 0.10
+  to 0.20 ps/mV for the tap-buffer NMOS, the input pair and the cross-coupled PMOS alike,
   because every device's mismatch current acts until the pair locks. Wider devices ran at
-  a higher gm/I and longer ones locked later, so no size change gained more than about
-  10 %, and all-long sizes (L = 0.25 to 0.3 um) doubled the sigma to 3.6 ps. A 6 um tail,
-  a weak buffer PMOS and an equalizer took the estimate from 2.07 to 1.71 ps. The 0.7 ps
-  budget is not met.
+  a higher gm/I and longer ones locked later, and all-long sizes (L = 0.25 to 0.3 um) gave
+  3.6 ps. A 6 um tail, a weak buffer PMOS, a 4/0.3 buffer NMOS and an equalizer took the
+  gate-offset estimate from 2.07 to 1.71 ps, but eight fixed-seed samples of that cell gave
+  2.17 ps against 1.67 ps for two samples of the first cut, measured alike (typ). The
+  first-cut sizes stay, and the 0.7 ps budget is not met.
 - **Decisions against the previous one.** A trial with long devices and no equalizer,
   decided at rising leads 1.6 ns apart, read 1, 0, 1, 0 at leads 3.5 ps apart (typ). An
   NMOS across node_p and node_m, on while ref_b is high, cleared it.

@@ -5,24 +5,23 @@ Each of the sixteen cells in gj_latches takes one cut tap (c) and one ref tap (r
 holds q high when the cut edge arrived first. Both taps drive identical inverting
 buffers. The buffered ref tap (ref_b) clocks a PMOS-input StrongARM and is also its
 in- input, and the buffered cut tap (cut_b) is its in+ input. cut_b carries a dummy
-load equal to the comparator's clock input (tail, both output resets and the
-equalizer), so both lines see the same tap load. Two output inverters feed a NAND SR
-latch, which holds the decision through precharge, and an output inverter drives q.
-All cells share one local rail behind two stacked 3 um headers, and q is clamped to
-vssa outside that rail in power-down.
+load equal to the comparator's clock input (tail and both output resets), so both lines
+see the same tap load. Two output inverters feed a NAND SR latch, which holds the
+decision through precharge, and an output inverter drives q. All cells share one local
+rail behind two stacked 3 um headers, and q is clamped to vssa outside that rail in
+power-down.
 
-While ref_b is high the comparator is in precharge: out_p and out_m are held at vssa
-and node_p and node_m are shorted together. When r rises, ref_b falls and turns the
-tail on. The input that fell first has passed more charge by the time the latch pair
-regenerates, and that side wins.
+While ref_b is high, out_p and out_m are held at vssa. When r rises, ref_b falls and
+turns the tail on. The input that fell first has passed more charge by the time the
+latch pair regenerates, and that side wins.
 
-Sizing
-------
+Mismatch budget
+---------------
 
 A device's share of the time offset is its sigma Vth times the shift that one millivolt
-at its gate gives the flip. That shift was measured for every device group at typ, one
-device at a time, with a 5 mV gate offset in one cell of the offset fixture. The table
-gives the figures of the cell as drawn.
+at its gate gives the flip. The shift was measured at typ for one device at a time, with
+a 5 mV gate offset in one cell of the offset fixture, against an unchanged cell of the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -32,65 +31,76 @@ gives the figures of the cell as drawn.
      - sigma Vth (mV)
      - Shift (ps/mV)
      - Share (ps)
-   * - tap buffer NMOS, two
-     - 4/0.3
-     - 3.6
-     - 0.12
-     - 0.43 each
-   * - input pair
+   * - tap buffer NMOS (cut, ref)
+     - 3/0.2
+     - 5.0
+     - 0.10, 0.12
+     - 0.52, 0.60
+   * - input pair (in+, in-)
      - 2/0.2
      - 3.5
-     - 0.15
-     - 0.52 each
+     - 0.20, 0.17
+     - 0.71, 0.59
    * - cross-coupled PMOS
      - 1/0.13
      - 6.1
-     - 0.15
-     - 0.89 each
+     - 0.17
+     - 1.03 each
    * - cross-coupled NMOS
      - 0.6/0.13
      - 14.0
-     - 0.021
-     - 0.29 each
+     - 0.032
+     - 0.45 each
    * - output resets
      - 0.3/0.13
      - 19.7
-     - 0.017
-     - 0.34 each
-   * - tap buffer PMOS, tail, equalizer, output inverters
+     - 0.018
+     - 0.36 each
+   * - tap buffer PMOS, tail, output inverters
      - 
      - 
      - below 0.01
-     - below 0.1
+     - below 0.05
    * - total (root sum of squares)
      - 
      - 
      - 
-     - 1.71
+     - 2.07
 
-The input pair turns about 6.6 mV into 1 ps (0.15 ps/mV), and the tap ramp at the
-buffer threshold gives about 8.3 mV/ps. The kit's length mismatch (about 2 nm) is not
-in the table.
+The input pair turns about 5 mV into 1 ps (0.19 ps/mV), and the tap ramp at the buffer
+threshold gives about 9 mV/ps. The kit also draws width, length and mobility mismatch
+(2 nm of length, 4 nm of width, 0.5 % and 0.33 % of mobility over the square root of the
+area in um2), which this table leaves out.
 
-The shares barely move with size, because every device's mismatch current acts from
-the tail's turn-on until the pair locks, about 100 ps later, while the lead only adds a
-charge of its on-current times the lead. A device's share is therefore its sigma Vth
-times gm/I times that time. A wider device has a lower sigma Vth but runs at a higher
-gm/I, and a longer one slows the lock. Every such change was measured and none gained
-more than about 10 %. What did help:
+Resizing
+--------
 
-- a tail three times wider (6 um), so the pair locks sooner;
-- a weak buffer PMOS (0.6 um), so the buffered edges fall early and fast, which also
-  takes load off the tap;
-- an equalizer across node_p and node_m in precharge, which clears the last decision. A
-  trial with longer devices and no equalizer decided against its previous decision at
-  leads of several ps with edges 1.6 ns apart. In the trials with longer devices the
-  equalizer also lowered the input pair's share by 40 %, and in the cell as drawn its
-  gain is within the spread of the runs.
+Every device's mismatch current acts from the tail's turn-on until the pair locks, about
+100 ps later, while the lead adds only a charge of the on-current times the lead. A
+device's share is therefore about its sigma Vth times gm/I times that time. A wider device
+has a lower sigma Vth but runs at a higher gm/I, and a longer one locks later. The shifts
+confirm it:
 
-The 0.7 ps budget is not reached. The two tap buffers alone give 0.61 ps at the tap
-ramps that the lines deliver, and the comparator adds about 1.5 ps. Reaching the budget
-needs a cell that compares the edges before a regenerative stage, or steeper taps.
+- a cross-coupled PMOS pair of 2/0.13 went from 0.15 to 0.22 ps/mV, and one of 0.5/0.13
+  stayed at 0.16 ps/mV, so its share hardly moved either way;
+- all matched devices at L = 0.25 to 0.3 um doubled every shift, to 3.6 ps in all;
+- a 6 um tail, a 0.6 um buffer PMOS, a 4/0.3 buffer NMOS and an NMOS equalizing node_p
+  and node_m in precharge brought the gate-offset total to 1.71 ps;
+- clocking the comparator from the first inverter of three-inverter buffers, so that the
+  reset has let go before the inputs move, cut the comparator's shares by 20 to 40 %, but
+  the added inverters gave back most of it (1.57 ps in all).
+
+The resized cell of the third line did not hold up in the mismatch run. Eight fixed-seed
+samples at typ gave a sigma of 2.17 ps, where two samples of the first cut, measured the
+same way, gave 1.67 ps. The gate-offset budget leaves out the kit's width, length and
+mobility mismatch, which fall hardest on the narrow 0.13 um devices and the weak buffer
+PMOS of the resized cell. The cell therefore keeps its first-cut sizes.
+
+The 0.7 ps budget is out of reach of resizing. The two tap buffers alone give 0.8 ps at
+the tap ramps that the lines deliver, and the comparator adds about 1.9 ps. Reaching the
+budget needs a comparator that holds the input difference for the whole regeneration
+(a preamplifier ahead of the latch pair), a clock separate from the in- input, or steeper
+taps.
 
 Offset measurement
 ------------------
@@ -109,8 +119,9 @@ The first transient places the leads 5 ps apart. Its estimate is up to about 1 p
 because the zero of out_p - out_m drifts while the pair regenerates and the edge nearer
 to the flip is still small when the other has saturated. The second transient decides
 each cell again at leads 1 ps apart around that estimate, where both edges stay small
-until late, and its figure is kept. A cell that does not flip within its first row is
-moved by 20 ps and tried again, up to four transients in all.
+until late, and its figure is kept. An edge still within a tenth of its neighbour when the
+neighbour saturates is balanced on the flip and is taken as the flip. A cell that does not
+flip within its first row is moved by 20 ps and tried again, up to four transients in all.
 
 The measurement fails, naming the cell, when the decisions do not read 0 and then 1 along
 the leads, when the response falls with the lead, when no readout suits, or when a cell
