@@ -81,7 +81,7 @@ def burst_edges():
     return [burst_edge(burst) + cycle * PERIOD for burst in range(BURSTS) for cycle in range(BURST)]
 
 
-def clock_points(edges, leads, high="0.5"):
+def clock_points(edges, leads, high="0.5", period=PERIOD):
     """Rising edges at the given times, each ahead by its lead, high for `high` of a period.
 
     Leads may be parameter names, so one deck serves every offset. `high` is one fraction
@@ -91,7 +91,7 @@ def clock_points(edges, leads, high="0.5"):
     points = [(0, 0)]
     for edge, lead, high in zip(edges, leads, highs):
         rise = f"{edge:.6e}-{lead}"
-        fall = f"{rise}+{high}*{PERIOD:.6e}"
+        fall = f"{rise}+{high}*{period:.6e}"
         points += [(rise, 0), (f"{rise}+{EDGE}", "vdd"), (fall, "vdd"), (f"{fall}+{EDGE}", 0)]
     return points
 
