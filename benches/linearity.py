@@ -4,12 +4,18 @@ import os
 
 from gunjit import bench, latch, measure
 
+# The stage delays of each code come from the first edge after the bias has settled, which
+# costs a quarter of a steady burst and pays for the 30 samples. Against the third edge of a
+# burst, that edge moved the nominal LSB by 0.45 % at typ and the thresholds by 0.35 ps rms,
+# the size of the simulator's own error at reltol=1e-4.
+WARM_UP_EDGES = 0
+
 
 def main():
     corner = bench.Corner()
-    deck = bench.lines_deck(corner, "lines", bench.tap_saves(""))
+    deck = bench.lines_deck(corner, "lines", bench.tap_saves(""), edges=bench.burst_edges(WARM_UP_EDGES))
     with bench.start(corner, "lines", deck) as session:
-        best, lsb_by_code, delays = bench.trim_search(session, corner, prefix="")
+        best, lsb_by_code, delays = bench.trim_search(session, corner, prefix="", measured=WARM_UP_EDGES)
     offsets = latch.latch_offsets(corner)
 
     ladder = measure.thresholds(*delays[best], offsets)

@@ -24,7 +24,6 @@ RELEASE = 1e-9
 SETTLE = 200e-9        # release to the first edge
 PERIOD = 10e-9         # 100 MHz reference clock
 MEASURED_EDGE = 2      # edges 0 and 1 of a burst warm the rails up
-BURST = MEASURED_EDGE + 1
 QUIET = 60e-9          # trim change to the next burst, for the bias to settle
 LINE_SPAN = 4.5e-9     # the longest pin to tap 16 delay, slow_cold included
 BURSTS = 5             # the most codes a trim search measures
@@ -65,20 +64,20 @@ def edge_time(cycle, first=FIRST_EDGE):
     return first + cycle * PERIOD
 
 
-def pause_time(burst):
+def pause_time(burst, measured=MEASURED_EDGE):
     """When the trim is changed for a burst: once the measured edge of the one before has
     passed the last tap. The last falling edge then runs down the lines while the bias
     settles."""
-    return burst_edge(burst) - QUIET
+    return burst_edge(burst, measured) - QUIET
 
 
-def burst_edge(burst):
-    """First rising edge of a burst."""
-    return FIRST_EDGE + burst * (MEASURED_EDGE * PERIOD + LINE_SPAN + QUIET)
+def burst_edge(burst, measured=MEASURED_EDGE):
+    """First rising edge of a burst whose edge number `measured` is the one measured."""
+    return FIRST_EDGE + burst * (measured * PERIOD + LINE_SPAN + QUIET)
 
 
-def burst_edges():
-    return [burst_edge(burst) + cycle * PERIOD for burst in range(BURSTS) for cycle in range(BURST)]
+def burst_edges(measured=MEASURED_EDGE):
+    return [burst_edge(burst, measured) + cycle * PERIOD for burst in range(BURSTS) for cycle in range(measured + 1)]
 
 
 def clock_points(edges, leads, high="0.5", period=PERIOD):
@@ -238,11 +237,11 @@ def read_codes(columns, corner, edges):
     return codes
 
 
-def trim_search(session, corner, prefix="xdut.xcore."):
+def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
     """LSB and tap delays by trim code, one burst a code; the best code is the one nearest 10 ps.
 
-    The deck must start at code 4, the search's first code. The run is left paused after
-    the last burst measured.
+    The deck must start at code 4, the search's first code, and carry bursts of `measured`
+    warm-up edges and the measured one. The run is left paused after the last burst.
     """
     delays, lsb = {}, {}
     order = []
@@ -256,14 +255,14 @@ def trim_search(session, corner, prefix="xdut.xcore."):
         if burst == 0:
             if code != 4:
                 raise measure.MeasurementError(f"the search starts at code {code}, the deck at code 4")
-            session.start_paused(PRINT_STEP, f"{burst_edge(BURSTS):.6e}", TMAX, pause_time(1))
+            session.start_paused(PRINT_STEP, f"{burst_edge(BURSTS, measured):.6e}", TMAX, pause_time(1, measured))
         else:
             for pin, level in code_parameters(code).items():
                 session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
-            session.resume_paused(pause_time(burst + 1))
+            session.resume_paused(pause_time(burst + 1, measured))
         order.append(code)
         columns = session.waveforms(f"taps_code{code}.txt", tap_saves(prefix))
-        edge = burst_edge(burst) + MEASURED_EDGE * PERIOD
+        edge = burst_edge(burst, measured) + measured * PERIOD
         delays[code] = tap_delays(columns, corner, edge, prefix)
         lsb[code] = measure.lsb_fit(measure.thresholds(*delays[code]))
         return lsb[code]

@@ -14,7 +14,7 @@ PASSES = 4
 READOUTS = np.arange(20e-12, 1000e-12, 10e-12)              # after each r pin crossing
 LINEAR = 0.25                                               # of the supply, for out_p - out_m
 SETTLED = 1.5e-9                                            # q is read this long after the r pin crossing
-MAX_STEP = bench.TMAX
+MAX_STEP = "200p"
 
 
 def cells():
