@@ -48,16 +48,20 @@ Latches
   because every device's mismatch current acts until the pair locks. Wider devices ran at
   a higher gm/I and longer ones locked later, and all-long sizes (L = 0.25 to 0.3 um) gave
   3.6 ps. A 6 um tail, a weak buffer PMOS, a 4/0.3 buffer NMOS and an equalizer took the
-  gate-offset estimate from 2.07 to 1.71 ps, but eight fixed-seed samples of that cell gave
-  2.17 ps against 1.67 ps for two samples of the first cut, measured alike (typ). The
-  first-cut sizes stay, and the 0.7 ps budget is not met.
+  gate-offset estimate from 2.07 to 1.71 ps, but sample 1 by bisection gave 1.97 ps for
+  both cells (typ). The first-cut sizes stay, and the 0.7 ps budget is not met.
 - **Decisions against the previous one.** A trial with long devices and no equalizer,
   decided at rising leads 1.6 ns apart, read 1, 0, 1, 0 at leads 3.5 ps apart (typ). An
   NMOS across node_p and node_m, on while ref_b is high, cleared it.
 - **Offset from one row of leads was up to 0.9 ps off.** Reading out_p - out_m at leads
   5 ps apart put the flip 0.41 ps above the bisection on average, with 0.29 ps of spread
-  (typ, one sample), because the zero of out_p - out_m drifts as the pair regenerates. A
-  second row 1 ps apart around the first estimate brought the spread to 0.15 ps.
+  (typ, one sample of the resized cell), because the zero of out_p - out_m drifts as the
+  pair regenerates. A second row 1 ps apart around the first estimate brought the spread
+  to 0.15 ps.
+- **Offsets read low against bisection.** The two-row measurement still reads the sigma
+  5 to 17 % below bisection, with up to 1.0 ps on one cell (typ). Its edges follow each
+  other at rising leads 4 ns apart, while each bisection edge follows a warm-up edge at its
+  own lead, so the cells' memory of the previous decision enters differently. Not fixed.
 - **A cell balanced on its flip.** In the 1 ps row one edge lay within a few fs of the
   flip, and out_p - out_m stayed at -23 mV up to 400 ps while q later went high, so no
   readout fitted. Such an edge is now taken as the flip.

@@ -90,11 +90,13 @@ confirm it:
   reset has let go before the inputs move, cut the comparator's shares by 20 to 40 %, but
   the added inverters gave back most of it (1.57 ps in all).
 
-The resized cell of the third line did not hold up in the mismatch run. Eight fixed-seed
-samples at typ gave a sigma of 2.17 ps, where two samples of the first cut, measured the
-same way, gave 1.67 ps. The gate-offset budget leaves out the kit's width, length and
-mobility mismatch, which fall hardest on the narrow 0.13 um devices and the weak buffer
-PMOS of the resized cell. The cell therefore keeps its first-cut sizes.
+The resized cell of the third line showed no gain in the mismatch run. By bisection,
+sample 1 gave a sigma of 1.97 ps for both cells. The offset measurement below gave 2.17 ps
+over eight samples of the resized cell and 1.67 ps over two of the first cut, but it reads
+the first cut 17 % low against bisection and the resized cell 5 to 11 % low, so it cannot
+rank them. The gate-offset budget leaves out the kit's width, length and mobility
+mismatch, which fall hardest on the narrow 0.13 um devices and on the weak buffer PMOS of
+the resized cell. The cell keeps its first-cut sizes.
 
 The 0.7 ps budget is out of reach of resizing. The two tap buffers alone give 0.8 ps at
 the tap ramps that the lines deliver, and the comparator adds about 1.9 ps. Reaching the
