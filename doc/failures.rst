@@ -59,7 +59,7 @@ Latches
   pair regenerates. A second row 1 ps apart around the first estimate brought the spread
   to 0.15 ps.
 - **Offsets read low against bisection.** The two-row measurement still reads the sigma
-  5 to 17 % below bisection, with up to 1.0 ps on one cell (typ). Its edges follow each
+  5 to 17 % below bisection, with up to 1.1 ps on one cell (typ, two samples of each cell). Its edges follow each
   other at rising leads 4 ns apart, while each bisection edge follows a warm-up edge at its
   own lead, so the cells' memory of the previous decision enters differently. Not fixed.
 - **A cell balanced on its flip.** In the 1 ps row one edge lay within a few fs of the
@@ -68,6 +68,9 @@ Latches
 - **A mismatch sample's flip outside the row.** A row of +-6 ps missed one cell of a
   sample (typ). The first row is now +-10 ps and a cell outside it is tried again 20 ps
   further on.
+- **Timestep too small on a warm-up edge at the flip.** The first-cut cell at slow_cold
+  stopped at "trouble with node iref" 0.97 ns into the second transient, whose warm-up
+  edges sat within 2 ps of each flip. The warm-up edge now comes 10 ps below the row.
 - **Timestep too small with every cell on its flip.** A bisection transient with all
   sixteen cells at their final leads stopped at "trouble with node reference_gate" (typ).
   The check bisection took the skew from its last step instead.

@@ -93,7 +93,7 @@ confirm it:
 The resized cell of the third line showed no gain in the mismatch run. By bisection,
 sample 1 gave a sigma of 1.97 ps for both cells. The offset measurement below gave 2.17 ps
 over eight samples of the resized cell and 1.67 ps over two of the first cut, but it reads
-the first cut 17 % low against bisection and the resized cell 5 to 11 % low, so it cannot
+the first cut 8 to 17 % low against bisection and the resized cell 5 to 11 % low, so it cannot
 rank them. The gate-offset budget leaves out the kit's width, length and mobility
 mismatch, which fall hardest on the narrow 0.13 um devices and on the weak buffer PMOS of
 the resized cell. The cell keeps its first-cut sizes.
@@ -132,4 +132,42 @@ has not flipped within 2 ps of its first estimate or within four transients.
 Results
 -------
 
-RESULTS
+All figures are schematic simulations at typ unless named. Times are wall-clock seconds
+of one core on a machine whose 8 cores carried a load of 6 to 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - offset sigma, first-cut cell
+     - 1.97 ps over 6 samples (96 offsets)
+     - signoff sim latch, 30 samples asked, stopped after 6 for time
+   * - worst offset, first-cut cell
+     - 6.48 ps (mean 1.33 ps, worst from the mean 5.15 ps)
+     - the same run
+   * - time per sample
+     - 222 to 314 s for two transients
+     - the same run
+   * - bisection of the same fixture
+     - 678 s (13 transients)
+     - sample 2, resized cell
+   * - two-row offsets against bisection, first cut
+     - mean -0.16 and +0.16 ps, spread 0.38 and 0.25 ps, worst 1.02 and 0.75 ps, sigma 17
+       and 8 % low
+     - samples 1 and 2
+   * - two-row offsets against bisection, resized cell
+     - mean +0.40 and +0.50 ps, spread 0.15 and 0.36 ps, worst 0.65 and 1.14 ps, sigma
+       5 and 11 % low
+     - samples 1 and 2
+   * - slowest decision within 1 ps of the flip, first cut
+     - 1.09 ns (nominal offset 1.45 ps)
+     - signoff sim latch at slow_cold, no mismatch
+   * - decision 0.07 ps from the flip, resized cell
+     - 1.37 ns, growing by 110 to 150 ps an e-fold nearer the flip
+     - slow_cold, one edge a cell at 16 leads around the flip
+
+The bisection decides each cell at one lead a transient, after a warm-up edge at the same
+lead and 10 ns apart, and takes 11 transients to reach 0.02 ps. The target of about one
+core-minute a sample is not met.

@@ -10,6 +10,7 @@ LEADS = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])               # steps of a row of 
 COARSE = 5e-12                                              # step of the first row
 FINE = 1e-12                                                # step of the row around a found flip
 SHIFT = 20e-12                                              # moves the row for a cell that did not flip
+WARM_AWAY = 10e-12                                          # keeps the warm-up edge off the flip
 PASSES = 4
 READOUTS = np.arange(20e-12, 1000e-12, 10e-12)              # after each r pin crossing
 LINEAR = 0.25                                               # of the supply, for out_p - out_m
@@ -37,7 +38,9 @@ def offset_deck(corner):
     fed from a 40 ps source behind 500 ohm. The stages run from a bias block of their own at
     code 4. A first edge is decided and thrown away, because the first decision after the
     operating point was wrong in some cells. Cell i is decided at the source leads
-    centre{i} + step{i} * LEADS, after a warm-up edge at the first of them.
+    centre{i} + step{i} * LEADS, after a warm-up edge 10 ps below the first of them. A
+    warm-up edge on the flip itself left the simulator stuck on "timestep too small" at
+    slow_cold.
     """
     lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
@@ -45,7 +48,8 @@ def offset_deck(corner):
              ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
              "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
     for i in range(1, bench.TAPS + 1):
-        cut_leads = [f"(centre{i}+step{i}*({lead:g}))" for lead in [LEADS[0], *LEADS]]
+        warm = f"(centre{i}+step{i}*({LEADS[0]:g})-{WARM_AWAY:.1e})"
+        cut_leads = [warm] + [f"(centre{i}+step{i}*({lead:g}))" for lead in LEADS]
         for side, leads in (("c", cut_leads), ("r", ["0"] * len(cut_leads))):
             source = bench.pwl(bench.clock_points(WARM_EDGE, PERIOD, leads))
             lines += [f"v{side}{i} {side}_source{i} 0 {source}",
