@@ -93,15 +93,15 @@ def cell_edges(columns, index, vdd):
     return leads, bits, responses, decisions
 
 
-def latch_offsets(corner, decision_times=False):
+def latch_offsets(corner, decision_times=False, refine=True):
     """The lead of c over r, at the latch pins, at which each latch flips from 0 to 1, in seconds.
 
     Every cell is first decided at leads 5 ps apart. A cell that flips within its row is
     decided again at leads 1 ps apart around the flip found, where out_p - out_m stays
-    small until the pair locks, and the second figure is kept. A cell that does not flip
-    within its row is decided again with the row moved towards its flip. With
-    decision_times, the slower decision of the two edges around each flip is returned as
-    well.
+    small until the pair locks, and the second figure is kept. Without refine, the first
+    figure is kept. A cell that does not flip within its row is decided again with the row
+    moved towards its flip. With decision_times, the slower decision of the two edges
+    around each flip is returned as well.
     """
     centres = np.zeros(bench.TAPS)
     steps = np.full(bench.TAPS, COARSE)
@@ -131,7 +131,7 @@ def latch_offsets(corner, decision_times=False):
                     flip = measure.flip_lead(leads, bits, responses, LINEAR * corner.vdd)
                 except measure.MeasurementError as error:
                     raise measure.MeasurementError(f"latch {index}: {error}") from None
-                if steps[index] == COARSE:
+                if steps[index] == COARSE and refine:
                     # the row is set at the sources, so the skew of this edge's stages is taken off
                     middle = LEADS.size // 2
                     skew = leads[middle] - (centres[index] + COARSE * LEADS[middle])
