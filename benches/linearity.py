@@ -16,8 +16,9 @@ def main():
     deck = bench.lines_deck(corner, "lines", bench.tap_saves(""), edges=bench.burst_edges(WARM_UP_EDGES))
     with bench.start(corner, "lines", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, prefix="", measured=WARM_UP_EDGES)
-    # The rows of leads 5 ps apart place each offset within 0.3 ps rms of the rows 1 ps
-    # apart, against an offset sigma of about 2 ps, at half the cost.
+    # The rows of leads 5 ps apart read each offset 0.41 ps high on average, which DNL and INL
+    # do not see, with a spread of 0.29 ps about that against the rows 1 ps apart, and an
+    # offset sigma of about 2 ps. They take half the time.
     offsets = latch.latch_offsets(corner, refine=False)
 
     ladder = measure.thresholds(*delays[best], offsets)
