@@ -29,17 +29,17 @@ xinputs_alone cut ref pd_alone in_s_alone in_f_alone vdd_gates vssa gj_inputs
 rpd_alone pd_source pd_alone 500
 
 .save i(vdda) i(vdd_bias) i(vdd_core) i(vdd_gates)
-.tran 20p 582n 0 1n
+.tran 20p 482n 0 1n
 
 .control
 set num_threads=1
 run
-* the current settles within about 150 ns of pd, so the window starts 300 ns after it
-meas tran ipd_avg avg i(vdda) from=482n to=582n
-meas tran early_avg avg i(vdda) from=282n to=382n
-meas tran bias_avg avg i(vdd_bias) from=482n to=582n
-meas tran core_avg avg i(vdd_core) from=482n to=582n
-meas tran gates_avg avg i(vdd_gates) from=482n to=582n
+* the window starts 200 ns after pd, and an earlier one shows whether it has settled
+meas tran ipd_avg avg i(vdda) from=382n to=482n
+meas tran early_avg avg i(vdda) from=232n to=332n
+meas tran bias_avg avg i(vdd_bias) from=382n to=482n
+meas tran core_avg avg i(vdd_core) from=382n to=482n
+meas tran gates_avg avg i(vdd_gates) from=382n to=482n
 let ipd_na = -ipd_avg * 1e9
 let early_na = -early_avg * 1e9
 let bias_na = -bias_avg * 1e9
