@@ -121,6 +121,6 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
        of a 100 MHz clock.
      - serious
      - Stages of about 150 ps (typ) are accepted, and the LSB is still 10 ps. The benches
-       read each latch just before the next ref edge reaches it. The sequencer must sample
-       late enough at slow_cold. Not built yet.
-     - decode, wake; sequencer not built yet
+       read every q at the falling ref edge at the pin, where the sequencer will capture
+       it (row 15).
+     - decode, decode_duty, wake; sequencer not built yet

@@ -4,7 +4,7 @@ import numpy as np
 
 from gunjit import bench, measure
 
-WARM_EDGE = 100e-9                                          # pd is released at 1 ns, the bias settles
+WARM_EDGE = 0.2e-9
 PERIOD = 4e-9
 LEADS = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])               # steps of a row of leads of c over r
 COARSE = 5e-12                                              # step of the first row
@@ -36,9 +36,11 @@ def offset_deck(corner):
 
     Each tap is driven by one stage and loaded by the next stage and its latch, with the stage
     fed from a 40 ps source behind 500 ohm. The stages run from a bias block of their own at
-    code 4. The fixture starts from the clamped power-down state, releases pd at 1 ns and
-    waits for the bias. A first edge is decided and thrown away, because the first decision
-    after the operating point was wrong in some cells. Cell i is decided at the source leads
+    code 4. Unlike the macro's benches, the fixture starts from its operating point awake.
+    Released from power-down, its bias was still moving the stage delays by 150 ps an edge
+    100 ns later, which no row of leads can follow. The fixture has no local rails, and its
+    operating point converges by gmin stepping. A first edge is decided and thrown away,
+    because the first decision after the operating point was wrong in some cells. Cell i is decided at the source leads
     centre{i} + step{i} * LEADS, after a warm-up edge 10 ps below the first of them. A
     warm-up edge on the flip itself left the simulator stuck on "timestep too small" at
     slow_cold.
@@ -46,9 +48,7 @@ def offset_deck(corner):
     lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
-             f"vpd pd_source 0 {bench.pwl(bench.release_points())}",
-             "rpd pd_source pd 500",
-             "xbias iref vssa vssa vdda pd vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
+             "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
     for i in range(1, bench.TAPS + 1):
         warm = f"(centre{i}+step{i}*({LEADS[0]:g})-{WARM_AWAY:.1e})"
         cut_leads = [warm] + [f"(centre{i}+step{i}*({lead:g}))" for lead in LEADS]
@@ -57,11 +57,11 @@ def offset_deck(corner):
                                                   period=PERIOD))
             lines += [f"v{side}{i} {side}_source{i} 0 {source}",
                       f"r{side}{i} {side}_source{i} {side}_in{i} 500",
-                      f"x{side}{i}_drive {side}_in{i} {side}{i} vbn_s vbp_s pd vdda vssa vssa gj_slow_stage",
-                      f"x{side}{i}_load {side}{i} {side}_end{i} vbn_s vbp_s pd vdda vssa vssa gj_slow_stage"]
+                      f"x{side}{i}_drive {side}_in{i} {side}{i} vbn_s vbp_s vssa vdda vssa vssa gj_slow_stage",
+                      f"x{side}{i}_load {side}{i} {side}_end{i} vbn_s vbp_s vssa vdda vssa vssa gj_slow_stage"]
     taps = " ".join(f"c{i}" for i in range(1, 17)) + " " + " ".join(f"r{i}" for i in range(1, 17))
     q = " ".join(f"q{i}" for i in range(bench.TAPS))
-    lines.append(f"xlatches {taps} pd {q} vdda vssa gj_latches")
+    lines.append(f"xlatches {taps} vssa {q} vdda vssa gj_latches")
     lines += [f"xflop{i} q{i} vdda vssa flop_input" for i in range(bench.TAPS)]
     lines += [".save " + " ".join(saves()), ".end", ""]
     return "\n".join(lines)
