@@ -1,9 +1,10 @@
 # gunjit: benches, measurement tests and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer lsb wake power leak linearity clean
+.PHONY: test unit signoff transfer lsb wake power leak linearity layout layout-png clean
 
 test: unit signoff
 
@@ -27,6 +28,17 @@ transfer:
 
 lsb wake power leak linearity:
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
+
+# The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
+# import of the kit writes under TMPDIR, so every run gets its own.
+layout: build/layout/gj_core.gds
+
+build/layout/gj_core.gds: layout/gj_core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/gj_core.py
+
+layout-png: build/layout/gj_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
 
 clean:
 	rm -rf build

@@ -11,14 +11,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 # DEVICE SIZES
 # name: (kind, w, l, ng), as in the schematic
 STAGE = {
-    "p_starve1": ("pmos", "24u", "0.25u", 4),
-    "p_switch1": ("pmos", "1.6u", "0.13u", 2),
+    "p_starve1": ("pmos", "48u", "0.13u", 8),
+    "p_switch1": ("pmos", "2u", "0.13u", 2),
     "n_switch1": ("nmos", "3.1u", "0.2u", 2),
     "n_starve1": ("nmos", "8u", "0.5u", 2),
     "p_starve2": ("pmos", "24u", "0.25u", 4),
     "p_switch2": ("pmos", "6u", "0.2u", 2),
-    "n_switch2": ("nmos", "1.2u", "0.26u", 2),
-    "n_starve2": ("nmos", "8u", "0.5u", 2),
+    "n_switch2": ("nmos", "2u", "0.13u", 2),
+    "n_starve2": ("nmos", "16u", "0.25u", 4),
     "n_hold_mid": ("nmos", "0.3u", "0.13u", 1),
     "n_hold_out": ("nmos", "0.3u", "0.13u", 1),
 }
@@ -285,17 +285,16 @@ class Device:
         # strapped columns
         for index, column in enumerate(self.columns):
             net = even_net if index % 2 == 0 else odd_net
-            half.rect("Metal1", x + column - 0.08, y, x + column + 0.08, y + top, net)
             if index % 2 == 0:
-                half.rect("Metal1", x + column - 0.08, y + top, x + column + 0.08, y + top + 0.2, net)
+                half.rect("Metal1", x + column - 0.08, y, x + column + 0.08, y + top + 0.2, net)
             else:
-                half.rect("Metal1", x + column - 0.08, y - 0.60, x + column + 0.08, y, net)
+                half.rect("Metal1", x + column - 0.08, y - 0.60, x + column + 0.08, y + top, net)
         half.rect("Metal1", x + self.columns[0] - 0.15, y + top + 0.20, x + self.width + 0.65, y + top + 0.50, even_net)
         odd = self.columns[1::2]
         half.rect("Metal1", x + odd[0] - 0.15, y - 0.90, x + self.width + 0.65, y - 0.60, odd_net)
 
         # gate strap and contact
-        bar_top = min(-0.15, self.poly_bottom + 0.03)
+        bar_top = max(-0.15, self.poly_bottom + 0.03)
         half.rect("GatPoly", x - 0.52, y - 0.48, x + self.gates[-1].right, y + bar_top)
         half.rect("Cont", x - 0.45, y - 0.395, x - 0.29, y - 0.235)
         half.rect("Metal1", x - 0.52, y - 0.515, x - 0.22, y - 0.115, gate_net)
@@ -321,9 +320,9 @@ class Tie:
         net = self.nets[0]
         half.rect("Activ", x, y, x + self.width, y + self.height)
         for cy in (0.2, 0.6, 1.0):
-            for cx in (0.2, 0.6):
+            for cx in (0.2, self.width - 0.2):
                 half.rect("Cont", x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
-        half.rect("Metal1", x + 0.1, y + 0.1, x + 0.7, y + self.height - 0.1, net)
+        half.rect("Metal1", x + 0.05, y + 0.05, x + 0.75, y + self.height - 0.05, net)
         half.rect("Metal1", x + 0.1, y + self.height - 0.1, x + 0.4, y + self.height + 0.2, net)
         half.rect("Metal1", x + 0.1, y + self.height + 0.2, x + self.width + 0.65, y + self.height + 0.5, net)
 
@@ -333,7 +332,7 @@ def strip_tie(half, x0, x1, y, net, kind):
     half.rect("Activ", x0, y - 0.18, x1, y + 0.18)
     if kind == "p":
         half.rect("pSD", x0 - 0.1, y - 0.28, x1 + 0.1, y + 0.28)
-    count = int((x1 - x0 - 0.3) // 0.4)
+    count = int((x1 - x0 - 0.38) // 0.4)
     for i in range(count + 1):
         cx = x0 + 0.15 + 0.08 + i * 0.4
         half.rect("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
@@ -456,6 +455,8 @@ SWITCHES_N = [("pd_n", "pd_b", "vssa", "pd"), ("rail_n1", "vss_mid", "vssa", "pd
 def headers_p(cells):
     entries = [("well_tie", "vdda"), ("lane",), ("lane",), ("lane",)]
     for cell in cells:
+        if cell % 4 == 1 and cell not in (1, 9):
+            entries.append(("well_tie", "vdda"))
         entries += [(f"header_top.{cell}", "vdda", f"rail_mid.{cell}", "pd"),
                     (f"header_bottom.{cell}", "rail", f"rail_mid.{cell}", "pd")]
     return entries
@@ -534,10 +535,10 @@ def target(side, row, net, pin_side, unit_kind):
     strips = {
         "SP": {side.rail: "vddl", side.vbp: "vbp", "vdda": "vdda", "pd": "pd2"},
         "SN": {f"{side.line}.vssl": "vssl", side.vbn: "vbn", "pd": "pd", "vssa": "vssa"},
-        "LN": {"pd": "pd_latch", "vssa": "vssa", f"{side.line}.vssl": "ln_b"},
+        "LN": {"pd": "pd_latch", "vssa": "vssa", f"{side.line}.vssl": "ln_b", "xlatches.rail": "ln_b"},
         "LP": {side.rail: "lp_a", "vdda": "lp_a", "pd": "lp_b", "xlatches.rail": "rail"},
     }[row]
-    if net in strips and not (row == "LP" and net == "xlatches.rail" and unit_kind == "end"):
+    if net in strips:
         return "strip", strips[net]
     return "channel", "SC" if row in ("SP", "SN") else "LC"
 
@@ -654,11 +655,12 @@ def route(board, rows, taps, pitch):
 
     def clear(x, low, high, net, pad=None):
         for other_x, other_low, other_high, other in risers:
-            if other != net and abs(other_x - x) < 0.499 and low < other_high + 0.5 and other_low < high + 0.5:
+            near = abs(other_x - x) < 0.499 and (other != net or abs(other_x - x) > 0.001)
+            if near and low < other_high + 0.5 and other_low < high + 0.5:
                 return False
         if pad is not None:
             for other_x, other_y, other in pads:
-                if other != net and abs(other_x - x) < 0.499 and abs(other_y - pad) < 0.71:
+                if abs(other_x - x) < 0.499 and abs(other_y - pad) < 0.71:
                     return False
         return True
 
@@ -708,10 +710,7 @@ def route(board, rows, taps, pitch):
     for net, lanes in bridges.items():
         upper = track_y["LC"](tracks["cut", "LC", net])
         lower = -track_y["LC"](tracks["ref", "LC", net])
-        x = next((lane for lane in lanes if clear(lane, lower, upper, net)), None)
-        if x is None:
-            print("no clear lane for", net)
-            x = lanes[0]
+        x = next((lane for lane in lanes if clear(lane, lower, upper, net)), lanes[0])
         chosen[net] = x
         risers.append((x, lower, upper, net))
     for pin in order:
@@ -741,8 +740,6 @@ def route(board, rows, taps, pitch):
         top_half.riser(x, lower, upper, net)
         for goal in (upper, lower):
             top_half.rect("Via2", x - 0.095, goal - 0.095, x + 0.095, goal + 0.095)
-        if net == "xlatches.rail":
-            top_half.via("Via3", x, 0.0, "Metal3", "Metal4", net)
         spans["cut", "LC", net].append(x)
         spans["ref", "LC", net].append(x)
 
@@ -750,7 +747,7 @@ def route(board, rows, taps, pitch):
     for (half, channel, net), xs in spans.items():
         level = track_y[channel](tracks[half, channel, net])
         halves[half].rect("Metal2", min(xs) - 0.145, level - 0.1, max(xs) + 0.145, level + 0.1, net)
-    return y, strip_y, strip_use, spans, tracks, halves, kinds
+    return y, strip_y, strip_use, spans, tracks, halves, kinds, risers
 
 
 def clusters(xs, reach):
@@ -774,7 +771,7 @@ def free_spots(start, stop, taken, step=0.5):
 
 
 def finish(board, rows, taps, pitch):
-    y, strip_y, strip_use, spans, tracks, halves, kinds = route(board, rows, taps, pitch)
+    y, strip_y, strip_use, spans, tracks, halves, kinds, risers = route(board, rows, taps, pitch)
     side_of = {side.half: side for side in SIDES}
     left = min(member.items[0][1] for members in rows.values() for member in members if member.items) - 1.5
     right = max(member.right for members in rows.values() for member in members) + 1.0
@@ -796,7 +793,7 @@ def finish(board, rows, taps, pitch):
         for name, net in full.items():
             level, width = strip_y[name], widths.get(name, 0.6)
             area.rect("Metal4", west, level - width / 2, east, level + width / 2, net)
-            strips[net].append((half, name, level))
+            strips[net].append((half, name, level, "both"))
         for (owner, name, net), xs in strip_use.items():
             if owner != half or name in full or name == "rail":
                 continue
@@ -806,10 +803,10 @@ def finish(board, rows, taps, pitch):
                 if net in ("pd", "vdda", "vssa"):
                     low = min(low, west) if group[0] < 0 else low
                     high = max(high, east) if group[0] > 0 else high
-                    strips[net].append((half, name, level))
+                    strips[net].append((half, name, level, "left" if group[0] < 0 else "right"))
                 else:
-                    # a dummy unit's local rail reaches the line's own strip through Metal5
-                    goal = strip_y["vddl" if name == "lp_a" else "vssl"]
+                    # a local strip reaches its net's long strip through Metal5
+                    goal = 0.0 if net == "xlatches.rail" else strip_y["vddl" if name == "lp_a" else "vssl"]
                     spot = (min(group) + max(group)) / 2
                     area.via("Via4", spot, level, "Metal4", "Metal5", net)
                     area.via("Via4", spot, goal, "Metal4", "Metal5", net)
@@ -819,9 +816,10 @@ def finish(board, rows, taps, pitch):
     board.rect("Metal4", rail_start, -0.4, east, 0.4, "xlatches.rail")
 
     # METAL5 JOINS AT BOTH ENDS
-    for spines in (spine_left, spine_right):
+    for end, spines in (("left", spine_left), ("right", spine_right)):
         for x, net in zip(spines, ("pd", "vssa", "vdda")):
-            levels = sorted({(1 if half == "cut" else -1) * level for half, name, level in strips[net]})
+            levels = sorted({(1 if half == "cut" else -1) * level for half, name, level, reach in strips[net]
+                             if reach in (end, "both")})
             board.rect("Metal5", x - 0.2, levels[0] - 0.3, x + 0.2, levels[-1] + 0.3, net)
             for level in levels:
                 board.rect("Via4", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
@@ -837,17 +835,13 @@ def finish(board, rows, taps, pitch):
                 if device.nets[0] == side.rail:
                     area.stack(x - 0.37, y["ntie"], "Metal4", side.rail)
         strip_tie(area, left + 0.5, right - 0.5, y["ptap"], "vssa", "p")
-        taken = [x for half_, row, net, x, dy, pin_side, where in []]
-        for row, pin_side in (("LN", "a"), ("SN", "b")):
-            for member in rows[half, row]:
-                for device, x in member.items:
-                    taken += [x + dx for key, (dx, dy) in device.pins().items() if key != "g"]
-        taken += list(taps.values())
+        level = side.sign * y["ptap"]
+        taken = [x for x, low, high, net in risers if low - 0.8 < level < high + 0.8]
         for x in free_spots(left + 1.0, right - 1.0, taken):
             area.stack(x, y["ptap"], "Metal4", "vssa")
     top = halves["cut"]
-    first = unit_first("cut", "LP", 1).items[0][1] - 0.6
-    last = unit_first("cut", "LP", UNITS - 2).right
+    first = min(rows[half, "LP"][1].items[0][1] for half in ("cut", "ref")) - 0.6
+    last = rows["cut", "LP"][UNITS - 2].right
     strip_tie(top, first, last, 0.0, "xlatches.rail", "n")
     for member in rows["cut", "LP"][1:UNITS - 1]:
         for device, x in member.items:
@@ -865,8 +859,7 @@ def finish(board, rows, taps, pitch):
             member = rows[half, "LP"][unit]
             pmos = [(device, x) for device, x in member.items if not isinstance(device, Device) or device.kind == "pmos"]
             area.rect("NWell", pmos[0][1] - 0.9, 0.95, pmos[-1][1] + pmos[-1][0].width + 0.9, lp_top)
-    top.rect("NWell", unit_first("cut", "LP", 1).items[0][1] - 0.9, -lp_top,
-             unit_first("cut", "LP", UNITS - 2).right + 0.6, lp_top)
+    top.rect("NWell", first - 0.3, -lp_top, last + 0.6, lp_top)
     headers = rows["cut", "LP"][UNITS]
     top.rect("NWell", headers.items[0][1] - 0.9, -lp_top, headers.right + 0.3, lp_top)
 
