@@ -31,13 +31,11 @@ lsb wake power leak linearity:
 
 # The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
 # import of the kit writes under TMPDIR, so every run gets its own.
-layout: build/layout/gj_core.gds
-
-build/layout/gj_core.gds: layout/gj_core.py
+layout:
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/gj_core.py
 
-layout-png: build/layout/gj_core.gds
+layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
 
 clean:
