@@ -189,8 +189,7 @@ class Board:
                     grown = box_a.enlarged(space, space)
                     for j in range(i + 1, len(members)):
                         net_b, box_b = items[members[j]]
-                        if net_a != net_b and grown.overlaps(box_b) and not grown.touches(box_b) or (
-                                net_a != net_b and box_a.overlaps(box_b)):
+                        if net_a != net_b and grown.overlaps(box_b):
                             found.add((layer, *sorted((net_a, net_b)), round(box_a.center().x, 2),
                                        round(box_a.center().y, 2)))
         return sorted(found)
@@ -261,11 +260,8 @@ class Device:
         self.extent = self.width + GAP    # advance of the row cursor
 
     def pins(self):
-        """Pin positions in device coordinates: even side, odd side, gate."""
-        even = (self.width + 0.50, self.height + 0.35)
-        odd = (self.columns[1], -0.75)
-        gate = (-0.37, -0.315)
-        return {"a": even, "b": odd, "g": gate}
+        """Height of each strap's vias above the Activ: even side, odd side, gate."""
+        return {"a": self.height + 0.35, "b": -0.75, "g": -0.315}
 
     def choices(self, side):
         """Places along a strap where its via may sit, preferred first."""
@@ -311,7 +307,7 @@ class Tie:
         self.extent = self.width + GAP
 
     def pins(self):
-        return {"a": (self.width + 0.50, self.height + 0.35)}
+        return {"a": self.height + 0.35}
 
     def choices(self, side):
         return [self.width + 0.50]
@@ -369,7 +365,7 @@ class Row:
 
     def pins(self):
         for device, x in self.items:
-            for side, (dx, dy) in device.pins().items():
+            for side, dy in device.pins().items():
                 net = device.nets["abg".index(side)]
                 yield net, [x + choice for choice in device.choices(side)], dy, side
 
@@ -453,7 +449,7 @@ SWITCHES_N = [("pd_n", "pd_b", "vssa", "pd"), ("rail_n1", "vss_mid", "vssa", "pd
 
 
 def headers_p(cells):
-    entries = [("well_tie", "vdda"), ("lane",), ("lane",), ("lane",)]
+    entries = [("well_tie", "vdda")]
     for cell in cells:
         if cell % 4 == 1 and cell not in (1, 9):
             entries.append(("well_tie", "vdda"))
@@ -543,7 +539,7 @@ def target(side, row, net, pin_side, unit_kind):
     return "channel", "SC" if row in ("SP", "SN") else "LC"
 
 
-def draw(board, rows, taps, pitch):
+def plan(board, rows, taps, pitch):
     # ROW HEIGHTS AND CHANNELS
     kinds = {}
     for (half, row), members in rows.items():
@@ -631,13 +627,12 @@ def draw(board, rows, taps, pitch):
                "ln_b": y["LN"] + 2.2, "vssa": y["ptap"], "vbn": y["SN"] + 0.9, "pd": y["SN"] + 2.0,
                "vssl": y["SN"] + 3.2, "vbp": y["SP"] + 0.9, "pd2": y["SP"] + 2.0, "vdda": y["SP"] + 3.2,
                "vddl": y["ntie"]}
-    return pins, tracks, bridges, y, strip_y, kinds
+    return pins, tracks, bridges, y, strip_y
 
 
-def route(board, rows, taps, pitch):
-    pins, tracks, bridges, y, strip_y, kinds = draw(board, rows, taps, pitch)
+def wire(board, rows, taps, pitch):
+    pins, tracks, bridges, y, strip_y = plan(board, rows, taps, pitch)
     halves = {side.half: Half(board, side.sign) for side in SIDES}
-    side_of = {side.half: side for side in SIDES}
     track_y = {channel: lambda index, channel=channel: y[channel] + index * TRACK for channel in ("SC", "LC")}
     spans = defaultdict(list)     # (half, channel, net): [x]
     strip_use = defaultdict(list)  # (half, strip, net): [x]
@@ -747,7 +742,7 @@ def route(board, rows, taps, pitch):
     for (half, channel, net), xs in spans.items():
         level = track_y[channel](tracks[half, channel, net])
         halves[half].rect("Metal2", min(xs) - 0.145, level - 0.1, max(xs) + 0.145, level + 0.1, net)
-    return y, strip_y, strip_use, spans, tracks, halves, kinds, risers
+    return y, strip_y, strip_use, spans, tracks, halves, risers
 
 
 def clusters(xs, reach):
@@ -771,8 +766,7 @@ def free_spots(start, stop, taken, step=0.5):
 
 
 def finish(board, rows, taps, pitch):
-    y, strip_y, strip_use, spans, tracks, halves, kinds, risers = route(board, rows, taps, pitch)
-    side_of = {side.half: side for side in SIDES}
+    y, strip_y, strip_use, spans, tracks, halves, risers = wire(board, rows, taps, pitch)
     left = min(member.items[0][1] for members in rows.values() for member in members if member.items) - 1.5
     right = max(member.right for members in rows.values() for member in members) + 1.0
     spine_left = [left - 1.0 * i for i in range(3)]
@@ -881,19 +875,14 @@ def finish(board, rows, taps, pitch):
                 level = y["LC"] + tracks[half, "LC", net] * TRACK
                 board.label("Metal2", net, (min(xs) + max(xs)) / 2, (1 if half == "cut" else -1) * level)
                 break
-    return y
 
 
 def main():
     board, rows, taps, pitch = build()
-    y = finish(board, rows, taps, pitch)
+    finish(board, rows, taps, pitch)
     problems = board.shorts()
-    seen = set()
-    for problem in problems:
-        kind = (problem[0],) + tuple("".join("#" if c.isdigit() else c for c in net) for net in problem[1:3])
-        if kind not in seen:
-            seen.add(kind)
-            print("too close:", *problem)
+    for problem in problems[:20]:
+        print("too close:", *problem)
     box = board.top.dbbox()
     print(f"pitch {pitch:.2f} um, core {box.width():.1f} x {box.height():.1f} um")
     os.makedirs("build/layout", exist_ok=True)
