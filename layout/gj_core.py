@@ -126,6 +126,7 @@ DUMMY_N = [{"cut_n": ("n_input", "vssl", "dummy", "tap"), "lane": ("lane",)}.get
            for entry in LATCH_N["cut"]]
 UNITS = 18
 GAP = 1.40                 # Activ to Activ between devices of a row
+TIGHT_GAP = 0.75           # the same in the latch rows
 LANE = 0.50                # pitch of Metal3 verticals
 TRACK = 0.45               # pitch of Metal2 tracks
 
@@ -238,7 +239,7 @@ class Half:
 class Device:
     """One PCell with its fingers strapped: even columns on top, odd columns and gate below."""
 
-    def __init__(self, board, name, size, nets):
+    def __init__(self, board, name, size, nets, tight=False):
         self.name = name
         self.kind, w, l, ng = size
         self.cell = board.pcell(self.kind, w, l, ng)
@@ -257,7 +258,10 @@ class Device:
             if (box.left, box.right) not in [(g.left, g.right) for g in self.gates]:
                 self.gates.append(box)
         self.poly_bottom = min(g.bottom for g in self.gates)
-        self.extent = self.width + GAP    # advance of the row cursor
+        # A tight device keeps its strap vias over its own columns, so that its neighbour can
+        # sit closer.
+        self.reach = -0.15 if tight else 0.50
+        self.extent = self.width + (TIGHT_GAP if tight else GAP)
 
     def pins(self):
         """Height of each strap's vias above the Activ: even side, odd side, gate."""
@@ -266,10 +270,10 @@ class Device:
     def choices(self, side):
         """Places along a strap where its via may sit, preferred first."""
         if side == "a":
-            low, high = self.columns[0], self.width + 0.50
+            low, high = self.columns[0], self.width + self.reach
             return [snap(high - 0.05 * i) for i in range(int((high - low) / 0.05) + 1)]
         if side == "b":
-            low, high = self.columns[1], self.width + 0.50
+            low, high = self.columns[1], self.width + self.reach
             return [snap(low + 0.05 * i) for i in range(int((high - low) / 0.05) + 1)]
         return [-0.37]
 
@@ -285,9 +289,10 @@ class Device:
                 half.rect("Metal1", x + column - 0.08, y, x + column + 0.08, y + top + 0.2, net)
             else:
                 half.rect("Metal1", x + column - 0.08, y - 0.60, x + column + 0.08, y + top, net)
-        half.rect("Metal1", x + self.columns[0] - 0.15, y + top + 0.20, x + self.width + 0.65, y + top + 0.50, even_net)
+        end = x + self.width + self.reach + 0.15
+        half.rect("Metal1", x + self.columns[0] - 0.15, y + top + 0.20, end, y + top + 0.50, even_net)
         odd = self.columns[1::2]
-        half.rect("Metal1", x + odd[0] - 0.15, y - 0.90, x + self.width + 0.65, y - 0.60, odd_net)
+        half.rect("Metal1", x + odd[0] - 0.15, y - 0.90, end, y - 0.60, odd_net)
 
         # gate strap and contact
         bar_top = max(-0.15, self.poly_bottom + 0.03)
@@ -307,10 +312,10 @@ class Tie:
         self.extent = self.width + GAP
 
     def pins(self):
-        return {"a": self.height + 0.35}
+        return {"a": 0.4}
 
     def choices(self, side):
-        return [self.width + 0.50]
+        return [0.4]
 
     def draw(self, half, x, y):
         net = self.nets[0]
@@ -319,8 +324,6 @@ class Tie:
             for cx in (0.2, self.width - 0.2):
                 half.rect("Cont", x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
         half.rect("Metal1", x + 0.05, y + 0.05, x + 0.75, y + self.height - 0.05, net)
-        half.rect("Metal1", x + 0.1, y + self.height - 0.1, x + 0.4, y + self.height + 0.2, net)
-        half.rect("Metal1", x + 0.1, y + self.height + 0.2, x + self.width + 0.65, y + self.height + 0.5, net)
 
 
 def strip_tie(half, x0, x1, y, net, kind):
@@ -354,11 +357,12 @@ class Row:
             elif name == "well_tie":
                 device = Tie(nets(entry[1]))
             else:
-                device = Device(board, name, sizes[name.split(".")[0]], tuple(nets(net) for net in entry[1:]))
+                device = Device(board, name, sizes[name.split(".")[0]], tuple(nets(net) for net in entry[1:]),
+                                tight=slot is not None)
             if device is not None:
                 self.items.append((device, snap(cursor)))
             cursor += slot or device.extent
-        self.right = cursor - GAP + 0.65
+        self.right = max(x + device.width for device, x in self.items) + 0.65
 
     def height(self):
         return max(device.height for device, _ in self.items)
@@ -479,7 +483,7 @@ def build():
     sizes = DUMMY_BUFFER | LATCH_CELL
     names = {entry[0] for table in (LATCH_P, LATCH_N) for entries in table.values() for entry in entries}
     names |= {entry[0] for entry in DUMMY_P + DUMMY_N}
-    slot = max(Device(board, name, sizes[name], (None,) * 3).extent for name in names if name in sizes)
+    slot = max(Device(board, name, sizes[name], (None,) * 3, tight=True).extent for name in names if name in sizes)
     width = max(Row(board, LATCH_P["ref"], LATCH_CELL, 0, str, slot).right,
                 Row(board, LATCH_N["ref"], LATCH_CELL, 0, str, slot).right,
                 Row(board, STAGE_P, STAGE, 0, str).right, Row(board, STAGE_N, STAGE, 0, str).right)
