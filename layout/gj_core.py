@@ -487,7 +487,7 @@ def build():
     width = max(Row(board, LATCH_P["ref"], LATCH_CELL, 0, str, slot).right,
                 Row(board, LATCH_N["ref"], LATCH_CELL, 0, str, slot).right,
                 Row(board, STAGE_P, STAGE, 0, str).right, Row(board, STAGE_N, STAGE, 0, str).right)
-    pitch = snap(width + 3.6)
+    pitch = snap(width + 1.6)
     tap_offset = snap(width + 0.6)
 
     rows = {}       # (side, row name): [Row]
