@@ -374,21 +374,38 @@ class Row:
                 yield net, [x + choice for choice in device.choices(side)], dy, side
 
 
-def interval_tracks(intervals, reserved=0, rank=None):
-    """Greedy left-edge assignment of nets to tracks, lower ranks nearer track 0; returns {net: track}."""
-    ends = [-1e9] * reserved
+def interval_tracks(intervals, reserved=0, rank=None, preferred=None):
+    """Greedy left-edge assignment of nets to tracks, lower ranks nearer track 0; returns {net: track}.
+
+    Preferred tracks are taken first wherever the intervals on them stay apart.
+    """
     chosen = {}
+    taken = defaultdict(list)
+    for net, track in sorted((preferred or {}).items(), key=lambda item: intervals[item[0]][0]):
+        left, right = intervals[net]
+        if all(left - other_right >= LANE - 0.001 or other_left - right >= LANE - 0.001
+               for other_left, other_right in taken[track]):
+            taken[track].append((left, right))
+            chosen[net] = track
+    ends = [-1e9] * reserved
     rank = rank or {}
     for net, (left, right) in sorted(intervals.items(), key=lambda item: (rank.get(item[0], 0), item[1][0])):
-        for index in range(reserved, len(ends)):
-            if left - ends[index] >= LANE - 0.001:
+        if net in chosen:
+            continue
+        for index in range(reserved, max(len(ends), max(taken, default=-1) + 1)):
+            while len(ends) <= index:
+                ends.append(-1e9)
+            if left - ends[index] >= LANE - 0.001 and all(
+                    left - other_right >= LANE - 0.001 or other_left - right >= LANE - 0.001
+                    for other_left, other_right in taken[index]):
                 ends[index] = right
                 chosen[net] = index
                 break
         else:
             ends.append(right)
             chosen[net] = len(ends) - 1
-    return chosen, len(ends)
+    count = max(len(ends), max(taken, default=-1) + 1)
+    return chosen, count
 
 
 # SIDES OF THE ARRAY
@@ -467,6 +484,21 @@ def headers_n(cells):
     for cell in cells:
         entries += [(f"rail_clamp.{cell}", "vssa", "rail", "pd"), (f"decap.{cell}", "vssa", "vssa", "rail")]
     return entries
+
+
+MIRROR = {"cut_b": "ref_b", "node_p": "node_m", "out_p": "out_m", "hold": "hold_b", "set_b": "clear_b",
+          "hold_s": "holdb_s"}
+MIRROR.update({value: key for key, value in MIRROR.items()})
+
+
+def mirror(net):
+    """The net that a cut-half net faces across the axis."""
+    if net[:1] in "cr" and net[1:].isdigit():
+        return {"c": "r", "r": "c"}[net[0]] + net[1:]
+    head, _, tail = net.rpartition(".")
+    if head.startswith("xlatches.") and tail in MIRROR:
+        return f"{head}.{MIRROR[tail]}"
+    return net.replace("xslow", "xfast") if net.startswith("xslow") else net
 
 
 def header_nets(net):
@@ -600,7 +632,7 @@ def plan(board, rows, taps, pitch):
 
     tracks = {}
     counts = {}
-    for (half, channel), nets in channels.items():
+    for (half, channel), nets in sorted(channels.items(), key=lambda item: item[0][0] != "cut"):
         intervals = {net: (min(xs), max(xs)) for net, xs in nets.items()}
         if channel == "SC":
             line = {side_of[half].line_net(stage) for stage in range(-1, UNITS)}
@@ -611,7 +643,14 @@ def plan(board, rows, taps, pitch):
         if channel == "SC":
             chosen, count = interval_tracks({k: v for k, v in intervals.items() if k not in line}, 1, rank)
         else:
-            chosen, count = interval_tracks(intervals, 0, rank)
+            # the ref half copies the cut half's tracks where its mirror nets fit them
+            preferred = {}
+            if half == "ref":
+                for net in intervals:
+                    twin = mirror(net)
+                    if ("cut", channel, twin) in tracks:
+                        preferred[net] = tracks["cut", channel, twin]
+            chosen, count = interval_tracks(intervals, 0, rank, preferred)
         for net, track in chosen.items():
             tracks[half, channel, net] = track
         counts[channel] = max(counts.get(channel, 0), count)
