@@ -295,6 +295,8 @@ class Device:
         half.rect("Metal1", x + odd[0] - 0.15, y - 0.90, end, y - 0.60, odd_net)
 
         # gate strap and contact
+        # A finger narrower than 0.3 um comes as a dogbone whose gates end only 0.105 um below
+        # the Activ, so the strap rises to meet them.
         bar_top = max(-0.15, self.poly_bottom + 0.03)
         half.rect("GatPoly", x - 0.52, y - 0.48, x + self.gates[-1].right, y + bar_top)
         half.rect("Cont", x - 0.45, y - 0.395, x - 0.29, y - 0.235)
@@ -576,7 +578,8 @@ def target(side, row, net, pin_side, unit_kind):
 
 
 def plan(board, rows, taps, pitch):
-    # ROW HEIGHTS AND CHANNELS
+    """Pins, channel tracks and lanes across the axis, then the heights of the rows."""
+    # end blocks and dummy units have no latch rail and no line tie
     kinds = {}
     for (half, row), members in rows.items():
         for index, member in enumerate(members):
@@ -584,7 +587,6 @@ def plan(board, rows, taps, pitch):
                 kinds[half, row, index] = "end" if index == 0 else "unit"
             else:
                 kinds[half, row, index] = "end" if index >= UNITS - 1 else "unit"
-    # units 0 and 17 hold dummy buffers and no latch rail
     for half in ("cut", "ref"):
         kinds[half, "LP", 0] = kinds[half, "LN", 0] = "end"
         kinds[half, "LP", UNITS - 1] = kinds[half, "LN", UNITS - 1] = "end"
@@ -657,6 +659,7 @@ def plan(board, rows, taps, pitch):
 
     height = {row: max(member.height() for (half, name), members in rows.items() if name == row
                        for member in members if member.items) for row in ("SP", "SN", "LP", "LN")}
+    # rows from the axis outward: latch pmos, latch nmos, substrate tie, stage nmos, stage pmos
     y = {"LP": 1.35}
     y["LC"] = y["LP"] + height["LP"] + 0.91
     y["LN"] = y["LC"] + (counts["LC"] - 1) * TRACK + 1.31
