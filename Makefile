@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer lsb wake power leak linearity layout layout-png clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout layout-png clean
 
 test: unit signoff
 
@@ -26,7 +26,7 @@ transfer:
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
 
-lsb wake power leak linearity:
+lsb decode wake power leak linearity noise:
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
 
 # The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
@@ -37,6 +37,10 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+crossings:
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build
