@@ -12,8 +12,8 @@ unit:
 	$(PYTHON) -m pytest -q
 
 # Every configuration, whole. SIGNOFF OPEN (exit 0) means every failure is listed in
-# signoff/pending; FAIL and ERROR stop the build.
-signoff:
+# signoff/pending; FAIL and ERROR stop the build. The drawn core is built first.
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
