@@ -1,9 +1,10 @@
 # gunjit: benches, measurement tests and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout layout-png clean
 
 test: unit signoff
 
@@ -11,8 +12,8 @@ unit:
 	$(PYTHON) -m pytest -q
 
 # Every configuration, whole. SIGNOFF OPEN (exit 0) means every failure is listed in
-# signoff/pending; FAIL and ERROR stop the build.
-signoff:
+# signoff/pending; FAIL and ERROR stop the build. The drawn core is built first.
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
@@ -27,6 +28,15 @@ transfer:
 
 lsb decode wake power leak linearity noise:
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
+
+# The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
+# import of the kit writes under TMPDIR, so every run gets its own.
+layout:
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/gj_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 crossings:
