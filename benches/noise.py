@@ -20,6 +20,7 @@ def main():
         body = handle.read()
     with open(deck, "w") as handle:
         handle.write(f'gunjit stage noise\n.include "{corner.header}"\n.include "{corner.netlist}"\n'
+                     f'{bench.schematics(corner, "gj_bias", "gj_slow_line")}\n'
                      f'.include "{bench.ROOT}/benches/fixture_reference.spice"\n{body}.end\n')
     log = os.path.join(corner.folder, "noise.log")
     with open(log, "w") as output:

@@ -1,5 +1,4 @@
 gunjit supply current at 100 MHz
-.include circuits/gj_core.spice
 .include circuits/gj_tdc.spice
 .include benches/fixture.spice
 .param code0=0 code1=0 code2=1

@@ -102,11 +102,12 @@ def release_points(release=RELEASE):
 
 # DECKS
 
-def levels_above(corner, names=("gj_core", "gj_tdc")):
-    """Include lines for the levels above the listed cells, unless signoff's netlist has them.
+def schematics(corner, *names):
+    """Include lines for the circuit files of the named blocks that signoff's netlist lacks.
 
-    A drawn gj_core comes extracted in $SIGNOFF_NETLIST, and a second definition from its
-    schematic would replace it.
+    A drawn gj_core comes extracted and flat in $SIGNOFF_NETLIST, and a second definition
+    from its schematic would replace it. The fixtures of the block benches still take the
+    lines and latches from their schematics.
     """
     with open(corner.netlist) as handle:
         defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
@@ -119,7 +120,8 @@ def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, re
     The clocks rise at `edges` (the trim-search bursts by default), and cut leads ref by
     the parameter lead<n> at edge n.
     """
-    return _deck(corner, title, saves, f'{levels_above(corner)}\n.include "{ROOT}/benches/fixture.spice"',
+    return _deck(corner, title, saves, f'{schematics(corner, "gj_bias", "gj_core", "gj_tdc")}\n'
+                 f'.include "{ROOT}/benches/fixture.spice"',
                  edges, high, parameters, release)
 
 
@@ -127,11 +129,11 @@ def lines_deck(corner, title, saves, edges=None, parameters=None):
     """The input gates, the bias and both lines, each tap loaded by a latch cell's input.
 
     The loads are the lines' own dummy tap buffers, the ones that S0 and S17 carry, and the
-    wire loads are gj_core's. The latches' comparators and SR latches are left out, which
-    halves the cost of a transient.
+    wire loads are those extracted from the drawn core. The latches' comparators and SR
+    latches are left out, which halves the cost of a transient.
     """
     taps = " ".join(f"c{i}" for i in range(1, TAPS + 1)), " ".join(f"r{i}" for i in range(1, TAPS + 1))
-    body = [f'.include "{ROOT}/circuits/gj_tdc.spice"',
+    body = [schematics(corner, "gj_bias", "gj_slow_line", "gj_fast_line", "gj_tdc"),
             f'.include "{ROOT}/benches/fixture_reference.spice"',
             f'.include "{ROOT}/benches/fixture_sources.spice"',
             "xinputs cut ref pd in_s in_f vdda vssa gj_inputs",
@@ -139,9 +141,10 @@ def lines_deck(corner, title, saves, edges=None, parameters=None):
             f"xslow in_s {taps[0]} vbn_s vbp_s pd rail_s vdda vssa gj_slow_line",
             f"xfast in_f {taps[1]} vbn_f vbp_f pd rail_f vdda vssa gj_fast_line"]
     for i in range(1, TAPS + 1):
-        body += [f"xload_c{i} c{i} vdda vssa vssa gj_slow_dummy_buffer", f"cw_c{i} c{i} vssa 2f",
-                 f"xload_r{i} r{i} vdda vssa vssa gj_fast_dummy_buffer", f"cw_r{i} r{i} vssa 2f"]
-    body += [f"cw_{net} {net} vssa 150f" for net in ("vbn_s", "vbp_s", "vbn_f", "vbp_f")]
+        body += [f"xload_c{i} c{i} vdda vssa vssa gj_slow_dummy_buffer", f"cw_c{i} c{i} vssa 13.7f",
+                 f"xload_r{i} r{i} vdda vssa vssa gj_fast_dummy_buffer", f"cw_r{i} r{i} vssa 13.7f"]
+    body += [f"cw_{net} {net} vssa {load}" for net, load in
+             (("vbn_s", "138f"), ("vbp_s", "116f"), ("vbn_f", "138f"), ("vbp_f", "116f"))]
     return _deck(corner, title, saves, "\n".join(body), edges, "0.5", parameters, RELEASE)
 
 

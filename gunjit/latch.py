@@ -46,6 +46,7 @@ def offset_deck(corner):
     slow_cold.
     """
     lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             bench.schematics(corner, "gj_bias", "gj_slow_line", "gj_latches"),
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
              "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
