@@ -1,18 +1,15 @@
 .subckt gj_bias iref trim0 trim1 trim2 pd vbn_s vbp_s vbn_f vbp_f rail_s rail_f vdda vssa
 
-* TRIM AND SIZES
-* The base leg is two fingers against thirteen and the trim legs are one finger stacked
-* four, two and one high. The fit factors widen those fingers at typ against the narrow
-* width effect, so the fast to slow ratio is 1 + k0 + k*code.
-.param k0=0.219 k=0.027
-.param fit_k0_n=1.508 fit_k_n=1.770
-.param fit_k0_p=1.449 fit_k_p=1.680
-.param unit=13                                    $ fingers per leg, the base leg is two fingers
-.param wfn=1u lfn=2u                              $ nmos finger, current per um rises with finger width
-.param wfp=1u lfp=1u                              $ pmos finger
-.param boost=2                                    $ extra diode width and current during wake-up
-.param wcap=4u lcap=4u
-.param wsn=1.5u wsp=4u                            $ source switch per leg, sized for leakage at fast_hot
+* FINGERS AND RATIOS
+* Every mirror is built of one nmos and one pmos finger, so the fast to slow ratio is
+* (fingers + base + code) / fingers at every corner.
+.param fingers=32                                 $ slow leg, reference and pmos legs
+.param base=7                                     $ base leg of the fast branch, k0 = base/fingers
+.param half=16                                    $ leg that feeds the pmos reference
+.param boost=3                                    $ boost copies per finger during wake-up
+.param wfn=0.5u lfn=1u                              $ nmos finger
+.param wfp=0.5u lfp=1u                              $ pmos finger
+.param wsn=0.08u wsp=0.2u                         $ cut switch width per finger
 
 * POWER-DOWN AND TRIM INVERTERS
 Xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -24,115 +21,158 @@ Xtrim1_p trim1_b trim1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xtrim2_n trim2_b trim2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xtrim2_p trim2_b trim2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
-* RELEASE TIMER
-* One reference finger discharges the timing capacitor, so the window counts from the
-* moment vgn is up. The capacitor is a pmos, which sits at zero gate voltage in
-* power-down and draws no tunnelling current.
-Xdelay_p delayed pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-Xdelay_n1 delayed pd_b delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
-Xdelay_n2 delay1 pd_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
-Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={wfn} l={lfn}
-Xdelay_cap vdda delayed vdda vdda sg13_lv_pmos w={wcap} l={lcap}
-Xnand_pa boost_b pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-Xnand_pb boost_b delayed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-Xnand_na boost_b pd_b nand_mid vssa sg13_lv_nmos w=0.3u l=0.13u
-Xnand_nb nand_mid delayed vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-
-* BOOST DRIVERS
-Xboost_n boost_on boost_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-Xboost_p1 boost_on boost_b boost_p_mid vdda sg13_lv_pmos w=1u l=0.13u
-Xboost_p2 boost_p_mid boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
-Xboost_bn1 boost_off boost_on boost_n_mid vssa sg13_lv_nmos w=0.5u l=0.13u
-Xboost_bn2 boost_n_mid boost_on vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-Xboost_bp boost_off boost_on vdda vdda sg13_lv_pmos w=1u l=0.13u
-
 * REFERENCE DIODE
 Xinput_na iref pd_b input_mid vssa sg13_lv_nmos w=3u l=0.13u
 Xinput_pa iref pd input_mid vdda sg13_lv_pmos w=3u l=0.13u
 Xinput_nb input_mid pd_b vgn vssa sg13_lv_nmos w=3u l=0.13u
 Xinput_pb input_mid pd vgn vdda sg13_lv_pmos w=3u l=0.13u
-Xref vgn vgn ref_s vssa sg13_lv_nmos w={unit*wfn} l={lfn} ng={unit}
-Xref_sw ref_s pd_b vssa vssa sg13_lv_nmos w={wsn} l=0.13u
+Xref vgn vgn ref_s vssa sg13_lv_nmos w={fingers*wfn} l={lfn} ng={fingers}
+Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u
 Xref_clamp vgn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
+* CASCODE BIAS
+* A pmos diode of four fingers in series sets vcp, so the pmos legs keep about 0.2 V
+* of Vsd. vcp is held low in power-down, where the cascodes then sit with no field
+* across their gates, and rises from below on release.
+Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={2*wfn} l={lfn} ng=2
+Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xboost_cas_leg vcp gate_n bcas_leg_s vssa sg13_lv_nmos w={boost*2*wfn} l={lfn} ng={boost*2}
+Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w={wfp} l={lfp}
+Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w={wfp} l={lfp}
+Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w={wfp} l={lfp}
+Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w={wfp} l={lfp}
+Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xcas_clamp vcp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+
 * NMOS LEGS
-* Every mirror device has a source switch of the same width per finger, including the
-* boost copies, so the switch drops cancel in every ratio.
-Xleg_ps vbp_s vgn ps_s vssa sg13_lv_nmos w={unit*wfn} l={lfn} ng={unit}
-Xsw_ps ps_s pd_b vssa vssa sg13_lv_nmos w={wsn} l=0.13u
-Xleg_pf vbp_f vgn trim0 trim1 trim2 pf_s vssa gj_bias_nleg copies=1 unit={unit} wf={wfn} lf={lfn} fit_k0={fit_k0_n} fit_k={fit_k_n}
-Xsw_pf pf_s pd_b vssa vssa sg13_lv_nmos w={(1+k0)*wsn} l=0.13u
-Xleg_gp vgp vgn gp_s vssa sg13_lv_nmos w={unit*wfn} l={lfn} ng={unit}
-Xsw_gp gp_s pd_b vssa vssa sg13_lv_nmos w={wsn} l=0.13u
+Xleg_ps vbp_s vgn ps_s vssa sg13_lv_nmos w={fingers*wfn} l={lfn} ng={fingers}
+Xboost_ps vbp_s gate_n bps_s vssa sg13_lv_nmos w={boost*fingers*wfn} l={lfn} ng={boost*fingers}
+Xsw_ps ps_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u
+Xbsw_ps bps_s pd_b vssa vssa sg13_lv_nmos w={boost*fingers*wsn} l=0.13u
+
+Xleg_pf vbp_f vgn trim0 trim1 trim2 gate_n pf_s bpf_s vssa gj_bias_nleg
++ fingers={fingers} base={base} boost={boost} wf={wfn} lf={lfn}
+Xsw_pf pf_s pd_b vssa vssa sg13_lv_nmos w={(fingers+base+7)*wsn} l=0.13u
+Xbsw_pf bpf_s pd_b vssa vssa sg13_lv_nmos w={boost*(fingers+base+7)*wsn} l=0.13u
+
+Xleg_gp vgp vgn gp_s vssa sg13_lv_nmos w={half*wfn} l={lfn} ng={half}
+Xboost_gp vgp gate_n bgp_s vssa sg13_lv_nmos w={boost*half*wfn} l={lfn} ng={boost*half}
+Xsw_gp gp_s pd_b vssa vssa sg13_lv_nmos w={half*wsn} l=0.13u
+Xbsw_gp bgp_s pd_b vssa vssa sg13_lv_nmos w={boost*half*wsn} l=0.13u
 
 * PMOS REFERENCE
-Xpref vgp vgp pref_s vdda sg13_lv_pmos w={unit*wfp} l={lfp} ng={unit}
-Xsw_pref pref_s pd vdda vdda sg13_lv_pmos w={wsp} l=0.13u
+* The gate is taken from the cascode's drain, so the reference fingers sit at the same
+* Vsd as the leg fingers.
+Xpref pref_m vgp pref_s vdda sg13_lv_pmos w={half*wfp} l={lfp} ng={half}
+Xboost_pref pref_m gate_p bpref_s vdda sg13_lv_pmos w={boost*half*wfp} l={lfp} ng={boost*half}
+Xcas_pref vgp vcp pref_m vdda sg13_lv_pmos w=8u l=0.3u ng=4
+Xsw_pref pref_s pd vdda vdda sg13_lv_pmos w={half*wsp} l=0.13u
+Xbsw_pref bpref_s pd vdda vdda sg13_lv_pmos w={boost*half*wsp} l=0.13u
 Xgp_clamp vgp pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * PMOS LEGS
-Xleg_ns vbn_s vgp ns_s vdda sg13_lv_pmos w={unit*wfp} l={lfp} ng={unit}
-Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={wsp} l=0.13u
-Xleg_nf vbn_f vgp trim0_b trim1_b trim2_b nf_s vdda gj_bias_pleg copies=1 unit={unit} wf={wfp} lf={lfp} fit_k0={fit_k0_p} fit_k={fit_k_p}
-Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(1+k0)*wsp} l=0.13u
+Xleg_ns ns_m vgp ns_s vdda sg13_lv_pmos w={fingers*wfp} l={lfp} ng={fingers}
+Xboost_ns ns_m gate_p bns_s vdda sg13_lv_pmos w={boost*fingers*wfp} l={lfp} ng={boost*fingers}
+Xcas_ns vbn_s vcp ns_m vdda sg13_lv_pmos w=16u l=0.3u ng=8
+Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsp} l=0.13u
+Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u
+
+Xleg_nf nf_m vgp trim0_b trim1_b trim2_b gate_p nf_s bnf_s vdda gj_bias_pleg
++ fingers={fingers} base={base} boost={boost} wf={wfp} lf={lfp}
+Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w=20u l=0.3u ng=10
+Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u
+Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u
 
 * OUTPUT DIODES
 * The PMOS diodes hang from each line's local rail, not from vdda, so vbp follows the
 * rail's average drop under load and the starvers keep their gate drive.
 Xdiode_ns vbn_s vbn_s dns_s vssa sg13_lv_nmos w=1.8u l=2.2u     $ replica of the line starvers
-Xsw_dns dns_s pd_b vssa vssa sg13_lv_nmos w={wsn} l=0.13u
+Xboost_dns vbn_s gate_ns bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xsw_dns dns_s pd_b vssa vssa sg13_lv_nmos w=1u l=0.13u
+Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*1u} l=0.13u
 Xdiode_nf vbn_f vbn_f dnf_s vssa sg13_lv_nmos w=1.8u l=2.2u
-Xsw_dnf dnf_s pd_b vssa vssa sg13_lv_nmos w={(1+k0)*wsn} l=0.13u
+Xboost_dnf vbn_f gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xsw_dnf dnf_s pd_b vssa vssa sg13_lv_nmos w=1.4u l=0.13u
+Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*1.4u} l=0.13u
 Xdiode_ps vbp_s vbp_s dps_s vdda sg13_lv_pmos w=4.8u l=1.25u
-Xsw_dps dps_s pd rail_s vdda sg13_lv_pmos w={wsp} l=0.13u
+Xboost_dps vbp_s gate_ps bdps_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xsw_dps dps_s pd rail_s vdda sg13_lv_pmos w=4u l=0.13u
+Xbsw_dps bdps_s pd rail_s vdda sg13_lv_pmos w={boost*4u} l=0.13u
 Xdiode_pf vbp_f vbp_f dpf_s vdda sg13_lv_pmos w=4.8u l=1.25u
-Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w={(1+k0)*wsp} l=0.13u
+Xboost_dpf vbp_f gate_pf bdpf_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w=5.6u l=0.13u
+Xbsw_dpf bdpf_s pd rail_f vdda sg13_lv_pmos w={boost*5.6u} l=0.13u
 
-* WAKE-UP BOOST LEGS
-* Every boost device is cut at both source and drain on the same edge. Its channel charge
-* is then trapped and neither vgn, vgp nor the outputs see it. Cutting one side only
-* moves vgn and vgp by tens of mV when the window closes.
-Xbleg_gp bgp_d vgn bgp_s vssa sg13_lv_nmos w={boost*unit*wfn} l={lfn} ng={boost*unit}
-Xbsw_gp bgp_s boost_on vssa vssa sg13_lv_nmos w={boost*wsn} l=0.13u
-Xbdr_gp vgp boost_on bgp_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbleg_ps bps_d vgn bps_s vssa sg13_lv_nmos w={boost*unit*wfn} l={lfn} ng={boost*unit}
-Xbsw_ps bps_s boost_on vssa vssa sg13_lv_nmos w={boost*wsn} l=0.13u
-Xbdr_ps vbp_s boost_on bps_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbleg_pf bpf_d vgn trim0 trim1 trim2 bpf_s vssa gj_bias_nleg copies={boost} unit={unit} wf={wfn} lf={lfn} fit_k0={fit_k0_n} fit_k={fit_k_n}
-Xbsw_pf bpf_s boost_on vssa vssa sg13_lv_nmos w={boost*(1+k0)*wsn} l=0.13u
-Xbdr_pf vbp_f boost_on bpf_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbleg_ns bns_d vgp bns_s vdda sg13_lv_pmos w={boost*unit*wfp} l={lfp} ng={boost*unit}
-Xbsw_ns bns_s boost_off vdda vdda sg13_lv_pmos w={boost*wsp} l=0.13u
-Xbdr_ns vbn_s boost_off bns_d vdda sg13_lv_pmos w=4u l=0.13u
-Xbleg_nf bnf_d vgp trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg copies={boost} unit={unit} wf={wfp} lf={lfp} fit_k0={fit_k0_p} fit_k={fit_k_p}
-Xbsw_nf bnf_s boost_off vdda vdda sg13_lv_pmos w={boost*(1+k0)*wsp} l=0.13u
-Xbdr_nf vbn_f boost_off bnf_d vdda sg13_lv_pmos w=4u l=0.13u
+* WAKE-UP BOOST GATES
+* The boost copies are switched by their gates, never by source or drain. Their sources
+* and drains then stay where they are when the boost ends, and the channel charge leaves
+* through the sources into the supplies rather than into the bias nets.
+Xgate_n_n gate_n boost vgn vssa sg13_lv_nmos w=4u l=0.13u
+Xgate_n_p gate_n boost_b vgn vdda sg13_lv_pmos w=4u l=0.13u
+Xgate_n_off gate_n boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgate_p_n gate_p boost vgp vssa sg13_lv_nmos w=4u l=0.13u
+Xgate_p_p gate_p boost_b vgp vdda sg13_lv_pmos w=4u l=0.13u
+Xgate_p_off gate_p boost vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xgate_ns_n gate_ns boost vbn_s vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_ns_p gate_ns boost_b vbn_s vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_ns_off gate_ns boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgate_nf_n gate_nf boost vbn_f vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_nf_p gate_nf boost_b vbn_f vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_nf_off gate_nf boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgate_ps_n gate_ps boost vbp_s vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_ps_p gate_ps boost_b vbp_s vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_ps_off gate_ps boost rail_s vdda sg13_lv_pmos w=0.3u l=0.13u
+Xgate_pf_n gate_pf boost vbp_f vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_pf_p gate_pf boost_b vbp_f vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_pf_off gate_pf boost rail_f vdda sg13_lv_pmos w=0.3u l=0.13u
 
-* WAKE-UP BOOST DIODES
-* The drain switches sit at mid-rail and are weak at slow_cold. Their drop only lowers
-* Vds, so the diode current is still set by the gate and the source switch.
-Xbpref bpref_d vgp bpref_s vdda sg13_lv_pmos w={boost*unit*wfp} l={lfp} ng={boost*unit}
-Xbsw_pref bpref_s boost_off vdda vdda sg13_lv_pmos w={boost*wsp} l=0.13u
-Xbdr_pref_p vgp boost_off bpref_d vdda sg13_lv_pmos w=4u l=0.13u
-Xbdr_pref_n vgp boost_on bpref_d vssa sg13_lv_nmos w=2u l=0.13u
+* SETTLING DETECTORS
+* Each detector sets a quarter copy of a slow-line replica diode against a leg of seven
+* fingers, so it turns when its net carries about 88 % of its final current. Both run
+* only while the boost is on.
+Xdet_ps det_p vbp_s det_ps_s rail_s sg13_lv_pmos w=1.2u l=1.25u
+Xdet_ps_en det_ps_s boost_b rail_s vdda sg13_lv_pmos w=0.5u l=0.13u
+Xdet_ps_leg det_p vgn det_psl_s vssa sg13_lv_nmos w={7*wfn} l={lfn} ng=7
+Xdet_ps_leg_en det_psl_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xdet_p_clamp det_p boost_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdet_ns det_n vbn_s det_ns_s vssa sg13_lv_nmos w=0.45u l=2.2u
+Xdet_ns_en det_ns_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xdet_ns_leg det_n vgp det_nsl_s vdda sg13_lv_pmos w={7*wfp} l={lfp} ng=7
+Xdet_ns_leg_en det_nsl_s boost_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+Xdet_n_clamp det_n boost vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xdet_n_inv_n det_n_b det_n vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdet_n_inv_p det_n_b det_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
-Xbdiode_ns bdns_d vbn_s bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
-Xbsw_dns bdns_s boost_on vssa vssa sg13_lv_nmos w={boost*wsn} l=0.13u
-Xbdr_dns_n vbn_s boost_on bdns_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbdr_dns_p vbn_s boost_off bdns_d vdda sg13_lv_pmos w=4u l=0.13u
-Xbdiode_nf bdnf_d vbn_f bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
-Xbsw_dnf bdnf_s boost_on vssa vssa sg13_lv_nmos w={boost*(1+k0)*wsn} l=0.13u
-Xbdr_dnf_n vbn_f boost_on bdnf_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbdr_dnf_p vbn_f boost_off bdnf_d vdda sg13_lv_pmos w=4u l=0.13u
-Xbdiode_ps bdps_d vbp_s bdps_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
-Xbsw_dps bdps_s boost_off rail_s vdda sg13_lv_pmos w={boost*wsp} l=0.13u
-Xbdr_dps_n vbp_s boost_on bdps_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbdr_dps_p vbp_s boost_off bdps_d vdda sg13_lv_pmos w=4u l=0.13u
-Xbdiode_pf bdpf_d vbp_f bdpf_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
-Xbsw_dpf bdpf_s boost_off rail_f vdda sg13_lv_pmos w={boost*(1+k0)*wsp} l=0.13u
-Xbdr_dpf_n vbp_f boost_on bdpf_d vssa sg13_lv_nmos w=2u l=0.13u
-Xbdr_dpf_p vbp_f boost_off bdpf_d vdda sg13_lv_pmos w=4u l=0.13u
+* HOLD TIMER
+* Once both slow nets are near, one reference finger discharges the timing capacitor,
+* and the boost ends when it is down. The capacitor is a pmos, which sits at zero gate
+* voltage in power-down and draws no tunnelling current.
+Xdelay_p delayed pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xdelay_n1 delayed det_p delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdelay_n2 delay1 det_n_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={wfn} l={lfn}
+Xdelay_cap vdda delayed vdda vdda sg13_lv_pmos w=1.5u l=1.5u
+Xexpired_n expired delayed vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xexpired_p expired delayed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* BOOST LATCH
+* Set when the timer expires and cleared by power-down, so the boost runs once per wake-up.
+Xdone_na done pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdone_nb done done_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdone_pa done_mid pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xdone_pb done done_b done_mid vdda sg13_lv_pmos w=0.3u l=0.13u
+Xdone_b_na done_b expired vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdone_b_nb done_b done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdone_b_pa done_b_mid expired vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xdone_b_pb done_b done done_b_mid vdda sg13_lv_pmos w=0.3u l=0.13u
+Xnand_pa boost_b pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xnand_pb boost_b done_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xnand_na boost_b pd_b nand_mid vssa sg13_lv_nmos w=0.3u l=0.13u
+Xnand_nb nand_mid done_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xboost_inv_n boost boost_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT CLAMPS
 Xclamp_ns vbn_s pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -142,36 +182,40 @@ Xclamp_pf vbp_f pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 .ends
 
-.subckt gj_bias_nleg out vg trim0 trim1 trim2 source vssa copies=1 unit=13 wf=1u lf=2u fit_k0=1 fit_k=1
-Xunit out vg source vssa sg13_lv_nmos w={copies*unit*wf} l={lf} ng={copies*unit}
-Xbase out vg source vssa sg13_lv_nmos w={copies*2*fit_k0*wf} l={lf} ng={copies*2}
+.subckt gj_bias_nleg out vg trim0 trim1 trim2 vg_boost source source_boost vssa
++ fingers=32 base=7 boost=2 wf=0.5u lf=1u
+Xunit out vg source vssa sg13_lv_nmos w={fingers*wf} l={lf} ng={fingers}
+Xbase out vg source vssa sg13_lv_nmos w={base*wf} l={lf} ng={base}
+Xboost_unit out vg_boost source_boost vssa sg13_lv_nmos w={boost*fingers*wf} l={lf} ng={boost*fingers}
+Xboost_base out vg_boost source_boost vssa sg13_lv_nmos w={boost*base*wf} l={lf} ng={boost*base}
 
 * TRIM LEGS
-Xswitch0 out trim0 t0a vssa sg13_lv_nmos w=1u l=0.13u
-Xtrim0a t0a vg t0b vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0b t0b vg t0c vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0c t0c vg t0d vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0d t0d vg source vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xswitch1 out trim1 t1a vssa sg13_lv_nmos w=1u l=0.13u
-Xtrim1a t1a vg t1b vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim1b t1b vg source vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xswitch2 out trim2 t2a vssa sg13_lv_nmos w=1u l=0.13u
-Xtrim2a t2a vg source vssa sg13_lv_nmos w={copies*fit_k*wf} l={lf} ng={copies}
+Xswitch0 out trim0 t0 vssa sg13_lv_nmos w=0.5u l=0.13u
+Xtrim0 t0 vg source vssa sg13_lv_nmos w={wf} l={lf}
+Xboost_trim0 t0 vg_boost source_boost vssa sg13_lv_nmos w={boost*wf} l={lf} ng={boost}
+Xswitch1 out trim1 t1 vssa sg13_lv_nmos w=1u l=0.13u
+Xtrim1 t1 vg source vssa sg13_lv_nmos w={2*wf} l={lf} ng=2
+Xboost_trim1 t1 vg_boost source_boost vssa sg13_lv_nmos w={boost*2*wf} l={lf} ng={boost*2}
+Xswitch2 out trim2 t2 vssa sg13_lv_nmos w=2u l=0.13u
+Xtrim2 t2 vg source vssa sg13_lv_nmos w={4*wf} l={lf} ng=4
+Xboost_trim2 t2 vg_boost source_boost vssa sg13_lv_nmos w={boost*4*wf} l={lf} ng={boost*4}
 .ends
 
-.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b source vdda copies=1 unit=13 wf=1u lf=1u fit_k0=1 fit_k=1
-Xunit out vg source vdda sg13_lv_pmos w={copies*unit*wf} l={lf} ng={copies*unit}
-Xbase out vg source vdda sg13_lv_pmos w={copies*2*fit_k0*wf} l={lf} ng={copies*2}
+.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b vg_boost source source_boost vdda
++ fingers=32 base=7 boost=2 wf=0.5u lf=1u
+Xunit out vg source vdda sg13_lv_pmos w={fingers*wf} l={lf} ng={fingers}
+Xbase out vg source vdda sg13_lv_pmos w={base*wf} l={lf} ng={base}
+Xboost_unit out vg_boost source_boost vdda sg13_lv_pmos w={boost*fingers*wf} l={lf} ng={boost*fingers}
+Xboost_base out vg_boost source_boost vdda sg13_lv_pmos w={boost*base*wf} l={lf} ng={boost*base}
 
 * TRIM LEGS
-Xswitch0 out trim0_b t0a vdda sg13_lv_pmos w=2u l=0.13u
-Xtrim0a t0a vg t0b vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0b t0b vg t0c vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0c t0c vg t0d vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim0d t0d vg source vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xswitch1 out trim1_b t1a vdda sg13_lv_pmos w=2u l=0.13u
-Xtrim1a t1a vg t1b vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xtrim1b t1b vg source vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
-Xswitch2 out trim2_b t2a vdda sg13_lv_pmos w=2u l=0.13u
-Xtrim2a t2a vg source vdda sg13_lv_pmos w={copies*fit_k*wf} l={lf} ng={copies}
+Xswitch0 out trim0_b t0 vdda sg13_lv_pmos w=1u l=0.13u
+Xtrim0 t0 vg source vdda sg13_lv_pmos w={wf} l={lf}
+Xboost_trim0 t0 vg_boost source_boost vdda sg13_lv_pmos w={boost*wf} l={lf} ng={boost}
+Xswitch1 out trim1_b t1 vdda sg13_lv_pmos w=2u l=0.13u
+Xtrim1 t1 vg source vdda sg13_lv_pmos w={2*wf} l={lf} ng=2
+Xboost_trim1 t1 vg_boost source_boost vdda sg13_lv_pmos w={boost*2*wf} l={lf} ng={boost*2}
+Xswitch2 out trim2_b t2 vdda sg13_lv_pmos w=4u l=0.13u
+Xtrim2 t2 vg source vdda sg13_lv_pmos w={4*wf} l={lf} ng=4
+Xboost_trim2 t2 vg_boost source_boost vdda sg13_lv_pmos w={boost*4*wf} l={lf} ng={boost*4}
 .ends
