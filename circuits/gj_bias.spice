@@ -9,7 +9,8 @@
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.5u lfn=1u                              $ nmos finger
 .param wfp=0.5u lfp=1u                              $ pmos finger
-.param wsn=0.08u wsp=0.2u                         $ cut switch width per finger
+.param wsn=0.25u wsp=0.5u                         $ cut switch width per leg finger
+.param wcas=0.25u lcas=0.2u                        $ cascode width per leg finger
 
 * POWER-DOWN AND TRIM INVERTERS
 Xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -27,7 +28,7 @@ Xinput_pa iref pd input_mid vdda sg13_lv_pmos w=3u l=0.13u
 Xinput_nb input_mid pd_b vgn vssa sg13_lv_nmos w=3u l=0.13u
 Xinput_pb input_mid pd vgn vdda sg13_lv_pmos w=3u l=0.13u
 Xref vgn vgn ref_s vssa sg13_lv_nmos w={fingers*wfn} l={lfn} ng={fingers}
-Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u
+Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u ng=4
 Xref_clamp vgn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
@@ -35,98 +36,132 @@ Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 * A pmos diode of four fingers in series sets vcp, so the pmos legs keep about 0.2 V
 * of Vsd. vcp is held low in power-down, where the cascodes then sit with no field
 * across their gates, and rises from below on release.
-Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={2*wfn} l={lfn} ng=2
-Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xboost_cas_leg vcp gate_n bcas_leg_s vssa sg13_lv_nmos w={boost*2*wfn} l={lfn} ng={boost*2}
-Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w={wfp} l={lfp}
-Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w={wfp} l={lfp}
-Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w={wfp} l={lfp}
-Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w={wfp} l={lfp}
-Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={8*wfn} l={lfn} ng=8
+Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
+Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
+Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
+Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
+Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 Xcas_clamp vcp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * NMOS LEGS
 Xleg_ps vbp_s vgn ps_s vssa sg13_lv_nmos w={fingers*wfn} l={lfn} ng={fingers}
-Xboost_ps vbp_s gate_n bps_s vssa sg13_lv_nmos w={boost*fingers*wfn} l={lfn} ng={boost*fingers}
-Xsw_ps ps_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u
-Xbsw_ps bps_s pd_b vssa vssa sg13_lv_nmos w={boost*fingers*wsn} l=0.13u
-
-Xleg_pf vbp_f vgn trim0 trim1 trim2 gate_n pf_s bpf_s vssa gj_bias_nleg
-+ fingers={fingers} base={base} boost={boost} wf={wfn} lf={lfn}
-Xsw_pf pf_s pd_b vssa vssa sg13_lv_nmos w={(fingers+base+7)*wsn} l=0.13u
-Xbsw_pf bpf_s pd_b vssa vssa sg13_lv_nmos w={boost*(fingers+base+7)*wsn} l=0.13u
-
+Xsw_ps ps_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u ng=4
+Xleg_pf vbp_f vgn trim0 trim1 trim2 pf_s vssa gj_bias_nleg
++ copies=1 fingers={fingers} base={base} wf={wfn} lf={lfn}
+Xsw_pf pf_s pd_b vssa vssa sg13_lv_nmos w={(fingers+base+7)*wsn} l=0.13u ng=4
 Xleg_gp vgp vgn gp_s vssa sg13_lv_nmos w={half*wfn} l={lfn} ng={half}
-Xboost_gp vgp gate_n bgp_s vssa sg13_lv_nmos w={boost*half*wfn} l={lfn} ng={boost*half}
-Xsw_gp gp_s pd_b vssa vssa sg13_lv_nmos w={half*wsn} l=0.13u
-Xbsw_gp bgp_s pd_b vssa vssa sg13_lv_nmos w={boost*half*wsn} l=0.13u
+Xsw_gp gp_s pd_b vssa vssa sg13_lv_nmos w={half*wsn} l=0.13u ng=4
 
 * PMOS REFERENCE
 * The gate is taken from the cascode's drain, so the reference fingers sit at the same
 * Vsd as the leg fingers.
 Xpref pref_m vgp pref_s vdda sg13_lv_pmos w={half*wfp} l={lfp} ng={half}
-Xboost_pref pref_m gate_p bpref_s vdda sg13_lv_pmos w={boost*half*wfp} l={lfp} ng={boost*half}
-Xcas_pref vgp vcp pref_m vdda sg13_lv_pmos w=8u l=0.3u ng=4
-Xsw_pref pref_s pd vdda vdda sg13_lv_pmos w={half*wsp} l=0.13u
-Xbsw_pref bpref_s pd vdda vdda sg13_lv_pmos w={boost*half*wsp} l=0.13u
+Xcas_pref vgp vcp pref_m vdda sg13_lv_pmos w={half*wcas} l={lcas} ng=4
+Xsw_pref pref_s pd vdda vdda sg13_lv_pmos w={half*wsp} l=0.13u ng=4
 Xgp_clamp vgp pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * PMOS LEGS
 Xleg_ns ns_m vgp ns_s vdda sg13_lv_pmos w={fingers*wfp} l={lfp} ng={fingers}
-Xboost_ns ns_m gate_p bns_s vdda sg13_lv_pmos w={boost*fingers*wfp} l={lfp} ng={boost*fingers}
-Xcas_ns vbn_s vcp ns_m vdda sg13_lv_pmos w=16u l=0.3u ng=8
-Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsp} l=0.13u
-Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u
-
-Xleg_nf nf_m vgp trim0_b trim1_b trim2_b gate_p nf_s bnf_s vdda gj_bias_pleg
-+ fingers={fingers} base={base} boost={boost} wf={wfp} lf={lfp}
-Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w=20u l=0.3u ng=10
-Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u
-Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u
+Xcas_ns vbn_s vcp ns_m vdda sg13_lv_pmos w={fingers*wcas} l={lcas} ng=4
+Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsp} l=0.13u ng=4
+Xleg_nf nf_m vgp trim0_b trim1_b trim2_b nf_s vdda gj_bias_pleg
++ copies=1 fingers={fingers} base={base} wf={wfp} lf={lfp}
+Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w={(fingers+base+4)*wcas} l={lcas} ng=4
+Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u ng=4
 
 * OUTPUT DIODES
 * The PMOS diodes hang from each line's local rail, not from vdda, so vbp follows the
 * rail's average drop under load and the starvers keep their gate drive.
 Xdiode_ns vbn_s vbn_s dns_s vssa sg13_lv_nmos w=1.8u l=2.2u     $ replica of the line starvers
-Xboost_dns vbn_s gate_ns bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
-Xsw_dns dns_s pd_b vssa vssa sg13_lv_nmos w=1u l=0.13u
-Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*1u} l=0.13u
+Xsw_dns dns_s pd_b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 Xdiode_nf vbn_f vbn_f dnf_s vssa sg13_lv_nmos w=1.8u l=2.2u
-Xboost_dnf vbn_f gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
-Xsw_dnf dnf_s pd_b vssa vssa sg13_lv_nmos w=1.4u l=0.13u
-Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*1.4u} l=0.13u
+Xsw_dnf dnf_s pd_b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 Xdiode_ps vbp_s vbp_s dps_s vdda sg13_lv_pmos w=4.8u l=1.25u
-Xboost_dps vbp_s gate_ps bdps_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
-Xsw_dps dps_s pd rail_s vdda sg13_lv_pmos w=4u l=0.13u
-Xbsw_dps bdps_s pd rail_s vdda sg13_lv_pmos w={boost*4u} l=0.13u
+Xsw_dps dps_s pd rail_s vdda sg13_lv_pmos w=8u l=0.13u ng=2
 Xdiode_pf vbp_f vbp_f dpf_s vdda sg13_lv_pmos w=4.8u l=1.25u
-Xboost_dpf vbp_f gate_pf bdpf_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
-Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w=5.6u l=0.13u
-Xbsw_dpf bdpf_s pd rail_f vdda sg13_lv_pmos w={boost*5.6u} l=0.13u
+Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w=8u l=0.13u ng=2
 
-* WAKE-UP BOOST GATES
-* The boost copies are switched by their gates, never by source or drain. Their sources
-* and drains then stay where they are when the boost ends, and the channel charge leaves
-* through the sources into the supplies rather than into the bias nets.
-Xgate_n_n gate_n boost vgn vssa sg13_lv_nmos w=4u l=0.13u
-Xgate_n_p gate_n boost_b vgn vdda sg13_lv_pmos w=4u l=0.13u
-Xgate_n_off gate_n boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xgate_p_n gate_p boost vgp vssa sg13_lv_nmos w=4u l=0.13u
-Xgate_p_p gate_p boost_b vgp vdda sg13_lv_pmos w=4u l=0.13u
-Xgate_p_off gate_p boost vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-Xgate_ns_n gate_ns boost vbn_s vssa sg13_lv_nmos w=1u l=0.13u
-Xgate_ns_p gate_ns boost_b vbn_s vdda sg13_lv_pmos w=1u l=0.13u
-Xgate_ns_off gate_ns boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xgate_nf_n gate_nf boost vbn_f vssa sg13_lv_nmos w=1u l=0.13u
-Xgate_nf_p gate_nf boost_b vbn_f vdda sg13_lv_pmos w=1u l=0.13u
-Xgate_nf_off gate_nf boost_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xgate_ps_n gate_ps boost vbp_s vssa sg13_lv_nmos w=1u l=0.13u
-Xgate_ps_p gate_ps boost_b vbp_s vdda sg13_lv_pmos w=1u l=0.13u
-Xgate_ps_off gate_ps boost rail_s vdda sg13_lv_pmos w=0.3u l=0.13u
-Xgate_pf_n gate_pf boost vbp_f vssa sg13_lv_nmos w=1u l=0.13u
-Xgate_pf_p gate_pf boost_b vbp_f vdda sg13_lv_pmos w=1u l=0.13u
-Xgate_pf_off gate_pf boost rail_f vdda sg13_lv_pmos w=0.3u l=0.13u
+* BOOST PAIRS
+* During wake-up every net gets a pair of copies, a leg and the diode it feeds, each the
+* main devices times boost. The pair meets on its own node, which a switch ties to the
+* net. At the end the switch opens first, when the pair is balanced and carries no
+* current, and the copies' gates are turned off a few ns later, behind the open switch.
+Xboost_gp boost_gp vgn_boost bgp_s vssa sg13_lv_nmos w={boost*half*wfn} l={lfn} ng={boost*half}
+Xbsw_gp bgp_s pd_b vssa vssa sg13_lv_nmos w={boost*half*wsn} l=0.13u ng={4*boost}
+Xboost_pref bpref_m vgp_boost bpref_s vdda sg13_lv_pmos w={boost*half*wfp} l={lfp} ng={boost*half}
+Xbcas_pref boost_gp vcp_boost bpref_m vdda sg13_lv_pmos w={boost*half*wcas} l={lcas} ng=4
+Xbsw_pref bpref_s pd vdda vdda sg13_lv_pmos w={boost*half*wsp} l=0.13u ng={4*boost}
+Xjoin_gp_n vgp boost boost_gp vssa sg13_lv_nmos w=2u l=0.13u
+Xjoin_gp_p vgp boost_b boost_gp vdda sg13_lv_pmos w=2u l=0.13u
+
+Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*8*wfn} l={lfn} ng={boost*8}
+Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w={boost*0.3u} l=0.13u ng={boost}
+Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
+Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
+Xbcas_d3 bcas_3 vcp_boost bcas_2 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
+Xbcas_d4 boost_cas vcp_boost bcas_3 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
+Xbsw_cas bcas_s pd vdda vdda sg13_lv_pmos w={boost*0.6u} l=0.13u ng={boost}
+Xjoin_cas_n vcp boost boost_cas vssa sg13_lv_nmos w=1u l=0.13u
+Xjoin_cas_p vcp boost_b boost_cas vdda sg13_lv_pmos w=1u l=0.13u
+
+Xboost_ps boost_ps vgn_boost bps_s vssa sg13_lv_nmos w={boost*fingers*wfn} l={lfn} ng={boost*fingers}
+Xbsw_ps bps_s pd_b vssa vssa sg13_lv_nmos w={boost*fingers*wsn} l=0.13u ng={4*boost}
+Xboost_dps boost_ps gate_ps bdps_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xbsw_dps bdps_s pd rail_s vdda sg13_lv_pmos w={boost*8u} l=0.13u ng={boost*2}
+Xjoin_ps_n vbp_s boost boost_ps vssa sg13_lv_nmos w=2u l=0.13u
+Xjoin_ps_p vbp_s boost_b boost_ps vdda sg13_lv_pmos w=2u l=0.13u
+
+Xboost_pf boost_pf vgn_boost trim0 trim1 trim2 bpf_s vssa gj_bias_nleg
++ copies={boost} fingers={fingers} base={base} wf={wfn} lf={lfn}
+Xbsw_pf bpf_s pd_b vssa vssa sg13_lv_nmos w={boost*(fingers+base+7)*wsn} l=0.13u ng={4*boost}
+Xboost_dpf boost_pf gate_pf bdpf_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xbsw_dpf bdpf_s pd rail_f vdda sg13_lv_pmos w={boost*8u} l=0.13u ng={boost*2}
+Xjoin_pf_n vbp_f boost boost_pf vssa sg13_lv_nmos w=2u l=0.13u
+Xjoin_pf_p vbp_f boost_b boost_pf vdda sg13_lv_pmos w=2u l=0.13u
+
+Xboost_ns bns_m vgp_boost bns_s vdda sg13_lv_pmos w={boost*fingers*wfp} l={lfp} ng={boost*fingers}
+Xbcas_ns boost_ns vcp_boost bns_m vdda sg13_lv_pmos w={boost*fingers*wcas} l={lcas} ng=4
+Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u ng={4*boost}
+Xboost_dns boost_ns gate_ns bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
+Xjoin_ns_n vbn_s boost boost_ns vssa sg13_lv_nmos w=2u l=0.13u
+Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=2u l=0.13u
+
+Xboost_nf bnf_m vgp_boost trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg
++ copies={boost} fingers={fingers} base={base} wf={wfp} lf={lfp}
+Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+4)*wcas} l={lcas} ng=4
+Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u ng={4*boost}
+Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
+Xjoin_nf_n vbn_f boost boost_nf vssa sg13_lv_nmos w=2u l=0.13u
+Xjoin_nf_p vbn_f boost_b boost_nf vdda sg13_lv_pmos w=2u l=0.13u
+
+* BOOST GATES
+* The copies' gates follow their nets through equal nmos and pmos switches, whose
+* injected charges cancel when they open.
+Xgate_gn_n vgn_boost gates vgn vssa sg13_lv_nmos w=10u l=0.13u
+Xgate_gn_p vgn_boost gates_b vgn vdda sg13_lv_pmos w=10u l=0.13u
+Xgate_gn_off vgn_boost gates_b vssa vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_gp_n vgp_boost gates vgp vssa sg13_lv_nmos w=10u l=0.13u
+Xgate_gp_p vgp_boost gates_b vgp vdda sg13_lv_pmos w=10u l=0.13u
+Xgate_gp_off vgp_boost gates vdda vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_cas_n vcp_boost gates vcp vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_cas_p vcp_boost gates_b vcp vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_cas_off vcp_boost gates vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xgate_ns_n gate_ns gates vbn_s vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_ns_p gate_ns gates_b vbn_s vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_ns_off gate_ns gates_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgate_nf_n gate_nf gates vbn_f vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_nf_p gate_nf gates_b vbn_f vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_nf_off gate_nf gates_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgate_ps_n gate_ps gates vbp_s vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_ps_p gate_ps gates_b vbp_s vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_ps_off gate_ps gates rail_s vdda sg13_lv_pmos w=0.3u l=0.13u
+Xgate_pf_n gate_pf gates vbp_f vssa sg13_lv_nmos w=1u l=0.13u
+Xgate_pf_p gate_pf gates_b vbp_f vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_pf_off gate_pf gates rail_f vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * SETTLING DETECTORS
 * Each detector sets a quarter copy of a slow-line replica diode against a leg of seven
@@ -174,6 +209,17 @@ Xnand_nb nand_mid done_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xboost_inv_n boost boost_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 
+* GATE DELAY
+* The copies' gates let go a few ns after the pair switches open. The capacitor is a
+* pmos to vdda, where its node sits in power-down.
+Xgates_slow_n gates_slow boost vssa vssa sg13_lv_nmos w=0.15u l=1u
+Xgates_slow_p gates_slow boost vdda vdda sg13_lv_pmos w=0.15u l=1u
+Xgates_cap vdda gates_slow vdda vdda sg13_lv_pmos w=2u l=2u
+Xgates_n gates gates_slow vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+Xgates_p gates gates_slow vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+Xgates_b_n gates_b gates vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+Xgates_b_p gates_b gates vdda vdda sg13_lv_pmos w=1u l=0.13u
+
 * OUTPUT CLAMPS
 Xclamp_ns vbn_s pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xclamp_nf vbn_f pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -182,40 +228,28 @@ Xclamp_pf vbp_f pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 .ends
 
-.subckt gj_bias_nleg out vg trim0 trim1 trim2 vg_boost source source_boost vssa
-+ fingers=32 base=7 boost=2 wf=0.5u lf=1u
-Xunit out vg source vssa sg13_lv_nmos w={fingers*wf} l={lf} ng={fingers}
-Xbase out vg source vssa sg13_lv_nmos w={base*wf} l={lf} ng={base}
-Xboost_unit out vg_boost source_boost vssa sg13_lv_nmos w={boost*fingers*wf} l={lf} ng={boost*fingers}
-Xboost_base out vg_boost source_boost vssa sg13_lv_nmos w={boost*base*wf} l={lf} ng={boost*base}
+.subckt gj_bias_nleg out vg trim0 trim1 trim2 source vssa copies=1 fingers=32 base=7 wf=0.5u lf=1u
+Xunit out vg source vssa sg13_lv_nmos w={copies*fingers*wf} l={lf} ng={copies*fingers}
+Xbase out vg source vssa sg13_lv_nmos w={copies*base*wf} l={lf} ng={copies*base}
 
 * TRIM LEGS
-Xswitch0 out trim0 t0 vssa sg13_lv_nmos w=0.5u l=0.13u
-Xtrim0 t0 vg source vssa sg13_lv_nmos w={wf} l={lf}
-Xboost_trim0 t0 vg_boost source_boost vssa sg13_lv_nmos w={boost*wf} l={lf} ng={boost}
-Xswitch1 out trim1 t1 vssa sg13_lv_nmos w=1u l=0.13u
-Xtrim1 t1 vg source vssa sg13_lv_nmos w={2*wf} l={lf} ng=2
-Xboost_trim1 t1 vg_boost source_boost vssa sg13_lv_nmos w={boost*2*wf} l={lf} ng={boost*2}
-Xswitch2 out trim2 t2 vssa sg13_lv_nmos w=2u l=0.13u
-Xtrim2 t2 vg source vssa sg13_lv_nmos w={4*wf} l={lf} ng=4
-Xboost_trim2 t2 vg_boost source_boost vssa sg13_lv_nmos w={boost*4*wf} l={lf} ng={boost*4}
+Xswitch0 out trim0 t0 vssa sg13_lv_nmos w={copies*0.5u} l=0.13u
+Xtrim0 t0 vg source vssa sg13_lv_nmos w={copies*wf} l={lf} ng={copies}
+Xswitch1 out trim1 t1 vssa sg13_lv_nmos w={copies*1u} l=0.13u
+Xtrim1 t1 vg source vssa sg13_lv_nmos w={copies*2*wf} l={lf} ng={copies*2}
+Xswitch2 out trim2 t2 vssa sg13_lv_nmos w={copies*2u} l=0.13u
+Xtrim2 t2 vg source vssa sg13_lv_nmos w={copies*4*wf} l={lf} ng={copies*4}
 .ends
 
-.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b vg_boost source source_boost vdda
-+ fingers=32 base=7 boost=2 wf=0.5u lf=1u
-Xunit out vg source vdda sg13_lv_pmos w={fingers*wf} l={lf} ng={fingers}
-Xbase out vg source vdda sg13_lv_pmos w={base*wf} l={lf} ng={base}
-Xboost_unit out vg_boost source_boost vdda sg13_lv_pmos w={boost*fingers*wf} l={lf} ng={boost*fingers}
-Xboost_base out vg_boost source_boost vdda sg13_lv_pmos w={boost*base*wf} l={lf} ng={boost*base}
+.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b source vdda copies=1 fingers=32 base=7 wf=0.5u lf=1u
+Xunit out vg source vdda sg13_lv_pmos w={copies*fingers*wf} l={lf} ng={copies*fingers}
+Xbase out vg source vdda sg13_lv_pmos w={copies*base*wf} l={lf} ng={copies*base}
 
 * TRIM LEGS
-Xswitch0 out trim0_b t0 vdda sg13_lv_pmos w=1u l=0.13u
-Xtrim0 t0 vg source vdda sg13_lv_pmos w={wf} l={lf}
-Xboost_trim0 t0 vg_boost source_boost vdda sg13_lv_pmos w={boost*wf} l={lf} ng={boost}
-Xswitch1 out trim1_b t1 vdda sg13_lv_pmos w=2u l=0.13u
-Xtrim1 t1 vg source vdda sg13_lv_pmos w={2*wf} l={lf} ng=2
-Xboost_trim1 t1 vg_boost source_boost vdda sg13_lv_pmos w={boost*2*wf} l={lf} ng={boost*2}
-Xswitch2 out trim2_b t2 vdda sg13_lv_pmos w=4u l=0.13u
-Xtrim2 t2 vg source vdda sg13_lv_pmos w={4*wf} l={lf} ng=4
-Xboost_trim2 t2 vg_boost source_boost vdda sg13_lv_pmos w={boost*4*wf} l={lf} ng={boost*4}
+Xswitch0 out trim0_b t0 vdda sg13_lv_pmos w={copies*1u} l=0.13u
+Xtrim0 t0 vg source vdda sg13_lv_pmos w={copies*wf} l={lf} ng={copies}
+Xswitch1 out trim1_b t1 vdda sg13_lv_pmos w={copies*2u} l=0.13u
+Xtrim1 t1 vg source vdda sg13_lv_pmos w={copies*2*wf} l={lf} ng={copies*2}
+Xswitch2 out trim2_b t2 vdda sg13_lv_pmos w={copies*4u} l=0.13u
+Xtrim2 t2 vg source vdda sg13_lv_pmos w={copies*4*wf} l={lf} ng={copies*4}
 .ends
