@@ -8,9 +8,9 @@
 .param half=16                                    $ leg that feeds the pmos reference
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.5u lfn=1u                              $ nmos finger
-.param wfp=0.5u lfp=1u                              $ pmos finger
+.param wfp=1u lfp=0.5u                              $ pmos finger
 .param wsn=0.25u wsp=0.5u                         $ cut switch width per leg finger
-.param wcas=0.25u lcas=0.2u                        $ cascode width per leg finger
+.param wcas=1u lcas=0.2u                           $ cascode width per leg finger
 
 * POWER-DOWN AND TRIM INVERTERS
 Xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -36,12 +36,12 @@ Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 * A pmos diode of four fingers in series sets vcp, so the pmos legs keep about 0.2 V
 * of Vsd. vcp is held low in power-down, where the cascodes then sit with no field
 * across their gates, and rises from below on release.
-Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={8*wfn} l={lfn} ng=8
+Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={6*wfn} l={lfn} ng=6
 Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
-Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
-Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
-Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w={4*wfp} l={lfp} ng=4
+Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=2u l=1u ng=4
+Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w=2u l=1u ng=4
+Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w=2u l=1u ng=4
+Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w=2u l=1u ng=4
 Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 Xcas_clamp vcp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
@@ -55,10 +55,9 @@ Xleg_gp vgp vgn gp_s vssa sg13_lv_nmos w={half*wfn} l={lfn} ng={half}
 Xsw_gp gp_s pd_b vssa vssa sg13_lv_nmos w={half*wsn} l=0.13u ng=4
 
 * PMOS REFERENCE
-* The gate is taken from the cascode's drain, so the reference fingers sit at the same
-* Vsd as the leg fingers.
-Xpref pref_m vgp pref_s vdda sg13_lv_pmos w={half*wfp} l={lfp} ng={half}
-Xcas_pref vgp vcp pref_m vdda sg13_lv_pmos w={half*wcas} l={lcas} ng=4
+* The reference is left without a cascode, as its Vsd would not leave the cascode 50 mV
+* at fast_hot. Its higher Vsd sets both pmos legs alike and so moves no ratio.
+Xpref vgp vgp pref_s vdda sg13_lv_pmos w={half*wfp} l={lfp} ng={half}
 Xsw_pref pref_s pd vdda vdda sg13_lv_pmos w={half*wsp} l=0.13u ng=4
 Xgp_clamp vgp pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
@@ -68,7 +67,7 @@ Xcas_ns vbn_s vcp ns_m vdda sg13_lv_pmos w={fingers*wcas} l={lcas} ng=4
 Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsp} l=0.13u ng=4
 Xleg_nf nf_m vgp trim0_b trim1_b trim2_b nf_s vdda gj_bias_pleg
 + copies=1 fingers={fingers} base={base} wf={wfp} lf={lfp}
-Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w={(fingers+base+4)*wcas} l={lcas} ng=4
+Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w={(fingers+base+7)*wcas} l={lcas} ng=4
 Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u ng=4
 
 * OUTPUT DIODES
@@ -90,18 +89,17 @@ Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w=8u l=0.13u ng=2
 * current, and the copies' gates are turned off a few ns later, behind the open switch.
 Xboost_gp boost_gp vgn_boost bgp_s vssa sg13_lv_nmos w={boost*half*wfn} l={lfn} ng={boost*half}
 Xbsw_gp bgp_s pd_b vssa vssa sg13_lv_nmos w={boost*half*wsn} l=0.13u ng={4*boost}
-Xboost_pref bpref_m vgp_boost bpref_s vdda sg13_lv_pmos w={boost*half*wfp} l={lfp} ng={boost*half}
-Xbcas_pref boost_gp vcp_boost bpref_m vdda sg13_lv_pmos w={boost*half*wcas} l={lcas} ng=4
+Xboost_pref boost_gp vgp_boost bpref_s vdda sg13_lv_pmos w={boost*half*wfp} l={lfp} ng={boost*half}
 Xbsw_pref bpref_s pd vdda vdda sg13_lv_pmos w={boost*half*wsp} l=0.13u ng={4*boost}
 Xjoin_gp_n vgp boost boost_gp vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_gp_p vgp boost_b boost_gp vdda sg13_lv_pmos w=2u l=0.13u
 
-Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*8*wfn} l={lfn} ng={boost*8}
+Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*6*wfn} l={lfn} ng={boost*6}
 Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w={boost*0.3u} l=0.13u ng={boost}
-Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
-Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
-Xbcas_d3 bcas_3 vcp_boost bcas_2 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
-Xbcas_d4 boost_cas vcp_boost bcas_3 vdda sg13_lv_pmos w={boost*4*wfp} l={lfp} ng={boost*4}
+Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
+Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
+Xbcas_d3 bcas_3 vcp_boost bcas_2 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
+Xbcas_d4 boost_cas vcp_boost bcas_3 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
 Xbsw_cas bcas_s pd vdda vdda sg13_lv_pmos w={boost*0.6u} l=0.13u ng={boost}
 Xjoin_cas_n vcp boost boost_cas vssa sg13_lv_nmos w=1u l=0.13u
 Xjoin_cas_p vcp boost_b boost_cas vdda sg13_lv_pmos w=1u l=0.13u
@@ -131,7 +129,7 @@ Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=2u l=0.13u
 
 Xboost_nf bnf_m vgp_boost trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg
 + copies={boost} fingers={fingers} base={base} wf={wfp} lf={lfp}
-Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+4)*wcas} l={lcas} ng=4
+Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+7)*wcas} l={lcas} ng=4
 Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u ng={4*boost}
 Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
 Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
