@@ -120,7 +120,7 @@ Xjoin_pf_n vbp_f boost boost_pf vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_pf_p vbp_f boost_b boost_pf vdda sg13_lv_pmos w=2u l=0.13u
 
 Xboost_ns bns_m vgp_boost bns_s vdda sg13_lv_pmos w={boost*fingers*wfp} l={lfp} ng={boost*fingers}
-Xbcas_ns boost_ns vcp_boost bns_m vdda sg13_lv_pmos w={boost*fingers*wcas} l={lcas} ng=4
+Xbcas_ns boost_ns vcp_boost bns_m vdda sg13_lv_pmos w={boost*fingers*wcas} l={lcas} ng={4*boost}
 Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u ng={4*boost}
 Xboost_dns boost_ns gate_ns bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
 Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
@@ -129,7 +129,7 @@ Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=2u l=0.13u
 
 Xboost_nf bnf_m vgp_boost trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg
 + copies={boost} fingers={fingers} base={base} wf={wfp} lf={lfp}
-Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+7)*wcas} l={lcas} ng=4
+Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+7)*wcas} l={lcas} ng={4*boost}
 Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u ng={4*boost}
 Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
 Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
