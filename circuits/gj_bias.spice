@@ -136,6 +136,18 @@ Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
 Xjoin_nf_n vbn_f boost boost_nf vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_nf_p vbn_f boost_b boost_nf vdda sg13_lv_pmos w=2u l=0.13u
 
+* IDLE PAIRS
+* Once the gates are off, each pair's nodes are held, so that no node floats between two
+* cut devices.
+Xidle_gp boost_gp gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_ps boost_ps gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_pf boost_pf gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_ns boost_ns gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_nf boost_nf gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_cas boost_cas gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_bns bns_m gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xidle_bnf bnf_m gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+
 * BOOST GATES
 * The copies' gates follow their nets through equal nmos and pmos switches, whose
 * injected charges cancel when they open.
@@ -187,6 +199,7 @@ Xdelay_n1 delayed det_p delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_n2 delay1 det_n_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={wfn} l={lfn}
 Xdelay_cap vdda delayed vdda vdda sg13_lv_pmos w=1.5u l=1.5u
+Xdelay_done delayed done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xexpired_n expired delayed vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xexpired_p expired delayed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
