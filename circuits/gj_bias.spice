@@ -9,6 +9,8 @@
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.5u lfn=1u                              $ nmos finger
 .param wfp=1u lfp=0.5u                              $ pmos finger
+.param wrn=0.5u lrn=0.5u                          $ nmos replica, 1/16 of a rising-path starver
+.param wrp=1.2u lrp=0.25u                         $ pmos replica, 1/20 of a rising-path starver
 .param wsn=0.25u wsp=0.5u                         $ cut switch width per leg finger
 .param wcas=1u lcas=0.2u                           $ cascode width per leg finger
 
@@ -71,15 +73,17 @@ Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w={(fingers+base+7)*wcas} l={lcas} ng=4
 Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u ng=4
 
 * OUTPUT DIODES
-* The PMOS diodes hang from each line's local rail, not from vdda, so vbp follows the
-* rail's average drop under load and the starvers keep their gate drive.
-Xdiode_ns vbn_s vbn_s dns_s vssa sg13_lv_nmos w=1.8u l=2.2u     $ replica of the line starvers
+* The replica diodes have the length of the rising-path starvers, so the starver current
+* keeps its ratio to the diode current at every corner. The PMOS diodes hang from each
+* line's local rail, not from vdda, so vbp follows the rail's average drop under load
+* and the starvers keep their gate drive.
+Xdiode_ns vbn_s vbn_s dns_s vssa sg13_lv_nmos w={wrn} l={lrn}
 Xsw_dns dns_s pd_b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
-Xdiode_nf vbn_f vbn_f dnf_s vssa sg13_lv_nmos w=1.8u l=2.2u
+Xdiode_nf vbn_f vbn_f dnf_s vssa sg13_lv_nmos w={wrn} l={lrn}
 Xsw_dnf dnf_s pd_b vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
-Xdiode_ps vbp_s vbp_s dps_s vdda sg13_lv_pmos w=4.8u l=1.25u
+Xdiode_ps vbp_s vbp_s dps_s vdda sg13_lv_pmos w={wrp} l={lrp}
 Xsw_dps dps_s pd rail_s vdda sg13_lv_pmos w=8u l=0.13u ng=2
-Xdiode_pf vbp_f vbp_f dpf_s vdda sg13_lv_pmos w=4.8u l=1.25u
+Xdiode_pf vbp_f vbp_f dpf_s vdda sg13_lv_pmos w={wrp} l={lrp}
 Xsw_dpf dpf_s pd rail_f vdda sg13_lv_pmos w=8u l=0.13u ng=2
 
 * BOOST PAIRS
@@ -106,7 +110,7 @@ Xjoin_cas_p vcp boost_b boost_cas vdda sg13_lv_pmos w=1u l=0.13u
 
 Xboost_ps boost_ps vgn_boost bps_s vssa sg13_lv_nmos w={boost*fingers*wfn} l={lfn} ng={boost*fingers}
 Xbsw_ps bps_s pd_b vssa vssa sg13_lv_nmos w={boost*fingers*wsn} l=0.13u ng={4*boost}
-Xboost_dps boost_ps gate_ps bdps_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xboost_dps boost_ps gate_ps bdps_s vdda sg13_lv_pmos w={boost*wrp} l={lrp} ng={boost}
 Xbsw_dps bdps_s pd rail_s vdda sg13_lv_pmos w={boost*8u} l=0.13u ng={boost*2}
 Xjoin_ps_n vbp_s boost boost_ps vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_ps_p vbp_s boost_b boost_ps vdda sg13_lv_pmos w=2u l=0.13u
@@ -114,7 +118,7 @@ Xjoin_ps_p vbp_s boost_b boost_ps vdda sg13_lv_pmos w=2u l=0.13u
 Xboost_pf boost_pf vgn_boost trim0 trim1 trim2 bpf_s vssa gj_bias_nleg
 + copies={boost} fingers={fingers} base={base} wf={wfn} lf={lfn}
 Xbsw_pf bpf_s pd_b vssa vssa sg13_lv_nmos w={boost*(fingers+base+7)*wsn} l=0.13u ng={4*boost}
-Xboost_dpf boost_pf gate_pf bdpf_s vdda sg13_lv_pmos w={boost*4.8u} l=1.25u ng={boost}
+Xboost_dpf boost_pf gate_pf bdpf_s vdda sg13_lv_pmos w={boost*wrp} l={lrp} ng={boost}
 Xbsw_dpf bdpf_s pd rail_f vdda sg13_lv_pmos w={boost*8u} l=0.13u ng={boost*2}
 Xjoin_pf_n vbp_f boost boost_pf vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_pf_p vbp_f boost_b boost_pf vdda sg13_lv_pmos w=2u l=0.13u
@@ -122,7 +126,7 @@ Xjoin_pf_p vbp_f boost_b boost_pf vdda sg13_lv_pmos w=2u l=0.13u
 Xboost_ns bns_m vgp_boost bns_s vdda sg13_lv_pmos w={boost*fingers*wfp} l={lfp} ng={boost*fingers}
 Xbcas_ns boost_ns vcp_boost bns_m vdda sg13_lv_pmos w={boost*fingers*wcas} l={lcas} ng={4*boost}
 Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u ng={4*boost}
-Xboost_dns boost_ns gate_ns bdns_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xboost_dns boost_ns gate_ns bdns_s vssa sg13_lv_nmos w={boost*wrn} l={lrn} ng={boost}
 Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
 Xjoin_ns_n vbn_s boost boost_ns vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=2u l=0.13u
@@ -131,7 +135,7 @@ Xboost_nf bnf_m vgp_boost trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg
 + copies={boost} fingers={fingers} base={base} wf={wfp} lf={lfp}
 Xbcas_nf boost_nf vcp_boost bnf_m vdda sg13_lv_pmos w={boost*(fingers+base+7)*wcas} l={lcas} ng={4*boost}
 Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u ng={4*boost}
-Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*1.8u} l=2.2u ng={boost}
+Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*wrn} l={lrn} ng={boost}
 Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
 Xjoin_nf_n vbn_f boost boost_nf vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_nf_p vbn_f boost_b boost_nf vdda sg13_lv_pmos w=2u l=0.13u
@@ -174,17 +178,17 @@ Xgate_pf_p gate_pf gates_b vbp_f vdda sg13_lv_pmos w=1u l=0.13u
 Xgate_pf_off gate_pf gates rail_f vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * SETTLING DETECTORS
-* Each detector sets a quarter copy of a slow-line replica diode against a leg of seven
+* Each detector sets a half copy of a slow-line replica diode against a leg of 14
 * fingers, so it turns when its net carries about 88 % of its final current. Both run
 * only while the boost is on.
-Xdet_ps det_p vbp_s det_ps_s rail_s sg13_lv_pmos w=1.2u l=1.25u
+Xdet_ps det_p vbp_s det_ps_s rail_s sg13_lv_pmos w={wrp/2} l={lrp}
 Xdet_ps_en det_ps_s boost_b rail_s vdda sg13_lv_pmos w=0.5u l=0.13u
-Xdet_ps_leg det_p vgn det_psl_s vssa sg13_lv_nmos w={7*wfn} l={lfn} ng=7
+Xdet_ps_leg det_p vgn det_psl_s vssa sg13_lv_nmos w={14*wfn} l={lfn} ng=14
 Xdet_ps_leg_en det_psl_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xdet_p_clamp det_p boost_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xdet_ns det_n vbn_s det_ns_s vssa sg13_lv_nmos w=0.45u l=2.2u
+Xdet_ns det_n vbn_s det_ns_s vssa sg13_lv_nmos w={wrn/2} l={lrn}
 Xdet_ns_en det_ns_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xdet_ns_leg det_n vgp det_nsl_s vdda sg13_lv_pmos w={7*wfp} l={lfp} ng=7
+Xdet_ns_leg det_n vgp det_nsl_s vdda sg13_lv_pmos w={14*wfp} l={lfp} ng=14
 Xdet_ns_leg_en det_nsl_s boost_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 Xdet_n_clamp det_n boost vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xdet_n_inv_n det_n_b det_n vssa vssa sg13_lv_nmos w=0.15u l=0.13u
