@@ -196,7 +196,9 @@ Xdet_n_inv_p det_n_b det_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * HOLD TIMER
 * Once both slow nets are near, one reference finger discharges the timing capacitor,
-* and the boost ends when it is down. The capacitor is a pmos, which sits at zero gate
+* and the boost ends when it is down. A long device on vgn discharges it too, in about
+* 2 us. It ends a boost whose detectors never turn, and it gives the operating point a
+* single solution, with the boost off. The capacitor is a pmos, which sits at zero gate
 * voltage in power-down and draws no tunnelling current.
 Xdelay_p delayed pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xdelay_n1 delayed det_p delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -204,6 +206,8 @@ Xdelay_n2 delay1 det_n_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={wfn} l={lfn}
 Xdelay_cap vdda delayed vdda vdda sg13_lv_pmos w=1.5u l=1.5u
 Xdelay_done delayed done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xdelay_backstop1 delayed vgn delay_backstop vssa sg13_lv_nmos w=0.15u l=16u
+Xdelay_backstop2 delay_backstop vgn vssa vssa sg13_lv_nmos w=0.15u l=16u
 Xexpired_n expired delayed vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xexpired_p expired delayed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
