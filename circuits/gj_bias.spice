@@ -4,7 +4,7 @@
 * Every mirror is built of one nmos and one pmos finger, so the fast to slow ratio is
 * (fingers + base + code) / fingers at every corner.
 .param fingers=32                                 $ slow leg, reference and pmos legs
-.param base=7                                     $ base leg of the fast branch, k0 = base/fingers
+.param base=10                                    $ base leg of the fast branch, k0 = base/fingers
 .param half=16                                    $ leg that feeds the pmos reference
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.5u lfn=1u                              $ nmos finger
@@ -247,7 +247,7 @@ Xclamp_pf vbp_f pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 .ends
 
-.subckt gj_bias_nleg out vg trim0 trim1 trim2 source vssa copies=1 fingers=32 base=7 wf=0.5u lf=1u
+.subckt gj_bias_nleg out vg trim0 trim1 trim2 source vssa copies=1 fingers=32 base=10 wf=0.5u lf=1u
 Xunit out vg source vssa sg13_lv_nmos w={copies*fingers*wf} l={lf} ng={copies*fingers}
 Xbase out vg source vssa sg13_lv_nmos w={copies*base*wf} l={lf} ng={copies*base}
 
@@ -260,7 +260,7 @@ Xswitch2 out trim2 t2 vssa sg13_lv_nmos w={copies*2u} l=0.13u
 Xtrim2 t2 vg source vssa sg13_lv_nmos w={copies*4*wf} l={lf} ng={copies*4}
 .ends
 
-.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b source vdda copies=1 fingers=32 base=7 wf=0.5u lf=1u
+.subckt gj_bias_pleg out vg trim0_b trim1_b trim2_b source vdda copies=1 fingers=32 base=10 wf=0.5u lf=1u
 Xunit out vg source vdda sg13_lv_pmos w={copies*fingers*wf} l={lf} ng={copies*fingers}
 Xbase out vg source vdda sg13_lv_pmos w={copies*base*wf} l={lf} ng={copies*base}
 
