@@ -213,6 +213,9 @@ Xexpired_p expired delayed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * BOOST LATCH
 * Set when the timer expires and cleared by power-down, so the boost runs once per wake-up.
+* Started from all nodes at zero, as in a settling transient for the operating point, a
+* symmetric latch rings between its two states and the step collapses. The capacitor on
+* done_b lets done win.
 Xdone_na done pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_nb done done_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_pa done_mid pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -221,6 +224,7 @@ Xdone_b_na done_b expired vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_b_nb done_b done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_b_pa done_b_mid expired vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 Xdone_b_pb done_b done done_b_mid vdda sg13_lv_pmos w=0.3u l=0.13u
+Xdone_b_cap vdda done_b vdda vdda sg13_lv_pmos w=1u l=1u       $ slows done_b, so the latch starts from zero with the boost off
 Xnand_pa boost_b pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xnand_pb boost_b done_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xnand_na boost_b pd_b nand_mid vssa sg13_lv_nmos w=0.3u l=0.13u
