@@ -224,7 +224,7 @@ Xdone_b_na done_b expired vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_b_nb done_b done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdone_b_pa done_b_mid expired vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 Xdone_b_pb done_b done done_b_mid vdda sg13_lv_pmos w=0.3u l=0.13u
-Xdone_b_cap vdda done_b vdda vdda sg13_lv_pmos w=1u l=1u       $ slows done_b, so the latch starts from zero with the boost off
+Xdone_b_cap vdda done_b vdda vdda sg13_lv_pmos w=3u l=3u       $ slows done_b, so the latch starts from zero with the boost off
 Xnand_pa boost_b pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xnand_pb boost_b done_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xnand_na boost_b pd_b nand_mid vssa sg13_lv_nmos w=0.3u l=0.13u
