@@ -124,3 +124,107 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
        read every q at the falling ref edge at the pin, where the sequencer will capture
        it (row 15).
      - decode, decode_duty, wake; sequencer not built yet
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification and the plan, with short
+runs of single blocks. The rows below carry its findings in its order, with the repair and
+the run that covers each. Figures quoted as "clean-clone run" come from the CI run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The falling-path switches were half as strong as the rising-path ones. At slow_cold
+       a falling edge took 360 ps a stage against 190 ps, the low pulse of the 5 ns bench
+       clock was gone by tap 12, and the code stuck at 11 (decode 5.26 LSB). The trim
+       search used the first edge after the operating point, and each latch was read just
+       before its next edge.
+     - serious
+     - Falling-path switches of 2u/0.13u and falling-path starvers twice as wide at half
+       the length, so the gate load on the control nets is unchanged. Rise and fall per
+       stage are 133/145 ps at typ, 176/218 ps at slow_cold and 111/109 ps at fast_hot.
+       decode runs at 100 MHz with one offset a code, the trim search and the LSB use the
+       third edge of a burst, and every q is read 0.1 ns before the falling ref edge at the
+       pin. The project's row decode_duty holds the top of the range at 35 % and 65 % high
+       time.
+     - decode, decode_duty at every corner
+   * - 16
+     - The wake-up boost ended 52 to 54 ns after release with vbp_s still 41 mV off, its end
+       kicked the control nets, and vbn hung off vgp, so the nets did not charge in
+       parallel (170 ns at slow_cold).
+     - serious
+     - BIAS16
+     - wake at every corner
+   * - 17
+     - The latch offset (2.06 ps sigma) comes from the comparator's own devices, which turn
+       their mismatch into time at only 6 to 7 mV/ps.
+     - serious
+     - Each device's share was measured with a 5 mV gate offset (doc/latch.rst). Wider
+       devices run at a higher gm/I and longer ones lock later, so no resize lowered the
+       sigma in the mismatch runs, and the cell keeps its first-cut sizes. The budget
+       needs a comparator change (a preamplifier ahead of the latch pair, a clock apart
+       from the in- input, or steeper taps), which is a change of architecture and is not
+       made here. dnl stays unmet and listed.
+     - linearity, 30 samples
+   * - 18
+     - The bias generator had no cascode, although the specification names a cascoded
+       mirror, and its fit factors widened the trim fingers.
+     - serious
+     - BIAS18
+     - headroom at every corner, lsb
+   * - 19
+     - The trim had no code to spare at the extreme corners (9.44 ps at code 0 at
+       slow_cold, 10.19 ps at code 7 at fast_hot).
+     - serious
+     - BIAS19
+     - lsb, trim_spare at every corner
+   * - 20
+     - Three of the 30 mismatch samples found no operating point, and the benches switched
+       between the plain and the transient operating point.
+     - serious
+     - Every bench of the macro takes the operating point in power-down, where every
+       block is clamped, and releases pd at 1 ns. A run whose operating point needs the
+       transient fallback fails. The latch-offset fixture, which has no local rails, starts
+       awake because its released bias still moved the stage delays 100 ns later.
+     - every bench, linearity's 30 samples
+   * - 21
+     - CI took 454 core-minutes, most of it in the latch-offset bisection and a 20 ps
+       print step.
+     - serious
+     - Trim codes run as bursts of one transient with the trim pins altered in pauses,
+       the trim search walks from code 4, the latch offsets come from the comparators'
+       early output in one transient a sample, the line delays of the mismatch run come
+       from a fixture without comparators, and the step may grow to 1 ns between edges.
+       The README gives each bench's time. CPUTIME
+     - the clean-clone run
+   * - 22
+     - The leak bench started in power-down and never entered it from operation.
+     - minor
+     - leak releases pd, runs the clocks and asserts pd 2 ns after a ref edge, while that
+       decision is under way, then averages 200 to 300 ns after it. Entered that way, the
+       first cut's bias drew 311 nA where it had drawn 46 nA from a start in power-down.
+     - leak at fast_hot
+   * - 23
+     - The failure notes described fingers, cascodes, start-up benches and parallel
+       charging that the netlists did not have, and the README named runs a reader cannot
+       find.
+     - minor
+     - The notes were rewritten against the netlists, and every figure in the README names
+       its command and commit.
+     - reading
+   * - 24
+     - The LSB of one code differed by 0.24 ps between two benches at slow_cold.
+     - minor
+     - Every bench measures the LSB with one function on the third edge of a burst. Against
+       a run at reltol=2e-5 the LSB is within 0.05 ps and the thresholds within 0.35 ps rms
+       (typ, code 4).
+     - lsb, decode, wake
