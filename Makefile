@@ -11,15 +11,21 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-# Every configuration, whole. SIGNOFF OPEN (exit 0) means every failure is listed in
-# signoff/pending; FAIL and ERROR stop the build. The drawn core is built first.
+# Every configuration, whole, all at once, each into its own log. SIGNOFF OPEN (exit 0)
+# means every failure is listed in signoff/pending; FAIL and ERROR stop the build. The
+# drawn core is built first.
 signoff: layout
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # The macro's main job at one corner: stepped offsets in, codes out.
 transfer:
