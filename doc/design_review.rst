@@ -162,7 +162,13 @@ the README.
        kicked the control nets, and vbn hung off vgp, so the nets did not charge in
        parallel (170 ns at slow_cold).
      - serious
-     - BIAS16
+     - Each net (vgp, the cascode bias and the four outputs) gets a pair of boost copies
+       at three times the main devices, joined to the net by a switch and turned on and
+       off by their gates only, so the vbn nets start with the vbp nets. Two detectors end
+       the boost once vbp_s and vbn_s carry about 88 % of their final current: the join
+       switches open first, while each balanced pair carries no current, and the copies'
+       gates turn off behind them. Bias alone at code 4, the ratio settled within 0.5 % in
+       76 ns (vbp) and 92 ns (vbn) at slow_cold. The macro's wake figure is in the README.
      - wake at every corner
    * - 17
      - The latch offset (2.06 ps sigma) comes from the comparator's own devices, which turn
@@ -179,13 +185,23 @@ the README.
      - The bias generator had no cascode, although the specification names a cascoded
        mirror, and its fit factors widened the trim fingers.
      - serious
-     - BIAS18
+     - Every ratio is counted in identical fingers (nmos 0.5u/1u, pmos 1u/0.5u), and the
+       fit factors are gone. The pmos legs carry L = 0.2 um cascodes whose gate comes from
+       iref through its own diode stack, so no node is self-biased. The nmos legs and the
+       pmos reference have no room for a cascode (-45 mV and -53 mV) and stay simple; the
+       headroom bench prints the nmos legs' ratio error from their Vds difference (-3.2 to
+       -3.9 % over the corners) and the smallest margin above Vdsat (row bias_headroom,
+       0.05 V at least).
      - headroom at every corner, lsb
    * - 19
      - The trim had no code to spare at the extreme corners (9.44 ps at code 0 at
        slow_cold, 10.19 ps at code 7 at fast_hot).
      - serious
-     - BIAS19
+     - The replica diodes have the rising-path starvers' length, which made the LSB per
+       unit of (r - 1)/r nearly the same at every corner (37, 32.6 and 31.6 ps on the
+       schematic). The fast branch carries (32 + 6 + code)/32 of the slow one, a base leg
+       of 6 fingers centred for the drawn core's wiring and one finger a code. The
+       project's row trim_spare holds the best code within 1 to 6.
      - lsb, trim_spare at every corner
    * - 20
      - Three of the 30 mismatch samples found no operating point, and the benches switched

@@ -70,8 +70,8 @@ Latches
   pair regenerates. A second row 1 ps apart around the first estimate brought the spread
   to 0.15 ps.
 - **Offsets read low against bisection.** The two-row measurement still reads the sigma
-  5 to 17 % below bisection, with up to 1.1 ps on one cell (typ, two samples of each cell). Its edges follow each
-  other at rising leads 4 ns apart, while each bisection edge follows a warm-up edge at its
+  5 to 17 % below bisection, with up to 1.1 ps on one cell (typ, two samples of each
+  cell). Its edges follow each other at rising leads 4 ns apart, while each bisection edge follows a warm-up edge at its
   own lead, so the cells' memory of the previous decision enters differently. Not fixed.
 - **A cell balanced on its flip.** In the 1 ps row one edge lay within a few fs of the
   flip, and out_p - out_m stayed at -23 mV up to 400 ps while q later went high, so no
@@ -89,37 +89,90 @@ Latches
 Bias generator
 --------------
 
+First cut:
+
 - **`.param ln` clashed** with the natural-logarithm function and gave "Undefined parameter
-  [l]". Parameters were renamed (`ln_unit`).
+  [l]". Parameters were renamed. The same clash came back with the counted fingers and was
+  mended the same way (`wfn`, `lfn`).
 - **Series iref switch barely conducted at slow_cold.** Two stacked NMOS switches on pd_b
   had their source near 0.45 V with body effect, so the pin rose to 0.95 V and starved the
   reference. Two stacked transmission gates replaced them.
-- **Cascode bias did not track over corners.** A narrow PMOS diode fed by a short-channel
-  NMOS sink let the PMOS legs fall into triode at slow_cold. The cascode bias is now a
-  weak-inversion NMOS diode fed by a PMOS leg of the mirror, with start-up benches.
-- **NMOS cascodes do not fit at slow_cold.** Under the PMOS diodes only about 0.37 V is
-  left, and an NMOS needs at least 0.09 V of Vdsat, so the NMOS legs and the reference
-  diode are uncascoded. Both legs see nearly the same Vds, so the ratio holds.
+- **A cascode bias that did not track over corners.** A narrow PMOS diode fed by a
+  short-channel NMOS sink let the PMOS legs fall into triode at slow_cold. The first cut
+  then dropped its cascodes altogether, which the review of the first cut found against
+  the specification.
 - **Narrow trim legs drifted over corners.** Legs of 0.2 to 1.4 um against a 20 um unit
   moved the ratio at code 4 from 1.051 (slow_cold) to 1.078 (fast_hot) through the
-  narrow-width threshold shift. Legs are now single 1 um fingers of the unit, scaled by
-  length, with 1.065 to 1.069.
-- **Power-down current 192 nA** at fast_hot. An NMOS gate capacitor held at vdda tunnelled
-  127 nA, single 4 um cut switches above long low-threshold legs leaked about 9 nA each,
-  and PMOS cascode gates at 0 V drew gate current. A PMOS delay capacitor, stacked cut
-  switches and a clamped cascode bias brought it to 24.5 nA.
-- **Boosting the reference diode alone did not speed up wake-up**, and current-only boost
-  legs on the nets overshoot and then settle with the same time constant. The first cut
-  settled in 338 ns (typ) and 425 ns (slow_cold). The release boost now doubles both the
-  diode width and the current of every branch for about 55 ns.
+  narrow-width threshold shift. The first cut used fit factors on wider fingers, which the
+  review found to bring the corner-dependent ratio back.
+- **Power-down current 192 nA** at fast_hot, started in power-down. An NMOS gate capacitor
+  held at vdda tunnelled 127 nA, single 4 um cut switches above long low-threshold legs
+  leaked about 9 nA each, and PMOS cascode gates at 0 V drew gate current. A PMOS delay
+  capacitor and stacked cut switches brought it to 24.5 nA.
 - **Single wide fingers did not scale.** In this kit an NMOS carries more current per um as
-  its finger widens (a 24 um finger carried 4.0 times an 8 um one), and short boost copies
-  at L = 1 um carried only 0.54 to 0.75 of the expected current over corners. Every mirror
-  is now built of identical 1 um fingers, with fractional legs from finger counts and
-  stacks, and the boost copies keep the full geometry.
-- **Boost legs cut on one side only moved the nets.** Cutting only the drain dipped vgn by
-  about 25 mV, and cutting only the source moved vgn by +40 mV and vgp by -80 mV, from the
-  channel charge. Each boost device is now cut at source and drain on the same edge.
+  its finger widens (a 24 um finger carried 4.0 times an 8 um one).
+- **Boost legs cut on one side only moved the nets** by 25 to 80 mV through their channel
+  charge.
+- **The boost ended early and kicked the nets.** The first cut's one-shot ended the boost
+  52 to 54 ns after release at slow_cold with vbp_s still 41 mV off, its end stepped vgp
+  by +34 mV and the vbp nets by 15 to 26 mV, and vbn hung off vgp.
+
+Cascoded generator:
+
+- **No uniform trim step fitted every corner with long replicas.** With replica diodes of
+  2.2 and 1.25 um, the LSB per unit of (r - 1)/r was 59 ps at slow_cold against 32 ps at
+  fast_hot, so a step coarse enough for the range was too coarse at slow_cold. The
+  replicas now have the rising-path starvers' length (37, 32.6 and 31.6 ps).
+- **NMOS cascodes do not fit.** At slow_cold and code 7 a cascode on the fast nmos leg
+  would have -45 mV of room, so the nmos legs stay simple. The headroom bench prints
+  the ratio error that the legs' Vds difference makes (about -3.2 to -3.9 % over corners).
+- **A cascoded pmos reference** had -53 mV of margin at fast_hot. It sets both legs
+  alike, so it stays a plain diode.
+- **The boost never ran** when the timer's hold path discharged the timer at release
+  (slow_cold). A NOR latch replaced it.
+- **The copies' gates lagged their nets**, so vgp undershot by 80 mV and vbn overshot by
+  50 mV (slow_cold). Wider gate switches and a pair for the cascode bias mended it.
+- **The cascode bias started high** (0 to 0.7 V at release) and starved the legs while it
+  settled. It got its own boost pair.
+- **Pairs out of balance.** The cut switches dropped 17 mV and the copies' cascodes had
+  wider fingers than the main ones, each giving about 5 % of imbalance and a 2 to 3 %
+  tail after the boost. The switches are sized per finger and every copy keeps the main
+  finger width.
+- **Kick at gate-off.** Turning the copies' gates off kicked the cascode bias by +0.15 V
+  through the copies' cascodes. The copies got a cascode gate of their own.
+- **PMOS legs near Vdsat.** 0.5u/1u fingers left 0.149 V of Vdsat. The pmos finger is now
+  1u/0.5u.
+- **Operating point with two solutions.** The boost latch made gmin stepping fail at
+  fast_hot. A slow discharge of the timer (about 2 us) gives the operating point one
+  solution and ends a boost whose detectors never turn.
+- **Settling transient collapsed** from all nodes at zero, with the symmetric latch
+  ringing. A 3 um PMOS capacitor on done_b mended it.
+- **Trim centred on the schematic, not on the drawn core.** The trim was first centred
+  with a base leg of 10 fingers against 32 on lines that carried 2 fF a tap. The drawn
+  core's taps carry about 13.7 fF, which slowed a stage at slow_cold from 189 to about
+  262 ps, and the first-cut bias then gave 12.98 ps at code 0 there. The base leg is now 6
+  fingers.
+
+Layout
+------
+
+- **Floating dogbone gates.** The 0.15 um power-down inverter devices lost their gates
+  (Gat.e and Gat.b, and pd short of three gates in LVS), because the poly strap missed
+  gates that end 0.105 um below Activ. The strap now rises to meet them.
+- **Latch rail well split.** The rail NWell started at the cut half's first device and
+  left the ref half's drive PMOS in a floating well (NW.b1, and a split rail in LVS). The
+  right end's rail never reached the rail strip either. The well now spans both halves and
+  the right end reaches the rail through Metal4 and Metal5.
+- **Hand-drawn tie contacts** had too little Metal1 around them (M1.c1).
+- **Overlapping vias.** Same-net risers 0.3 um apart gave overlapping Via2 and Via3 and
+  Metal3 notches (V2.a, V3.a, V3.b, M3.b). Risers of one net are now coincident or at least
+  0.5 um apart.
+- **Drawn taps four times heavier than estimated.** The extracted taps carry 13.6 to
+  13.8 fF against the 2 fF estimate, the vbn nets 138 fF and the vbp nets 116 fF. The
+  stages at slow_cold went from 189 ps to 260 to 266 ps, and the first-cut bias gave
+  12.98 ps at code 0 there (typ 10.27 ps at code 1, fast_hot 10.23 ps at code 3). The trim
+  was moved down (see Bias generator), and the lines fixture of the mismatch run carries
+  the extracted loads.
 
 Joining the blocks
 ------------------
@@ -155,6 +208,13 @@ Benches
   stopped with "timestep too small" at its gate node at slow_cold, when the release moved
   the iref pin. The mirror's gate now carries a 10u/10u PMOS capacitor, as a distributed
   reference would.
+- **Latch fixture released from power-down.** Released at 1 ns, the fixture's own bias
+  still shortened the stage delays by about 150 ps an edge 100 ns later, so the leads
+  read at the latch pins did not rise along a row (typ). The fixture, which has no local
+  rails, starts from its operating point awake.
+- **Bench time-outs.** decode at 100 MHz, with 28 cycles after its trim search, ran past
+  25 minutes at typ, and the lsb bench on the extracted core past 20. Their limits are now
+  60 and 45 minutes.
 - **reltol.** Against a run at reltol=2e-5, reltol=1e-4 (trap) puts the 16 thresholds of a
   nominal macro within 0.35 ps rms (0.73 ps at worst) and the LSB within 0.05 ps, and
   shows a DNL of 0.10 LSB where the finer run shows 0.05 LSB (typ, code 4). reltol=3e-4
