@@ -193,6 +193,34 @@ Joining the blocks
   gave a 0 at a lead of +30 ps on the first edge after the operating point (typ). The
   fixture now decides a first edge and throws it away.
 
+Joining the drawn core
+----------------------
+
+These come from the clean-clone run of the commit that joined the drawn core (see the
+README).
+
+- **Capture at 35 % and 65 % high time.** On the extracted core the ref edge reaches tap 16
+  2.89 ns after the pin at typ and about 3.95 ns at slow_cold. With q read 0.1 ns before a
+  falling edge 3.5 ns after the rising one, the last latches have not decided, and at
+  typ the offsets of 15.7 and 17.3 LSB read codes 12 and 14 (2.2 LSB of error). At 65 %
+  the 3.5 ns low pulse leaves the last latches too little precharge, and 15.7 LSB read
+  code 13 (1.2 LSB). At slow_cold a q stood at 0.36 V at the capture instant, so the
+  decode bench gave no figure there. The balanced stage was the first attempt on this
+  row. The drawn taps (13.7 fF against 2 fF estimated) took back the speed it gained.
+- **Supply current over the limit.** 0.617 mA at typ against 0.6 mA on the extracted core
+  with the cascoded bias, where the first cut drew 0.491 mA on the schematic. The drawn
+  wiring and the bias's cascode and detector branches add to it. Not mended yet.
+- **Power-down current entered from operation.** 702 nA at fast_hot, of which the bias
+  draws 581 nA, the core 80 nA and the input gates 28 nA, averaged 200 to 300 ns after pd
+  (1541 nA 50 to 150 ns after it, so the current is still falling). Started in power-down,
+  the cascoded bias drew 325 nA. Its cut switches are single minimum-length devices of
+  0.25 and 0.5 um a finger, which leak far more than the stacked ones of the first cut,
+  and some of its nodes discharge slowly after pd. Not mended yet.
+- **Bias headroom.** At code 7 the smallest margin above Vdsat is 0.032 V at typ and
+  -0.008 V at slow_cold (0.074 V at fast_hot), against the project's 0.05 V. The base leg
+  of 6 fingers lowered the fast branch's current and moved its cascode's operating point.
+  Not mended yet.
+
 Benches
 -------
 

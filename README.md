@@ -29,7 +29,37 @@ The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 take
 LSB. The converter decodes offsets of 1 to 18 LSB. q is captured at the falling edge of
 ref at the pin.
 
-RESULTS
+## Results
+
+Every figure below comes from one clean-clone CI run (`bash .ci/run`, which runs
+`signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of the commit "Run the two
+sign-off configurations at once" (2026-12-21). The macro's rows ran on the extracted
+gj_core with the bias generator and input gates as schematics. The mismatch rows ran on
+the line and latch fixtures of the schematics, at typ over 30 fixed-seed samples.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| lsb, extracted (best code) | 8 to 12 ps | 9.91 ps (4) | 9.58 ps (2) | 10.18 ps (5) | met, 0.42 ps to spare at worst |
+| trim_spare (project's own) | best code 1 to 6 | 4 | 2 | 5 | met |
+| decode_typ, extracted | at most 1 LSB | 0.53 LSB | | | met |
+| decode, extracted | at most 1 LSB | 0.53 LSB | no figure | 0.69 LSB | open at slow_cold |
+| decode_duty (project's own) | at most 1 LSB | 2.2 LSB | no figure | 0.8 LSB | open at typ and slow_cold |
+| wake, extracted | at most 150 ns | 50 ns | WAKESC | 50 ns | WAKESTATUS |
+| pd_current, extracted | at most 200 nA | | | 702 nA | open |
+| supply_current, extracted | at most 0.6 mA | 0.617 mA | | | open |
+| dnl (30 samples) | at most 0.8 LSB | 0.52 to 1.52 LSB, sample 22 no figure | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.43 to 1.31 LSB, sample 22 no figure | | | open (one sample) |
+| inl_stretch | below 1 LSB | as inl | | | stretch, not met |
+| bias_headroom (project's own) | at least 0.05 V | 0.032 V | -0.008 V | 0.074 V | open at typ and slow_cold |
+| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.66 ps | 0.29 ps | 0.98 ps | met |
+| gj_core drc, lvs, extraction | clean | | | | met, 3166 fF of wiring |
+| gj_core area | reported | | | | 27,748 um2 (447.7 x 62.0 um) |
+
+The schematic LSB of the first cut, for comparison, was 9.97, 10.40 and 10.19 ps. On the
+extracted core the ref edge reaches tap 16 2.89 ns after the pin at typ, 3.95 ns at
+slow_cold and 2.31 ns at fast_hot, against 2.34 ns at typ on the schematic, because each
+drawn tap carries 13.7 fF of wiring. Rows that are open stand in signoff/pending with
+their reasons, and doc/failures.rst gives the causes.
 
 ## Blocks
 
@@ -58,7 +88,24 @@ edge of a burst at 100 MHz. A trim search runs its codes as bursts of one transi
 changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read 0.1 ns
 before the falling ref edge at the pin, where the sequencer captures it.
 
-BENCHTABLE
+| Bench | What it runs | Rows | Minutes a run in CI |
+|---|---|---|---|
+| lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), 13 (slow_cold), 11 (fast_hot) |
+| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 39, 47, 39 |
+| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, 16 cycles | wake | 23, WAKEMIN, 23 |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 3.4 a sample, 103 in all |
+| leak | pd asserted from operation with the clocks running and a decision under way, current of each block | pd_current | 13 |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | under 5 |
+| headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 2 |
+| noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | about 12 each |
+
+The minutes are wall time in the CI run named above, where both configurations ran at once
+on 8 cores, so each bench shared its core. The whole run took RUNWALL minutes and RUNCPU
+core-minutes (user and system time of `.ci/run`), above the aim of 30 minutes and 200
+core-minutes. One clock cycle of the macro costs about 40 s of one core at typ (about
+1,100 PSP devices at 85 ms a time step), and decode and wake need 26 and 18 cycles at each
+corner on top of their trim searches.
 
 The LSB's numerical error was measured once against a run at reltol=2e-5 (typ, code 4):
 0.05 ps on the LSB and 0.35 ps rms on the thresholds, which shows as about 0.05 LSB of
