@@ -45,7 +45,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
-crossings:
+crossings: layout
 	signoff run crossings/crossings.toml
 
 clean:

@@ -220,14 +220,16 @@ the README.
        the trim search walks from code 4, the latch offsets come from the comparators'
        early output in one transient a sample, the line delays of the mismatch run come
        from a fixture without comparators, and the step may grow to 1 ns between edges.
-       The README gives each bench's time. CPUTIME
+       The README gives each bench's time. The clean-clone run still took 64 minutes and
+       350 core-minutes, so the aim is not met, and it stands in signoff/pending.
      - the clean-clone run
    * - 22
      - The leak bench started in power-down and never entered it from operation.
      - minor
      - leak releases pd, runs the clocks and asserts pd 2 ns after a ref edge, while that
        decision is under way, then averages 200 to 300 ns after it. Entered that way, the
-       first cut's bias drew 311 nA where it had drawn 46 nA from a start in power-down.
+       first cut's bias drew 311 nA where it had drawn 46 nA from a start in power-down,
+       and the cascoded bias draws 581 nA of the macro's 702 nA, so pd_current is open.
      - leak at fast_hot
    * - 23
      - The failure notes described fingers, cascodes, start-up benches and parallel

@@ -31,11 +31,17 @@ ref at the pin.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of the commit "Run the two
-sign-off configurations at once" (2026-12-21). The macro's rows ran on the extracted
-gj_core with the bias generator and input gates as schematics. The mismatch rows ran on
-the line and latch fixtures of the schematics, at typ over 30 fixed-seed samples.
+The figures below come from one clean-clone CI run (`bash .ci/run`, which runs `signoff
+run` on signoff/gunjit.toml and signoff/gj_core.toml) of the commit "Run the two sign-off
+configurations at once" (2026-12-21), except where a row names another run. The macro's
+rows ran on gj_core as extracted by Magic from the drawn layout, with the bias generator
+and the input gates as schematics. signoff's table calls these figures "on the schematic",
+because the bias is not drawn. The mismatch rows ran on the line and latch fixtures of
+the schematics, at typ over 30 fixed-seed samples. In that run the lsb bench at slow_cold
+and the wake bench at slow_cold ran past their time limits, so their figures come from
+the same bench on the same netlist: lsb from gj_core's configuration in the same CI run,
+and wake from `signoff sim signoff/gunjit.toml wake --corner slow_cold` of the final
+commit.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -101,7 +107,7 @@ before the falling ref edge at the pin, where the sequencer captures it.
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | about 12 each |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores, so each bench shared its core. The whole run took RUNWALL minutes and RUNCPU
+on 8 cores, so each bench shared its core. The whole run took 64 minutes and 350
 core-minutes (user and system time of `.ci/run`), above the aim of 30 minutes and 200
 core-minutes. One clock cycle of the macro costs about 40 s of one core at typ (about
 1,100 PSP devices at 85 ms a time step), and decode and wake need 26 and 18 cycles at each
