@@ -132,7 +132,9 @@ has not flipped within 2 ps of its first estimate or within four transients.
 Results
 -------
 
-All figures are schematic simulations at typ unless named. Times are wall-clock seconds
+All figures are schematic simulations at typ unless named. The latch bench now runs from
+crossings/crossings.toml; the mismatch run of linearity keeps the rows of leads 5 ps
+apart only. Times are wall-clock seconds
 of one core on a machine whose 8 cores carried a load of 6 to 8.
 
 .. list-table::
@@ -143,7 +145,8 @@ of one core on a machine whose 8 cores carried a load of 6 to 8.
      - Run
    * - offset sigma, first-cut cell
      - 1.97 ps over 6 samples (96 offsets)
-     - signoff sim latch, 30 samples asked, stopped after 6 for time
+     - `signoff sim signoff/gunjit.toml latch --samples 30` at commit 1f6d47d, where the
+       latch bench was listed, stopped after 6 samples for time
    * - worst offset, first-cut cell
      - 6.48 ps (mean 1.33 ps, worst from the mean 5.15 ps)
      - the same run

@@ -78,8 +78,9 @@ their reasons, and doc/failures.rst gives the causes.
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
-moves the LSB by about 0.5 ps. The PMOS replica diodes hang from each line's local rail
-(rail_s and rail_f), so the lines' gate drive follows the rail's drop under load. The
+moves the LSB by 0.7 to 0.9 ps on the extracted core. The PMOS replica diodes hang from
+each line's local rail (rail_s and rail_f), so the lines' gate drive follows the rail's
+drop under load. The
 layout places each unit's slow stage above and its fast stage below its latch cell, the
 latch's two halves as mirror images, so the c and r tap wires are equal (13.6 to 13.8 fF
 each). The core measures 447.7 by 62.0 um (27,748 um2); doc/layout.png shows it.
