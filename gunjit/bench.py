@@ -125,7 +125,7 @@ def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, re
                  edges, high, parameters, release)
 
 
-def lines_deck(corner, title, saves, edges=None, parameters=None):
+def lines_deck(corner, title, saves, edges=None):
     """The input gates, the bias and both lines, each tap loaded by a latch cell's input.
 
     The loads are the lines' own dummy tap buffers, the ones that S0 and S17 carry, and the
@@ -145,7 +145,7 @@ def lines_deck(corner, title, saves, edges=None, parameters=None):
                  f"xload_r{i} r{i} vdda vssa vssa gj_fast_dummy_buffer", f"cw_r{i} r{i} vssa 13.7f"]
     body += [f"cw_{net} {net} vssa {load}" for net, load in
              (("vbn_s", "138f"), ("vbp_s", "116f"), ("vbn_f", "138f"), ("vbp_f", "116f"))]
-    return _deck(corner, title, saves, "\n".join(body), edges, "0.5", parameters, RELEASE)
+    return _deck(corner, title, saves, "\n".join(body), edges, "0.5", None, RELEASE)
 
 
 def _deck(corner, title, saves, body, edges, high, parameters, release):
