@@ -207,6 +207,11 @@ README).
   code 13 (1.2 LSB). At slow_cold a q stood at 0.36 V at the capture instant, so the
   decode bench gave no figure there. The balanced stage was the first attempt on this
   row. The drawn taps (13.7 fF against 2 fF estimated) took back the speed it gained.
+- **Wake at slow_cold gives no figure.** After the release the codes settle within
+  100 ns, but then alternate 15 and 13 for offsets of 15.1 and 16.9 LSB (errors of 1.4 and
+  2.4 LSB), because the last latches have not decided when q is captured, 5 ns after the
+  rising edge at the pin. It is the same cause as decode at slow_cold. typ and fast_hot
+  wake in 50 ns.
 - **Supply current over the limit.** 0.617 mA at typ against 0.6 mA on the extracted core
   with the cascoded bias, where the first cut drew 0.491 mA on the schematic. The drawn
   wiring and the bias's cascode and detector branches add to it. Not mended yet.

@@ -40,8 +40,10 @@ because the bias is not drawn. The mismatch rows ran on the line and latch fixtu
 the schematics, at typ over 30 fixed-seed samples. In that run the lsb bench at slow_cold
 and the wake bench at slow_cold ran past their time limits, so their figures come from
 the same bench on the same netlist: lsb from gj_core's configuration in the same CI run,
-and wake from `signoff sim signoff/gunjit.toml wake --corner slow_cold` of the final
-commit.
+and wake from `signoff sim signoff/gunjit.toml wake --corner slow_cold` on the circuits
+of the final commit. At slow_cold the codes settle 100 ns after the release but keep
+reading 15 and 13 for offsets of 15.1 and 16.9 LSB, because the last latches have not
+decided by the capture instant, so the wake bench gives no figure there.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -50,7 +52,7 @@ commit.
 | decode_typ, extracted | at most 1 LSB | 0.53 LSB | | | met |
 | decode, extracted | at most 1 LSB | 0.53 LSB | no figure | 0.69 LSB | open at slow_cold |
 | decode_duty (project's own) | at most 1 LSB | 2.2 LSB | no figure | 0.8 LSB | open at typ and slow_cold |
-| wake, extracted | at most 150 ns | 50 ns | WAKESC | 50 ns | WAKESTATUS |
+| wake, extracted | at most 150 ns | 50 ns | no figure | 50 ns | open at slow_cold |
 | pd_current, extracted | at most 200 nA | | | 702 nA | open |
 | supply_current, extracted | at most 0.6 mA | 0.617 mA | | | open |
 | dnl (30 samples) | at most 0.8 LSB | 0.52 to 1.52 LSB, sample 22 no figure | | | open |
@@ -99,7 +101,7 @@ before the falling ref edge at the pin, where the sequencer captures it.
 |---|---|---|---|
 | lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), 13 (slow_cold), 11 (fast_hot) |
 | decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 39, 47, 39 |
-| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, 16 cycles | wake | 23, WAKEMIN, 23 |
+| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, 16 cycles | wake | 23, 26 (alone), 23 |
 | linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 3.4 a sample, 103 in all |
 | leak | pd asserted from operation with the clocks running and a decision under way, current of each block | pd_current | 13 |
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | under 5 |
