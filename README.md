@@ -143,4 +143,8 @@ CI, recorded in doc/crossings.rst).
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification that
-is not built yet, with its reason. CI prints it after the sign-off run.
+is not built yet, with its reason. CI prints it after the sign-off run. The largest open
+items are the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.5 LSB),
+the capture of the top codes at slow_cold on the drawn core (decode, wake and the duty
+row give no figure there), the power-down current entered from operation (702 nA), the
+supply current (0.617 mA) and the CI time (350 core-minutes against 200).
