@@ -99,15 +99,15 @@ before the falling ref edge at the pin, where the sequencer captures it.
 
 | Bench | What it runs | Rows | Minutes a run in CI |
 |---|---|---|---|
-| lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), 13 (slow_cold), 11 (fast_hot) |
+| lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), over 15 at slow_cold (stopped by its old limit), 11 (fast_hot) |
 | decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 39, 47, 39 |
 | wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, 16 cycles | wake | 23, 26 (alone), 23 |
 | linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 3.4 a sample, 103 in all |
-| leak | pd asserted from operation with the clocks running and a decision under way, current of each block | pd_current | 13 |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | under 5 |
-| headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 2 |
+| leak | pd asserted from operation with the clocks running and a decision under way, current of each block | pd_current | 19 |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 5 |
+| headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | about 12 each |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 18 for the three corners, with DRC, LVS and extraction under 2 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
 on 8 cores, so each bench shared its core. The whole run took 64 minutes and 350
