@@ -47,7 +47,7 @@ decided by the capture instant, so the wake bench gives no figure there.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| lsb, extracted (best code) | 8 to 12 ps | 9.91 ps (4) | 9.58 ps (2) | 10.18 ps (5) | met, 0.42 ps to spare at worst |
+| lsb, extracted (best code) | 8 to 12 ps | 9.91 ps (4) | 9.58 ps (2) | 10.18 ps (5) | met, 1.58 ps of margin at worst, within 4.2 % of 10 ps |
 | trim_spare (project's own) | best code 1 to 6 | 4 | 2 | 5 | met |
 | decode_typ, extracted | at most 1 LSB | 0.53 LSB | | | met |
 | decode, extracted | at most 1 LSB | 0.53 LSB | no figure | 0.69 LSB | open at slow_cold |
