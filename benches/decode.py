@@ -30,9 +30,7 @@ def schedule():
 
 def main():
     corner = bench.Corner()
-    with bench.start(corner, "trim", bench.macro_deck(corner, "trim", bench.tap_saves())) as session:
-        best, lsb_by_code, _ = bench.trim_search(session, corner)
-    lsb = lsb_by_code[best]
+    best, lsb = bench.trimmed(corner)
 
     cycles = schedule()
     edges = [bench.edge_time(cycle) for cycle in range(len(cycles))]

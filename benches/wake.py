@@ -17,9 +17,7 @@ OFFSETS_LSB = (15.1, 16.9)
 
 def main():
     corner = bench.Corner()
-    with bench.start(corner, "trim", bench.macro_deck(corner, "trim", bench.tap_saves())) as session:
-        best, lsb_by_code, _ = bench.trim_search(session, corner)
-    lsb = lsb_by_code[best]
+    best, lsb = bench.trimmed(corner)
 
     offsets = np.array([OFFSETS_LSB[cycle % 2] for cycle in range(CYCLES)]) * lsb
     edges = [bench.edge_time(cycle, FIRST) for cycle in range(CYCLES)]

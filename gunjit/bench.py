@@ -274,6 +274,13 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
     return best, lsb, delays
 
 
+def trimmed(corner):
+    """Best code and its LSB from a trim search on the macro in a session of its own."""
+    with start(corner, "trim", macro_deck(corner, "trim", tap_saves())) as session:
+        best, lsb_by_code, _ = trim_search(session, corner)
+    return best, lsb_by_code[best]
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()

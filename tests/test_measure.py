@@ -222,14 +222,20 @@ def test_search_code_finds_the_nearest_code():
     assert measure.search_code(lambda code: table[code], 9.7) == 5
 
 
-def test_search_code_centred_trim_asks_two_codes():
-    table = [7.0, 7.6, 8.2, 8.9, 9.6, 10.3, 11.0, 11.8]
+def recorded(table):
+    """An LSB-by-code lookup and the set of codes it was asked for."""
     asked = set()
 
     def lsb_of(code):
         asked.add(code)
         return table[code]
 
+    return lsb_of, asked
+
+
+def test_search_code_centred_trim_asks_two_codes():
+    table = [7.0, 7.6, 8.2, 8.9, 9.6, 10.3, 11.0, 11.8]
+    lsb_of, asked = recorded(table)
     assert measure.search_code(lsb_of, 10.0) == 5
     assert asked == {4, 5}
     assert measure.search_code(lambda code: table[code], 9.0) == 3
@@ -245,15 +251,9 @@ def test_search_code_at_both_ends():
     assert measure.search_code(lambda code: 2.0 + code, 10.0) == 7
 
 
-
 def test_search_code_jumps_to_the_last_code_when_the_target_lies_beyond_it():
     table = [3.0, 4.0, 5.0, 6.0, 7.0, 7.5, 8.0, 8.5]
-    asked = set()
-
-    def lsb_of(code):
-        asked.add(code)
-        return table[code]
-
+    lsb_of, asked = recorded(table)
     assert measure.search_code(lsb_of, 10.0) == 7
     assert asked == {4, 5, 7}
     assert measure.search_code(lambda code: 10.0 + table[code], 12.0) == 0
