@@ -49,10 +49,10 @@ def main():
     highs = np.array([cycles[n][0] for n in measured])
 
     with open(os.path.join(corner.folder, "transfer.csv"), "w") as handle:
-        handle.write("high_fraction,offset_lsb,code,decoded_lsb,error_lsb\n")
+        handle.write("high_fraction,offset_lsb,code,error_lsb\n")
         for n, code, error in zip(measured, codes, errors):
             high, offset = cycles[n]
-            handle.write(f"{high},{offset:.4f},{code},{code + 1.5:.1f},{error:.4f}\n")
+            handle.write(f"{high},{offset:.4f},{bench.code_text(code)},{error:.4f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
     bench.figure("max_error_lsb", measure.worst(errors[highs == 0.5]))

@@ -1,4 +1,4 @@
-"""Power-down release with the clocks running: time until every code decodes within 1 LSB."""
+"""Power-down release with the clocks running: time until every later code decodes within 1 LSB."""
 
 import os
 
@@ -13,6 +13,10 @@ CYCLES = 18                 # 16 of them after the release
 # power-down (all zeros) or a code from a half-charged bias never passes, and stage 16,
 # which is the last to settle, decides every other code.
 OFFSETS_LSB = (15.1, 16.9)
+# The run pauses after each capture and ends once this many captures in a row, two of
+# each offset, decode within 1 LSB; the wake-up time is the first of them.
+STEADY = 4
+READ_AFTER = 0.3e-9         # past the falling ref edge at the source, when q has been read
 
 
 def main():
@@ -24,20 +28,30 @@ def main():
     leads = {f"lead{cycle}": f"{offset:.6e}" for cycle, offset in enumerate(offsets)}
     deck = bench.macro_deck(corner, "wake", ["v(ref)"] + bench.q_saves(), edges,
                             parameters={**bench.code_parameters(best), **leads}, release=RELEASE)
-    with bench.start(corner, "wake", deck) as session:
-        bench.tran(session, edges[-1] + bench.PERIOD)
-        columns = session.waveforms("wake.txt", ["v(ref)"] + bench.q_saves())
-
     awake = [cycle for cycle in range(CYCLES) if edges[cycle] > RELEASE]
-    codes = bench.read_codes(columns, corner, [edges[cycle] for cycle in awake])
-    errors = measure.decode_errors(offsets[awake], codes, lsb)
+    with bench.start(corner, "wake", deck) as session:
+        stop = f"{edges[-1] + bench.PERIOD:.6e}"
+        for count, cycle in enumerate(awake, 1):
+            pause = edges[cycle] + bench.PERIOD / 2 + READ_AFTER
+            if count == 1:
+                session.start_paused(bench.PRINT_STEP, stop, bench.TMAX, pause)
+            else:
+                session.resume_paused(pause)
+            columns = session.waveforms("wake.txt", ["v(ref)"] + bench.q_saves())
+            read = awake[:count]
+            codes = bench.read_codes(columns, corner, [edges[n] for n in read])
+            errors = measure.decode_errors(offsets[read], codes, lsb)
+            if count >= STEADY and np.all(errors[-STEADY:] <= 1.0):
+                break
+    awake = read
+
     # a code counts at the falling clock edge, where the sequencer captures it
     captured = np.array([edges[cycle] + bench.PERIOD / 2 for cycle in awake])
 
     with open(os.path.join(corner.folder, "codes.csv"), "w") as handle:
         handle.write("time_ns,offset_lsb,code,error_lsb\n")
         for cycle, when, code, error in zip(awake, captured, codes, errors):
-            handle.write(f"{when * 1e9:.1f},{OFFSETS_LSB[cycle % 2]},{code},{error:.3f}\n")
+            handle.write(f"{when * 1e9:.1f},{OFFSETS_LSB[cycle % 2]},{bench.code_text(code)},{error:.3f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
     bench.figure("wake_ns", (measure.settled_time(captured, errors) - RELEASE) * 1e9)

@@ -219,17 +219,23 @@ the README.
      - Trim codes run as bursts of one transient with the trim pins altered in pauses,
        the trim search walks from code 4, the latch offsets come from the comparators'
        early output in one transient a sample, the line delays of the mismatch run come
-       from a fixture without comparators, and the step may grow to 1 ns between edges.
-       The README gives each bench's time. The clean-clone run still took 64 minutes and
-       350 core-minutes, so the aim is not met, and it stands in signoff/pending.
+       from a fixture without comparators, the wake bench stops after four good captures
+       in a row, and the leak bench runs one macro, not two. The README gives each
+       bench's time. One cycle of the extracted macro costs about 76 s of one core at typ,
+       and looser simulator settings moved the thresholds by 1.3 ps rms or more
+       (doc/failures.rst, Benches), so the aim is not met, and it stands in
+       signoff/pending.
      - the clean-clone run
    * - 22
      - The leak bench started in power-down and never entered it from operation.
      - minor
      - leak releases pd, runs the clocks and asserts pd 2 ns after a ref edge, while that
-       decision is under way, then averages 200 to 300 ns after it. Entered that way, the
-       first cut's bias drew 311 nA where it had drawn 46 nA from a start in power-down,
-       and the cascoded bias draws 581 nA of the macro's 702 nA, so pd_current is open.
+       decision is under way, then averages 900 to 1000 ns after it, once the bias's slow
+       nodes have settled (200 to 300 ns after pd read 579 nA where 900 to 1000 ns read
+       353 nA at fast_hot). Entered that way, the first cut's bias drew 311 nA where it
+       had drawn 46 nA from a start in power-down. The cascoded bias's idle pairs held
+       its boost cascodes across the supply (165 nA), which is mended; the macro still
+       draws 353 nA, so pd_current is open.
      - leak at fast_hot
    * - 23
      - The failure notes described fingers, cascodes, start-up benches and parallel
@@ -246,3 +252,28 @@ the README.
        a run at reltol=2e-5 the LSB is within 0.05 ps and the thresholds within 0.35 ps rms
        (typ, code 4).
      - lsb, decode, wake
+   * - 25
+     - With a 1 ns maximum step, the trapezoidal rule stopped on "timestep too small" at
+       the reference mirror's gate about 20 ns after the release, when the inner nodes of
+       all 36 stages charge together: the base-leg fault at typ, lsb at fs, 1.2 V, 25 C,
+       and the nominal macro with a looser trtol or reltol.
+     - serious
+     - The maximum step is 0.3 ns in every macro bench and deck. All of these cases then
+       ran; the thresholds moved by 0.14 ps rms and the LSB by 0.005 ps (typ, one burst of
+       a plain ngspice deck of the released macro at code 4).
+     - lsb, the base_leg fault, the fs crossing
+   * - 26
+     - The macro drew 0.617 mA at typ, with every bias leg at iref's current density.
+     - serious
+     - The reference diode has twice the slow leg's fingers and the replica diodes half
+       their width, so the legs carry half the current at the starvers' density as before.
+       0.561 mA at typ, and the wake at typ went from 50 to 80 ns (`signoff sim` of power
+       and wake at typ, before the clean-clone run that the README names).
+     - power (supply_current), lsb, wake
+   * - 27
+     - decode stopped with no figure when a q stood between the logic levels at the
+       capture.
+     - minor
+     - Such an output counts both ways, since the flip-flop may read either, and the
+       larger error is taken.
+     - decode, wake

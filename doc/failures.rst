@@ -209,22 +209,58 @@ README).
   row. The drawn taps (13.7 fF against 2 fF estimated) took back the speed it gained.
 - **Wake at slow_cold gives no figure.** After the release the codes settle within
   100 ns, but then alternate 15 and 13 for offsets of 15.1 and 16.9 LSB (errors of 1.4 and
-  2.4 LSB), because the last latches have not decided when q is captured, 5 ns after the
-  rising edge at the pin. It is the same cause as decode at slow_cold. typ and fast_hot
-  wake in 50 ns.
+  2.4 LSB) to the end of the record. This was first put down to latches that had not
+  decided by the capture. A later run (`signoff sim signoff/gunjit.toml wake --corner
+  slow_cold`, with the idle-pair fix and the bias before its current was halved) shows
+  every q at a clean logic level at the capture: for 16.9 LSB latches 14 to 16 decide 0.
+  In the same run's trim bursts (code 2) the cut edge needs 4.14 ns from the pin to tap 16
+  rising and 5.14 ns falling, so tap 16 falls 10.14 ns after the rising pin edge, when the
+  next rising edge is already in the line. That overlap is the likely cause; it is not
+  proven. typ and fast_hot woke in 50 ns with the first bias.
 - **Supply current over the limit.** 0.617 mA at typ against 0.6 mA on the extracted core
-  with the cascoded bias, where the first cut drew 0.491 mA on the schematic. The drawn
-  wiring and the bias's cascode and detector branches add to it. Not mended yet.
+  with the cascoded bias, where the first cut drew 0.491 mA on the schematic. Split by
+  block (a copy of the leak deck without power-down), the core drew 518 uA, the bias
+  71 uA, the reference source 20 uA and the input gates 7 uA. Every bias leg ran at
+  iref's current density, 0.625 uA a finger. Mended: the reference diode now has 64
+  fingers against the slow leg's 32, so every leg carries half of that density, and the
+  replica diodes are half as wide (0.25u/0.5u and 0.6u/0.25u), which keeps the starvers'
+  current as it was. The detectors compare a whole replica copy with 28 fingers where
+  they compared a half copy with 14, as a half copy would be narrower than the kit
+  allows. Measured with `signoff sim signoff/gunjit.toml power --corner typ` and `lsb`
+  at the three corners in a copy of the tree with this bias: 0.561 mA, and an LSB of
+  9.78 ps (code 4), 10.11 ps (code 3) and 10.34 ps (code 5) at typ, slow_cold and
+  fast_hot. The boost now ends 75 ns after the release instead of 56 ns (bias and idle
+  lines, typ), and the macro's wake at typ went from 50 to 80 ns.
 - **Power-down current entered from operation.** 702 nA at fast_hot, of which the bias
-  draws 581 nA, the core 80 nA and the input gates 28 nA, averaged 200 to 300 ns after pd
-  (1541 nA 50 to 150 ns after it, so the current is still falling). Started in power-down,
-  the cascoded bias drew 325 nA. Its cut switches are single minimum-length devices of
-  0.25 and 0.5 um a finger, which leak far more than the stacked ones of the first cut,
-  and some of its nodes discharge slowly after pd. Not mended yet.
-- **Bias headroom.** At code 7 the smallest margin above Vdsat is 0.032 V at typ and
-  -0.008 V at slow_cold (0.074 V at fast_hot), against the project's 0.05 V. The base leg
-  of 6 fingers lowered the fast branch's current and moved its cascode's operating point.
-  Not mended yet.
+  drew 581 nA, the core 80 nA and the input gates 28 nA, averaged 200 to 300 ns after pd.
+  Two causes were found. First, the idle pairs of the nmos branches' boost copies held
+  one end of each pmos cascode at vdda and the other at vssa, so that cascode alone stood
+  off the supply: in the operating point in power-down at fast_hot the bias drew 285 nA,
+  165 nA of it through the two cascodes. Both ends are now held low, and the bias draws
+  175 nA there. Second, the bench's window was too early: bias alone, entered from
+  operation, drew 364 nA 200 to 300 ns after pd, 182 nA at 0.8 us and 180 nA at 2.8 us.
+  The leak bench now averages 900 to 1000 ns after pd, on one macro with each block on a
+  supply of its own (it ran two copies before). `signoff sim signoff/gunjit.toml leak
+  --corner fast_hot` gives 353 nA (bias 252 nA, core 78 nA, input gates 21 nA, reference
+  3 nA), so the row is still open. What is left in the bias, in the operating point: the
+  boost copies' pmos leg and cut switch in series (32 and 23 nA), the idle pull of the
+  vgp pair (23 nA), the vbp clamps (21 and 18 nA), and the other idle pulls and clamps
+  (10 to 16 nA each). Halving the legs' current did not change it (174 nA).
+- **Bias headroom.** At code 7 the smallest margin above Vdsat was 0.032 V at typ and
+  -0.008 V at slow_cold (0.074 V at fast_hot), against the project's 0.05 V, on the pmos
+  cascode of the fast nmos branch. Attempts:
+
+  1. Wider cascodes at four fingers (2, 2.5 and 3 um a finger in place of 1 um): the
+     fingers, up to 34 um wide, needed a larger |Vgs| (0.66 V against 0.55 V at 3 um),
+     so the leg lost what the cascode gained (slow_cold 0.044, 0.004 and -0.021 V). With
+     the finger width kept and the fingers counted up, the sum of the leg's and the
+     cascode's margins went only from 0.089 to 0.097 V, short of the 0.1 V that both need.
+     Not kept.
+  2. With the legs at half current (see Supply current), the cascode bias leg was swept
+     over 12, 8, 6 and 5 fingers of the new density: slow_cold gave -0.039, 0.000, 0.028
+     and 0.045 V. Five fingers are kept: 0.045 V at slow_cold, 0.068 V at typ and 0.046 V
+     at fast_hot, where the reference diode, now at half density, is the smallest. The
+     row stays open.
 
 Benches
 -------
@@ -248,6 +284,25 @@ Benches
 - **Bench time-outs.** decode at 100 MHz, with 28 cycles after its trim search, ran past
   25 minutes at typ, and the lsb bench on the extracted core past 20. Their limits are now
   60 and 45 minutes.
+- **Trapezoidal stall some 20 ns after the release.** With a maximum step of 1 ns the lsb
+  bench with the base-leg fault planted (typ) stopped at 20.3 ns on "timestep too small"
+  at the reference mirror's gate, as did lsb at fs, 1.2 V, 25 C, and the nominal macro at
+  typ with trtol=20 or reltol=3e-4. At that instant the inner nodes of all 36 stages
+  charge together as the bias comes up, and the step had grown to 0.9 ns. A linear
+  capacitor in place of the mirror's MOS capacitor still stopped there; gear passed but
+  took 1.5 times as long on the settling. The maximum step is now 0.3 ns, and all of these
+  passed (fs: 9.62 ps at code 4). On one burst at typ it moved the thresholds by 0.14 ps
+  rms (0.25 ps at worst) and the LSB by 0.005 ps, and the run took 243 s against 264 s.
+- **Looser simulator settings for CI time.** On the same burst (released macro, 100 ns of
+  settling, three edges at code 4, typ), reltol=1e-3 gave an LSB of 7.15 ps against
+  10.02 ps, and trtol=20 or reltol=3e-4 moved the thresholds by 1.3 and 2.0 ps rms. One
+  cycle of the extracted macro costs about 76 s of one core at typ (about 680 time points
+  and 2600 Newton iterations, 85 % of it in evaluating the 1632 extracted devices and
+  the bias), so the benches keep reltol=1e-4, and CI time stays open (ci_time).
+- **An output between the logic levels stopped decode.** At slow_cold a q stood at
+  0.36 V at the capture instant, and the bench stopped with no figure. The flip-flop reads
+  such an input as either value, so the benches now count it both ways and take the
+  larger error.
 - **reltol.** Against a run at reltol=2e-5, reltol=1e-4 (trap) puts the 16 thresholds of a
   nominal macro within 0.35 ps rms (0.73 ps at worst) and the LSB within 0.05 ps, and
   shows a DNL of 0.10 LSB where the finer run shows 0.05 LSB (typ, code 4). reltol=3e-4

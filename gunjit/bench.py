@@ -32,10 +32,13 @@ SETUP = 0.1e-9         # q must be a logic level this long before the capturing 
 
 # SIMULATOR STEP
 # The step follows the local truncation error during edges. Between them it may grow to
-# TMAX, which keeps the quiet settling cheap. Every edge is a PWL corner, where ngspice
-# always places a time point.
+# TMAX. Every edge is a PWL corner, where ngspice always places a time point. With 1 ns
+# the trapezoidal rule stalled on "timestep too small" some 20 ns after the release, when
+# the lines' inner nodes charge together (the base-leg fault, fs at 1.2 V, and a looser
+# trtol or reltol at typ); 0.3 ns passed in all of them and costs about 40 % more on the
+# quiet settling, little on the edges.
 PRINT_STEP = "20p"
-TMAX = "1n"
+TMAX = "0.3n"
 
 
 class Corner:
@@ -226,7 +229,8 @@ def read_codes(columns, corner, edges):
     """The code of each cycle, every q read SETUP before the falling ref edge at the pin.
 
     That edge is where the sequencer captures q, so a latch that has not decided by then
-    counts with its old value, as it would in the product.
+    counts with its old value, as it would in the product. An output still between the
+    logic levels gives a (lowest, highest) pair, since the flip-flop may read it either way.
     """
     time = columns["time"]
     half = corner.vdd / 2
@@ -234,10 +238,16 @@ def read_codes(columns, corner, edges):
     for edge in edges:
         rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
         fall = measure.crossing(time, columns["v(ref)"], half, rising=False, after=rise)
-        bits = [measure.logic_level(np.interp(fall - SETUP, time, columns[name]), corner.vdd)
+        bits = [measure.logic_level_or_none(np.interp(fall - SETUP, time, columns[name]), corner.vdd)
                 for name in q_saves()]
-        codes.append(measure.code_of(bits))
+        low, high = measure.code_range(bits)
+        codes.append(low if low == high else (low, high))
     return codes
+
+
+def code_text(code):
+    """A code for a table: the number, or lowest-highest where outputs were undecided."""
+    return f"{code[0]}-{code[1]}" if isinstance(code, tuple) else str(code)
 
 
 def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):

@@ -156,6 +156,17 @@ def code_of(bits):
     return sum(bits)
 
 
+def code_range(bits):
+    """Lowest and highest code that a capture can give, a bit of None being undecided.
+
+    An output between the logic levels at the capture is read by the flip-flop as either
+    value, so it is counted both ways.
+    """
+    bits = list(bits)
+    low = code_of([0 if bit is None else bit for bit in bits])
+    return low, low + sum(1 for bit in bits if bit is None)
+
+
 def decoded_offset(code, lsb):
     """Offset that a code stands for: (k + 3/2) LSB, because S0 takes one LSB."""
     if lsb <= 0 or not math.isfinite(lsb):
@@ -164,12 +175,18 @@ def decoded_offset(code, lsb):
 
 
 def decode_errors(offsets, codes, lsb):
-    """Decoding error of each stepped offset, in LSB."""
+    """Decoding error of each stepped offset, in LSB.
+
+    A code may be a (lowest, highest) pair from undecided outputs; the larger error counts.
+    """
     offsets = _finite_vector(offsets, "offsets")
     if len(codes) != offsets.size:
         raise MeasurementError("offsets and codes differ in length")
-    decoded = np.array([decoded_offset(code, lsb) for code in codes])
-    return np.abs(decoded - offsets) / lsb
+    errors = []
+    for offset, code in zip(offsets, codes):
+        ends = code if isinstance(code, tuple) else (code, code)
+        errors.append(max(abs(decoded_offset(end, lsb) - offset) for end in ends) / lsb)
+    return np.array(errors)
 
 
 def logic_level(voltage, supply):
@@ -179,6 +196,14 @@ def logic_level(voltage, supply):
     if voltage < 0.3 * supply:
         return 0
     raise MeasurementError(f"output at {voltage:.3f} V of {supply:.3f} V is not a logic level")
+
+
+def logic_level_or_none(voltage, supply):
+    """A latch output sampled as a bit, or None where it stands between the logic levels."""
+    try:
+        return logic_level(voltage, supply)
+    except MeasurementError:
+        return None
 
 
 # WAKE-UP

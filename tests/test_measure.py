@@ -159,6 +159,14 @@ def test_code_rejects_non_bits():
         measure.code_of([])
 
 
+def test_code_range_counts_undecided_outputs_both_ways():
+    assert measure.code_range([1, 1, None, 0]) == (2, 3)
+    assert measure.code_range([1, None, None, 0]) == (1, 3)
+    assert measure.code_range([1, 1, 0, 0]) == (2, 2)
+    with pytest.raises(MeasurementError):
+        measure.code_range([1, 2, None])
+
+
 def test_decoded_offset_adds_the_lead_in():
     assert measure.decoded_offset(0, LSB) == pytest.approx(15e-12)
     assert measure.decoded_offset(16, LSB) == pytest.approx(175e-12)
@@ -180,6 +188,12 @@ def test_decode_error_known_values():
     assert errors == pytest.approx([0.5, 2.5])
 
 
+def test_decode_error_of_an_undecided_capture_is_the_larger_one():
+    # 5 LSB decodes as code 3 or 4 (4.5 or 5.5 LSB); (3, 5) reaches 6.5 LSB, 1.5 away
+    errors = measure.decode_errors([5.0 * LSB, 5.0 * LSB], [(3, 4), (3, 5)], LSB)
+    assert errors == pytest.approx([0.5, 1.5])
+
+
 def test_decode_errors_length_mismatch_fails():
     with pytest.raises(MeasurementError):
         measure.decode_errors([LSB, 2 * LSB], [1], LSB)
@@ -190,6 +204,8 @@ def test_logic_level():
     assert measure.logic_level(0.05, 1.2) == 0
     with pytest.raises(MeasurementError):
         measure.logic_level(0.6, 1.2)
+    assert measure.logic_level_or_none(0.6, 1.2) is None
+    assert measure.logic_level_or_none(1.1, 1.2) == 1
 
 
 # WAKE-UP

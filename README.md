@@ -80,7 +80,9 @@ their reasons, and doc/failures.rst gives the causes.
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
-moves the LSB by 0.7 to 0.9 ps on the extracted core. The PMOS replica diodes hang from
+moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
+against the slow leg's 32, so every leg carries half of iref per 32 fingers, and the
+replica diodes are scaled to match. The PMOS replica diodes hang from
 each line's local rail (rail_s and rail_f), so the lines' gate drive follows the rail's
 drop under load. The
 layout places each unit's slow stage above and its fast stage below its latch cell, the
@@ -90,20 +92,22 @@ each). The core measures 447.7 by 62.0 um (27,748 um2); doc/layout.png shows it.
 ## Benches
 
 Every bench of the macro takes its operating point in power-down, where every block is
-clamped, and releases pd at 1 ns. Edges come from 40 ps sources behind 500 ohm, iref from
+clamped, and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
+(with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners). Edges come from 40 ps sources behind 500 ohm, iref from
 a PMOS mirror on vdda, and each q drives a flip-flop input. The LSB is the fitted slope of
 the 16 thresholds (cut line delay less ref line delay to each tap) on the third rising
 edge of a burst at 100 MHz. A trim search runs its codes as bursts of one transient,
 changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read 0.1 ns
-before the falling ref edge at the pin, where the sequencer captures it.
+before the falling ref edge at the pin, where the sequencer captures it; an output still
+between the logic levels there counts both ways, and the larger error is taken.
 
 | Bench | What it runs | Rows | Minutes a run in CI |
 |---|---|---|---|
 | lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), over 15 at slow_cold (stopped by its old limit), 11 (fast_hot) |
 | decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 39, 47, 39 |
-| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, 16 cycles | wake | 23, 26 (alone), 23 |
+| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, until four captures in a row decode within 1 LSB or 16 cycles have run | wake | 23, 26 (alone), 23 |
 | linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 3.4 a sample, 103 in all |
-| leak | pd asserted from operation with the clocks running and a decision under way, current of each block | pd_current | 19 |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 19 |
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 5 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
