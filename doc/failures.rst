@@ -245,7 +245,15 @@ README).
   3 nA), so the row is still open. What is left in the bias, in the operating point: the
   boost copies' pmos leg and cut switch in series (32 and 23 nA), the idle pull of the
   vgp pair (23 nA), the vbp clamps (21 and 18 nA), and the other idle pulls and clamps
-  (10 to 16 nA each). Halving the legs' current did not change it (174 nA).
+  (10 to 16 nA each). Halving the legs' current did not change it (174 nA). A second
+  attempt held both ends of those cascodes high instead of low, which leaves the nmos
+  replica copies and the join switches across the supply in place of the pmos copies:
+  149 nA in the operating point and 156 nA 0.8 us after pd (bias alone, fast_hot),
+  against 174 and 181 nA. It would leave the macro near 330 nA, far from 200 nA, and the
+  boost would start from nets held at vdda, which no wake run has checked, so it is not
+  kept. In the macro the bias draws about 70 nA more than alone 1 us after pd; that
+  difference has not been traced (the lines' local rails, which float in power-down and
+  feed the pmos replica diodes, are one candidate).
 - **Bias headroom.** At code 7 the smallest margin above Vdsat was 0.032 V at typ and
   -0.008 V at slow_cold (0.074 V at fast_hot), against the project's 0.05 V, on the pmos
   cascode of the fast nmos branch. Attempts:
