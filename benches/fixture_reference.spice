@@ -8,9 +8,13 @@ vssa vssa 0 0
 vreference_supply reference_supply 0 {vdd}
 ireference reference_gate 0 20u
 xreference_diode reference_gate reference_gate reference_supply reference_supply sg13_lv_pmos w=16u l=2u ng=2
-xreference_source iref reference_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=2
-* The mirror's gate is decoupled, as a reference distributed on a chip is. Without it the
-* gate follows the iref pin through the source's drain capacitance when pd moves it.
+* The source's gate hangs from a buffered reference line, as a reference distributed on a
+* chip does. Tied straight to the diode, the gate followed the iref pin through the
+* source's drain capacitance, and when the bias's boost latch flipped the trapezoidal
+* rule stalled on "timestep too small" at this node (ff, 1.08 V, 85 C, and the base-leg
+* fault at typ). The diode's node is decoupled as before.
+ereference_line reference_line 0 reference_gate 0 1
+xreference_source iref reference_line vdda vdda sg13_lv_pmos w=16u l=2u ng=2
 xreference_decap reference_supply reference_gate reference_supply reference_supply sg13_lv_pmos w=10u l=10u
 
 .subckt flop_input d vdd vss

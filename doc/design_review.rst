@@ -258,10 +258,11 @@ the README.
        all 36 stages charge together: the base-leg fault at typ, lsb at fs, 1.2 V, 25 C,
        and the nominal macro with a looser trtol or reltol.
      - serious
-     - The maximum step is 0.3 ns in every macro bench and deck. All of these cases then
-       ran; the thresholds moved by 0.14 ps rms and the LSB by 0.005 ps (typ, one burst of
+     - The maximum step is 0.3 ns in every macro bench and deck, and the mirror's source
+       gate hangs from a buffered reference line (ff, 1.08 V, 85 C still stopped at the
+       boost latch's flip with the shorter step alone). All of these cases then ran; the thresholds moved by 0.14 ps rms and the LSB by 0.005 ps (typ, one burst of
        a plain ngspice deck of the released macro at code 4).
-     - lsb, the base_leg fault, the fs crossing
+     - lsb, the base_leg fault, the crossings
    * - 26
      - The macro drew 0.617 mA at typ, with every bias leg at iref's current density.
      - serious

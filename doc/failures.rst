@@ -301,6 +301,11 @@ Benches
   took 1.5 times as long on the settling. The maximum step is now 0.3 ns, and all of these
   passed (fs: 9.62 ps at code 4). On one burst at typ it moved the thresholds by 0.14 ps
   rms (0.25 ps at worst) and the LSB by 0.005 ps, and the run took 243 s against 264 s.
+  The shorter step was not the whole cure: at ff, 1.08 V, 85 C (`make crossings`) lsb
+  stopped the same way at 68 ns, the instant the bias's boost latch flipped. The mirror's
+  source gate was tied to its diode and followed the iref pin through the source's drain
+  capacitance. The gate now hangs from a buffered reference line (an ideal unity buffer
+  from the diode's node), as a distributed reference does, and that case then ran.
 - **Looser simulator settings for CI time.** On the same burst (released macro, 100 ns of
   settling, three edges at code 4, typ), reltol=1e-3 gave an LSB of 7.15 ps against
   10.02 ps, and trtol=20 or reltol=3e-4 moved the thresholds by 1.3 and 2.0 ps rms. One
