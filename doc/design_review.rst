@@ -266,11 +266,11 @@ the README.
    * - 26
      - The macro drew 0.617 mA at typ, with every bias leg at iref's current density.
      - serious
-     - The reference diode has twice the slow leg's fingers and the replica diodes half
-       their width, so the legs carry half the current at the starvers' density as before.
-       0.561 mA at typ, and the wake at typ went from 50 to 80 ns (`signoff sim` of power
-       and wake at typ, before the clean-clone run that the README names).
-     - power (supply_current), lsb, wake
+     - Halving every leg's current (a reference diode of twice the fingers, replicas of
+       half the width) gave 0.561 mA, but decode at fast_hot then missed the top offset
+       (1.03 LSB) and the wake code at fast_hot never settled (clean-clone run of commit
+       85dcbd3), so it was taken back. supply_current stays open and listed.
+     - power (supply_current), decode, wake
    * - 27
      - decode stopped with no figure when a q stood between the logic levels at the
        capture.

@@ -80,9 +80,7 @@ their reasons, and doc/failures.rst gives the causes.
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
-moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
-against the slow leg's 32, so every leg carries half of iref per 32 fingers, and the
-replica diodes are scaled to match. The PMOS replica diodes hang from
+moves the LSB by 0.7 to 0.9 ps on the extracted core. The PMOS replica diodes hang from
 each line's local rail (rail_s and rail_f), so the lines' gate drive follows the rail's
 drop under load. The
 layout places each unit's slow stage above and its fast stage below its latch cell, the
@@ -114,11 +112,14 @@ between the logic levels there counts both ways, and the larger error is taken.
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 18 for the three corners, with DRC, LVS and extraction under 2 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores, so each bench shared its core. The whole run took 64 minutes and 350
+on 8 cores, so each bench shared its core. The whole run took CI_WALL minutes and CI_CORE
 core-minutes (user and system time of `.ci/run`), above the aim of 30 minutes and 200
-core-minutes. One clock cycle of the macro costs about 40 s of one core at typ (about
-1,100 PSP devices at 85 ms a time step), and decode and wake need 26 and 18 cycles at each
-corner on top of their trim searches.
+core-minutes. One clock cycle of the extracted macro costs about 76 s of one core at typ:
+about 680 time points and 2,600 Newton iterations, 85 % of it spent evaluating the 1,632
+extracted devices (each finger is one device) and the bias. Looser simulator settings
+moved the thresholds by 1.3 ps rms or more, so the cost comes down only with fewer
+cycles. decode needs 26 cycles at each corner on top of its trim search, and wake up to
+18.
 
 The LSB's numerical error was measured once against a run at reltol=2e-5 (typ, code 4):
 0.05 ps on the LSB and 0.35 ps rms on the thresholds, which shows as about 0.05 LSB of
