@@ -2,15 +2,18 @@
 
 * FINGERS AND RATIOS
 * Every mirror is built of one nmos and one pmos finger, so the fast to slow ratio is
-* (fingers + base + code) / fingers at every corner.
+* (fingers + base + code) / fingers at every corner. The reference diode has twice the
+* slow leg's fingers, so each leg carries half of iref per 32 fingers, and the replica
+* diodes are half as wide, at the starvers' current density as before. It takes about
+* 54 uA off the supply at typ.
 .param fingers=32                                 $ slow leg, reference and pmos legs
 .param base=6                                     $ base leg of the fast branch, k0 = base/fingers, centred for the drawn core
 .param half=16                                    $ leg that feeds the pmos reference
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.5u lfn=1u                              $ nmos finger
 .param wfp=1u lfp=0.5u                              $ pmos finger
-.param wrn=0.5u lrn=0.5u                          $ nmos replica, 1/16 of a rising-path starver
-.param wrp=1.2u lrp=0.25u                         $ pmos replica, 1/20 of a rising-path starver
+.param wrn=0.25u lrn=0.5u                         $ nmos replica, 1/32 of a rising-path starver
+.param wrp=0.6u lrp=0.25u                         $ pmos replica, 1/40 of a rising-path starver
 .param wsn=0.25u wsp=0.5u                         $ cut switch width per leg finger
 .param wcas=1u lcas=0.2u                           $ cascode width per leg finger
 
@@ -29,16 +32,17 @@ Xinput_na iref pd_b input_mid vssa sg13_lv_nmos w=3u l=0.13u
 Xinput_pa iref pd input_mid vdda sg13_lv_pmos w=3u l=0.13u
 Xinput_nb input_mid pd_b vgn vssa sg13_lv_nmos w=3u l=0.13u
 Xinput_pb input_mid pd vgn vdda sg13_lv_pmos w=3u l=0.13u
-Xref vgn vgn ref_s vssa sg13_lv_nmos w={fingers*wfn} l={lfn} ng={fingers}
-Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={fingers*wsn} l=0.13u ng=4
+Xref vgn vgn ref_s vssa sg13_lv_nmos w={2*fingers*wfn} l={lfn} ng={2*fingers}
+Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={2*fingers*wsn} l=0.13u ng=4
 Xref_clamp vgn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * CASCODE BIAS
-* A pmos diode of four fingers in series sets vcp, so the pmos legs keep about 0.2 V
-* of Vsd. vcp is held low in power-down, where the cascodes then sit with no field
+* A pmos diode of four fingers in series sets vcp. Its five-finger leg shares the room
+* between each pmos leg and its cascode, about 45 mV above Vdsat each for the fast
+* branch at slow_cold and code 7. vcp is held low in power-down, where the cascodes then sit with no field
 * across their gates, and rises from below on release.
-Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={6*wfn} l={lfn} ng=6
+Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={5*wfn} l={lfn} ng=5
 Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=2u l=1u ng=4
 Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w=2u l=1u ng=4
@@ -98,7 +102,7 @@ Xbsw_pref bpref_s pd vdda vdda sg13_lv_pmos w={boost*half*wsp} l=0.13u ng={4*boo
 Xjoin_gp_n vgp boost boost_gp vssa sg13_lv_nmos w=2u l=0.13u
 Xjoin_gp_p vgp boost_b boost_gp vdda sg13_lv_pmos w=2u l=0.13u
 
-Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*6*wfn} l={lfn} ng={boost*6}
+Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*5*wfn} l={lfn} ng={boost*5}
 Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w={boost*0.3u} l=0.13u ng={boost}
 Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
 Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
@@ -179,32 +183,32 @@ Xgate_pf_p gate_pf gates_b vbp_f vdda sg13_lv_pmos w=1u l=0.13u
 Xgate_pf_off gate_pf gates rail_f vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * SETTLING DETECTORS
-* Each detector sets a half copy of a slow-line replica diode against a leg of 14
-* fingers, so it turns when its net carries about 88 % of its final current. Both run
+* Each detector sets a copy of a slow-line replica diode against a leg of 28 fingers,
+* so it turns when its net carries about 88 % of its final current. Both run
 * only while the boost is on.
-Xdet_ps det_p vbp_s det_ps_s rail_s sg13_lv_pmos w={wrp/2} l={lrp}
+Xdet_ps det_p vbp_s det_ps_s rail_s sg13_lv_pmos w={wrp} l={lrp}
 Xdet_ps_en det_ps_s boost_b rail_s vdda sg13_lv_pmos w=0.5u l=0.13u
-Xdet_ps_leg det_p vgn det_psl_s vssa sg13_lv_nmos w={14*wfn} l={lfn} ng=14
+Xdet_ps_leg det_p vgn det_psl_s vssa sg13_lv_nmos w={28*wfn} l={lfn} ng=28
 Xdet_ps_leg_en det_psl_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xdet_p_clamp det_p boost_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xdet_ns det_n vbn_s det_ns_s vssa sg13_lv_nmos w={wrn/2} l={lrn}
+Xdet_ns det_n vbn_s det_ns_s vssa sg13_lv_nmos w={wrn} l={lrn}
 Xdet_ns_en det_ns_s boost vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xdet_ns_leg det_n vgp det_nsl_s vdda sg13_lv_pmos w={14*wfp} l={lfp} ng=14
+Xdet_ns_leg det_n vgp det_nsl_s vdda sg13_lv_pmos w={28*wfp} l={lfp} ng=28
 Xdet_ns_leg_en det_nsl_s boost_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 Xdet_n_clamp det_n boost vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xdet_n_inv_n det_n_b det_n vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdet_n_inv_p det_n_b det_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * HOLD TIMER
-* Once both slow nets are near, one reference finger discharges the timing capacitor,
+* Once both slow nets are near, two leg fingers discharge the timing capacitor,
 * and the boost ends when it is down. A long device on vgn discharges it too, in about
-* 0.6 us at typ. It ends a boost whose detectors never turn, and it gives the operating point a
+* 0.9 us at typ. It ends a boost whose detectors never turn, and it gives the operating point a
 * single solution, with the boost off. The capacitor is a pmos, which sits at zero gate
 * voltage in power-down and draws no tunnelling current.
 Xdelay_p delayed pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xdelay_n1 delayed det_p delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_n2 delay1 det_n_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
-Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={wfn} l={lfn}
+Xdelay_src delay2 vgn vssa vssa sg13_lv_nmos w={2*wfn} l={lfn} ng=2
 Xdelay_cap vdda delayed vdda vdda sg13_lv_pmos w=1.5u l=1.5u
 Xdelay_done delayed done vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_backstop1 delayed vgn delay_backstop vssa sg13_lv_nmos w=0.15u l=16u

@@ -31,43 +31,45 @@ ref at the pin.
 
 ## Results
 
-The figures below come from one clean-clone CI run (`bash .ci/run`, which runs `signoff
-run` on signoff/gunjit.toml and signoff/gj_core.toml) of the commit "Run the two sign-off
-configurations at once" (2026-12-21), except where a row names another run. The macro's
-rows ran on gj_core as extracted by Magic from the drawn layout, with the bias generator
-and the input gates as schematics. signoff's table calls these figures "on the schematic",
-because the bias is not drawn. The mismatch rows ran on the line and latch fixtures of
-the schematics, at typ over 30 fixed-seed samples. In that run the lsb bench at slow_cold
-and the wake bench at slow_cold ran past their time limits, so their figures come from
-the same bench on the same netlist: lsb from gj_core's configuration in the same CI run,
-and wake from `signoff sim signoff/gunjit.toml wake --corner slow_cold` on the circuits
-of the final commit. At slow_cold the codes settle 100 ns after the release but keep
-reading 15 and 13 for offsets of 15.1 and 16.9 LSB, because the last latches have not
-decided by the capture instant, so the wake bench gives no figure there.
+The extracted figures below come from one clean-clone CI run (`bash .ci/run` in a fresh
+clone, which runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of
+commit 85dcbd3, "Drive the reference source from a buffered line, and record the
+crossings of the halved-current bias" (2026-12-21). It took 59 minutes on 8 cores and
+349 core-minutes, and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The
+macro's rows ran on gj_core as extracted by Magic from the drawn layout, with the bias
+generator and the input gates as schematics; signoff's table calls these figures "on the
+schematic", because the bias is not drawn. The schematic column comes from `signoff sim
+signoff/gunjit.toml lsb decode --schematic` on the circuits of commit c1e9fe0, which
+differ from 85dcbd3 only in the bench's reference mirror (its buffered line moved the
+extracted LSB at typ by 0.008 ps); only lsb and decode were run that way. The mismatch
+rows ran on the line and latch fixtures of the schematics, at typ over 30 fixed-seed
+samples.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| lsb, extracted (best code) | 8 to 12 ps | 9.91 ps (4) | 9.58 ps (2) | 10.18 ps (5) | met, 1.58 ps of margin at worst, within 4.2 % of 10 ps |
-| trim_spare (project's own) | best code 1 to 6 | 4 | 2 | 5 | met |
-| decode_typ, extracted | at most 1 LSB | 0.53 LSB | | | met |
-| decode, extracted | at most 1 LSB | 0.53 LSB | no figure | 0.69 LSB | open at slow_cold |
-| decode_duty (project's own) | at most 1 LSB | 2.2 LSB | no figure | 0.8 LSB | open at typ and slow_cold |
-| wake, extracted | at most 150 ns | 50 ns | no figure | 50 ns | open at slow_cold |
-| pd_current, extracted | at most 200 nA | | | 702 nA | open |
-| supply_current, extracted | at most 0.6 mA | 0.617 mA | | | open |
-| dnl (30 samples) | at most 0.8 LSB | 0.52 to 1.52 LSB, sample 22 no figure | | | open |
-| inl (30 samples) | at most 1.5 LSB | 0.43 to 1.31 LSB, sample 22 no figure | | | open (one sample) |
-| inl_stretch | below 1 LSB | as inl | | | stretch, not met |
-| bias_headroom (project's own) | at least 0.05 V | 0.032 V | -0.008 V | 0.074 V | open at typ and slow_cold |
-| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.66 ps | 0.29 ps | 0.98 ps | met |
-| gj_core drc, lvs, extraction | clean | | | | met, 3166 fF of wiring |
-| gj_core area | reported | | | | 27,748 um2 (447.7 x 62.0 um) |
+| Row | Limit | typ | slow_cold | fast_hot | Schematic core (typ, slow_cold, fast_hot) | Status |
+|---|---|---|---|---|---|---|
+| lsb (best code) | 8 to 12 ps | 9.77 ps (4) | 10.07 ps (3) | 10.34 ps (5) | 8.57 (7), 9.64 (7), 8.55 (7) ps | met, 1.66 ps of margin at worst, within 3.4 % of 10 ps |
+| lsb of gj_core alone | 8 to 12 ps | 9.77 ps (4) | 10.07 ps (3) | 10.34 ps (5) | | met (SIGNOFF PASS) |
+| trim_spare (project's own) | best code 1 to 6 | 4 | 3 | 5 | 7, 7, 7 | met extracted; the schematic core sits at the end of the trim, which is centred for the drawn taps |
+| decode_typ | at most 1 LSB | 0.53 LSB | | | 1.14 LSB | met (0.47 LSB of margin) |
+| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 35.0, 38.8, 36.7 |
+| decode_duty (project's own) | at most 1 LSB | 2.2 LSB | 9.2 LSB | 0.8 LSB | 0.8, 1.8, 1.2 LSB | open at typ and slow_cold |
+| wake | at most 150 ns | 80 ns | no figure | 130 ns | | 15.9, 21.7, 23.4 |
+| pd_current | at most 200 nA | | | 353 nA | | open |
+| supply_current | at most 0.6 mA | 0.561 mA | | | | met (0.039 mA of margin) |
+| dnl (30 samples) | at most 0.8 LSB | 0.47 to 1.50 LSB, samples 8 and 22 no figure | | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.46 to 1.33 LSB, samples 8 and 22 no figure | | | | open (two samples) |
+| inl_stretch | below 1 LSB | as inl | | | | stretch, not met |
+| bias_headroom (project's own) | at least 0.05 V | 0.068 V | 0.045 V | 0.046 V | | open at slow_cold and fast_hot |
+| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.65 ps | 0.30 ps | 0.97 ps | | met |
+| gj_core drc, lvs, extraction | clean | | | | | met, 3166 fF of wiring |
+| gj_core area | reported | | | | | 27,748 um2 (447.7 x 62.0 um) |
+| base_leg fault (lsb) | caught | 7.28 ps (7) | 8.11 ps (7) | 7.19 ps (7) | | caught at typ and fast_hot |
 
-The schematic LSB of the first cut, for comparison, was 9.97, 10.40 and 10.19 ps. On the
-extracted core the ref edge reaches tap 16 2.89 ns after the pin at typ, 3.95 ns at
-slow_cold and 2.31 ns at fast_hot, against 2.34 ns at typ on the schematic, because each
-drawn tap carries 13.7 fF of wiring. Rows that are open stand in signoff/pending with
-their reasons, and doc/failures.rst gives the causes.
+On the extracted core the ref edge reaches tap 16 2.88 ns after the pin at typ, 3.93 ns at
+slow_cold and 2.31 ns at fast_hot, because each drawn tap carries 13.7 fF of wiring. The
+schematic core carries none, so its stages are faster and its best code is the last one.
+Rows that are open stand in signoff/pending with their reasons, and doc/failures.rst
+gives the causes and the attempts.
 
 ## Blocks
 
@@ -80,7 +82,9 @@ their reasons, and doc/failures.rst gives the causes.
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
-moves the LSB by 0.7 to 0.9 ps on the extracted core. The PMOS replica diodes hang from
+moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
+against the slow leg's 32, so every leg carries half of iref per 32 fingers, and the
+replica diodes are scaled to match. The PMOS replica diodes hang from
 each line's local rail (rail_s and rail_f), so the lines' gate drive follows the rail's
 drop under load. The
 layout places each unit's slow stage above and its fast stage below its latch cell, the
@@ -91,28 +95,30 @@ each). The core measures 447.7 by 62.0 um (27,748 um2); doc/layout.png shows it.
 
 Every bench of the macro takes its operating point in power-down, where every block is
 clamped, and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
-(with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners). Edges come from 40 ps sources behind 500 ohm, iref from
-a PMOS mirror on vdda, and each q drives a flip-flop input. The LSB is the fitted slope of
+(with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners).
+Edges come from 40 ps sources behind 500 ohm, iref from a PMOS mirror on vdda whose gate
+hangs from a buffered reference line, and each q drives a flip-flop input. The LSB is the fitted slope of
 the 16 thresholds (cut line delay less ref line delay to each tap) on the third rising
 edge of a burst at 100 MHz. A trim search runs its codes as bursts of one transient,
 changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read 0.1 ns
 before the falling ref edge at the pin, where the sequencer captures it; an output still
 between the logic levels there counts both ways, and the larger error is taken.
 
-| Bench | What it runs | Rows | Minutes a run in CI |
+| Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
-| lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 10 (typ), over 15 at slow_cold (stopped by its old limit), 11 (fast_hot) |
-| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 39, 47, 39 |
-| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, until four captures in a row decode within 1 LSB or 16 cycles have run | wake | 23, 26 (alone), 23 |
-| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 3.4 a sample, 103 in all |
-| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 19 |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 5 |
+| lsb | trim search on the macro, two to three bursts | lsb, trim_spare | 9.0, 12.5, 10.5 |
+| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 35.0, 38.8, 36.7 |
+| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, until four captures in a row decode within 1 LSB or 16 cycles have run | wake | 15.9, 21.7, 23.4 |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 2.2 to 3.9 a sample (7.0 for sample 22), 91 in all |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 15.4 (fast_hot) |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 6.7 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 18 for the three corners, with DRC, LVS and extraction under 2 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 8.8, 12.4, 10.6, with DRC, LVS and extraction under 1 |
+| base_leg fault | lsb at the three corners on a copy with the fast branch's base leg left out | faults | 9.7, 10.6, 9.8 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores, so each bench shared its core. The whole run took CI_WALL minutes and CI_CORE
+on 8 cores, so each bench shared its core. The whole run took 59 minutes and 349
 core-minutes (user and system time of `.ci/run`), above the aim of 30 minutes and 200
 core-minutes. One clock cycle of the extracted macro costs about 76 s of one core at typ:
 about 680 time points and 2,600 Newton iterations, 85 % of it spent evaluating the 1,632
@@ -150,6 +156,7 @@ CI, recorded in doc/crossings.rst).
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
 items are the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.5 LSB),
-the capture of the top codes at slow_cold on the drawn core (decode, wake and the duty
-row give no figure there), the power-down current entered from operation (702 nA), the
-supply current (0.617 mA) and the CI time (350 core-minutes against 200).
+decode at slow_cold (every offset from 4.3 LSB up reads one code low) and at fast_hot
+(the top offset reads one code low since the bias runs at half current), the top codes at
+35 % high time, the wake at slow_cold (no code settles), the power-down current (353 nA)
+and the CI time (349 core-minutes against 200).
