@@ -230,12 +230,14 @@ README).
   15 for the top offset of 17.53 LSB (1.03 LSB of error, where the full-current bias
   gave 0.69 LSB in the clean-clone run of commit abd4cc6), and the wake code at fast_hot
   settles 130 ns after the release, where it took 50 ns in that run, because 16.9 LSB
-  reads 14 until 150 ns. With half the current the
-  replica diodes' nets are twice as soft against the lines' switching, which is the
-  likely cause; it was not traced further. The bias was once taken back to full current
-  (commit 759922b) and restored before that commit's run finished, because the half
-  current meets the supply row and leaves the bias more headroom, while decode was
-  already unmet at slow_cold.
+  reads 14 until 150 ns. With the full-current bias and the same benches (`signoff sim
+  signoff/gunjit.toml wake --corner fast_hot` on the circuits of commit dae0a37) the wake
+  at fast_hot is 50 ns again, so the slower wake comes from the half current. With half
+  the current the replica diodes' nets are twice as soft against the lines' switching,
+  which is the likely cause of both; it was not traced further. The bias was taken back
+  to full current in commit dae0a37 and restored in the next one, before a whole run of
+  dae0a37 had finished, because the half current meets the supply row and leaves the
+  bias more headroom, while decode was already unmet at slow_cold.
 - **Power-down current entered from operation.** 702 nA at fast_hot, of which the bias
   drew 581 nA, the core 80 nA and the input gates 28 nA, averaged 200 to 300 ns after pd.
   Two causes were found. First, the idle pairs of the nmos branches' boost copies held
