@@ -228,7 +228,8 @@ README).
   half copy with 14, as a half copy would be narrower than the kit allows. The
   clean-clone run of commit 85dcbd3 gives 0.561 mA. It costs at fast_hot: decode reads
   15 for the top offset of 17.53 LSB (1.03 LSB of error, where the full-current bias
-  gave 0.69 LSB in the clean-clone run of commit abd4cc6), and the wake code at fast_hot
+  gave 0.69 LSB in the clean-clone run of commit abd4cc6; 6.2 to 9.0 LSB also read one
+  code low, within 1 LSB), and the wake code at fast_hot
   settles 130 ns after the release, where it took 50 ns in that run, because 16.9 LSB
   reads 14 until 150 ns. With the full-current bias and the same benches (`signoff sim
   signoff/gunjit.toml wake --corner fast_hot` on the circuits of commit dae0a37) the wake

@@ -51,9 +51,9 @@ samples.
 | lsb of gj_core alone | 8 to 12 ps | 9.77 ps (4) | 10.07 ps (3) | 10.34 ps (5) | | met (SIGNOFF PASS) |
 | trim_spare (project's own) | best code 1 to 6 | 4 | 3 | 5 | 7, 7, 7 | met extracted; the schematic core sits at the end of the trim, which is centred for the drawn taps |
 | decode_typ | at most 1 LSB | 0.53 LSB | | | 1.14 LSB | met (0.47 LSB of margin) |
-| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz | decode_typ, decode, decode_duty | 35.0, 38.8, 36.7 |
+| decode | at most 1 LSB | 0.53 LSB | 1.58 LSB | 1.03 LSB | 1.14, 0.81, 1.25 LSB | open at slow_cold and fast_hot |
 | decode_duty (project's own) | at most 1 LSB | 2.2 LSB | 9.2 LSB | 0.8 LSB | 0.8, 1.8, 1.2 LSB | open at typ and slow_cold |
-| wake | at most 150 ns | 80 ns | no figure | 130 ns | | 15.9, 21.7, 23.4 |
+| wake | at most 150 ns | 80 ns | no figure | 130 ns | | open at slow_cold; 20 ns of margin at fast_hot |
 | pd_current | at most 200 nA | | | 353 nA | | open |
 | supply_current | at most 0.6 mA | 0.561 mA | | | | met (0.039 mA of margin) |
 | dnl (30 samples) | at most 0.8 LSB | 0.47 to 1.50 LSB, samples 8 and 22 no figure | | | | open |
@@ -156,7 +156,7 @@ CI, recorded in doc/crossings.rst).
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
 items are the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.5 LSB),
-decode at slow_cold (every offset from 4.3 LSB up reads one code low) and at fast_hot
-(the top offset reads one code low since the bias runs at half current), the top codes at
+decode at slow_cold (every offset from 4.3 LSB up reads one or two codes low) and at fast_hot
+(the top offset reads one code low, one cost of the bias's half current), the top codes at
 35 % high time, the wake at slow_cold (no code settles), the power-down current (353 nA)
 and the CI time (349 core-minutes against 200).
