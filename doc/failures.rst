@@ -207,6 +207,15 @@ README).
   code 13 (1.2 LSB). At slow_cold a q stood at 0.36 V at the capture instant, so the
   decode bench gave no figure there. The balanced stage was the first attempt on this
   row. The drawn taps (13.7 fF against 2 fF estimated) took back the speed it gained.
+- **decode at slow_cold reads low.** With the undecided-bit rule decode gives a figure
+  there: 1.58 LSB in the clean-clone run of commit 85dcbd3. Every offset from 4.3 LSB up
+  reads one code low, and 8.1 and 9.0 LSB read two low. A scratch run of the macro
+  fixture at slow_cold, code 3, with 22 clock cycles at 100 MHz and no lead, shows the
+  lines steady from the second cycle: LSB 10.00 to 10.10 ps, tap 1 at 22.5 ps and tap 16
+  at 175.6 ps, 0.24 and 0.48 LSB above (i + 1) LSB. The ladder does not creep under a
+  running clock, so the codes two low point at the latches' decisions (the nominal
+  cell's offset is 1.62 ps at ss, 1.08 V, -40 C, in doc/crossings.rst), not at the lines.
+  It was not traced further.
 - **Wake at slow_cold gives no figure.** After the release the codes settle within
   100 ns, but then alternate 15 and 13 for offsets of 15.1 and 16.9 LSB (errors of 1.4 and
   2.4 LSB) to the end of the record. This was first put down to latches that had not
