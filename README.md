@@ -35,7 +35,9 @@ The extracted figures below come from one clean-clone CI run (`bash .ci/run` in 
 clone, which runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of
 commit 85dcbd3, "Drive the reference source from a buffered line, and record the
 crossings of the halved-current bias" (2026-12-21). It took 59 minutes on 8 cores and
-349 core-minutes, and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The
+349 core-minutes, and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. A
+second clean-clone run, of commit 74f54d8 (the same circuits and benches, with these
+docs), gave the same figures in 60 minutes and 343 core-minutes. The
 macro's rows ran on gj_core as extracted by Magic from the drawn layout, with the bias
 generator and the input gates as schematics; signoff's table calls these figures "on the
 schematic", because the bias is not drawn. The schematic column comes from `signoff sim
