@@ -40,8 +40,8 @@ Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 * CASCODE BIAS
 * A pmos diode of four fingers in series sets vcp. Its five-finger leg shares the room
 * between each pmos leg and its cascode, about 45 mV above Vdsat each for the fast
-* branch at slow_cold and code 7. vcp is held low in power-down, where the cascodes then sit with no field
-* across their gates, and rises from below on release.
+* branch at slow_cold and code 7. vcp is held low in power-down, where the cascodes
+* then sit with no field across their gates, and rises from below on release.
 Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={5*wfn} l={lfn} ng=5
 Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=2u l=1u ng=4
@@ -202,9 +202,9 @@ Xdet_n_inv_p det_n_b det_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * HOLD TIMER
 * Once both slow nets are near, two leg fingers discharge the timing capacitor,
 * and the boost ends when it is down. A long device on vgn discharges it too, in about
-* 0.9 us at typ. It ends a boost whose detectors never turn, and it gives the operating point a
-* single solution, with the boost off. The capacitor is a pmos, which sits at zero gate
-* voltage in power-down and draws no tunnelling current.
+* 0.9 us at typ. It ends a boost whose detectors never turn, and it gives the operating
+* point a single solution, with the boost off. The capacitor is a pmos, which sits at
+* zero gate voltage in power-down and draws no tunnelling current.
 Xdelay_p delayed pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xdelay_n1 delayed det_p delay1 vssa sg13_lv_nmos w=0.15u l=0.13u
 Xdelay_n2 delay1 det_n_b delay2 vssa sg13_lv_nmos w=0.15u l=0.13u
