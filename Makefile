@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout layout-png clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout extracted layout-png clean
 
 test: unit signoff
 
@@ -13,8 +13,8 @@ unit:
 
 # Every configuration, whole, all at once, each into its own log. SIGNOFF OPEN (exit 0)
 # means every failure is listed in signoff/pending; FAIL and ERROR stop the build. The
-# drawn core is built first.
-signoff: layout
+# drawn core is built and extracted first.
+signoff: extracted
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -28,11 +28,11 @@ signoff: layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # The macro's main job at one corner: stepped offsets in, codes out.
-transfer:
+transfer: extracted
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
 
-lsb decode wake power leak linearity noise:
+lsb decode wake power leak linearity noise: extracted
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
 
 # The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
@@ -41,11 +41,17 @@ layout:
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON_EXE) layout/gj_core.py
 
+# Magic's netlist of the drawn core, then one device line for each group of parallel
+# fingers, which the configurations simulate.
+extracted: layout
+	signoff extract signoff/gj_core.toml gj_core -D merged=""
+	$(PYTHON) layout/merge_fingers.py build/extracted/gj_core.spice build/extracted/gj_core_merged.spice
+
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/gj_core.gds doc/layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
-crossings: layout
+crossings: extracted
 	signoff run crossings/crossings.toml
 
 clean:
