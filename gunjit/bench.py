@@ -40,6 +40,11 @@ SETUP = 0.1e-9         # q must be a logic level this long before the capturing 
 PRINT_STEP = "20p"
 TMAX = "0.3n"
 
+# KLU factors the macro's matrix in a third of the time of the default solver, at the same
+# time points and iterations (13 % of a burst at typ). .noise needs the default solver, so
+# only the transient decks take it.
+SOLVER = ".options klu"
+
 
 class Corner:
     """What signoff tells a command bench through its environment."""
@@ -160,6 +165,7 @@ def _deck(corner, title, saves, body, edges, high, parameters, release):
     return f"""gunjit {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
+{SOLVER}
 {body}
 .param {" ".join(f"{k}={v}" for k, v in params.items())}
 
