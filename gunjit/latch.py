@@ -45,7 +45,7 @@ def offset_deck(corner):
     warm-up edge on the flip itself left the simulator stuck on "timestep too small" at
     slow_cold.
     """
-    lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"', bench.SOLVER,
+    lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              bench.schematics(corner, "gj_bias", "gj_slow_line", "gj_latches"),
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
