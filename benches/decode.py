@@ -1,8 +1,8 @@
 """Stepped edge offsets through the whole macro at the best trim code, 100 MHz, decoded as firmware does.
 
 A second run near the top of the range holds the clock high for 35 % and then 65 % of the
-period. q is read at the falling clock edge, so a short high time leaves the last latches
-the least time to decide, and a long one leaves the lines the shortest low pulse to pass.
+period. A short high time resets the last latches soonest after their ref edge, and a long
+one leaves the lines the shortest low pulse to pass.
 """
 
 import os
@@ -32,14 +32,15 @@ def main():
     corner = bench.Corner()
     best, lsb = bench.trimmed(corner)
 
-    cycles = schedule()
+    # one more edge, on which the last cycle is captured
+    cycles = schedule() + [(0.5, None)]
     edges = [bench.edge_time(cycle) for cycle in range(len(cycles))]
     leads = {f"lead{n}": f"{offset * lsb:.6e}" for n, (_, offset) in enumerate(cycles) if offset is not None}
     deck = bench.macro_deck(corner, "decode", ["v(ref)"] + bench.q_saves(), edges,
                             high=[f"{high}" for high, _ in cycles],
                             parameters={**bench.code_parameters(best), **leads})
     with bench.start(corner, "decode", deck) as session:
-        bench.tran(session, edges[-1] + bench.PERIOD)
+        bench.tran(session, edges[-1] + bench.PERIOD / 4)
         columns = session.waveforms("codes.txt", ["v(ref)"] + bench.q_saves())
 
     measured = [n for n, (_, offset) in enumerate(cycles) if offset is not None]

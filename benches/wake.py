@@ -16,7 +16,7 @@ OFFSETS_LSB = (15.1, 16.9)
 # The run pauses after each capture and ends once this many captures in a row, two of
 # each offset, decode within 1 LSB; the wake-up time is the first of them.
 STEADY = 4
-READ_AFTER = 0.3e-9         # past the falling ref edge at the source, when q has been read
+READ_AFTER = 0.3e-9         # past the next rising ref edge at the source, when q has been read
 
 
 def main():
@@ -24,15 +24,16 @@ def main():
     best, lsb = bench.trimmed(corner)
 
     offsets = np.array([OFFSETS_LSB[cycle % 2] for cycle in range(CYCLES)]) * lsb
-    edges = [bench.edge_time(cycle, FIRST) for cycle in range(CYCLES)]
+    # one more edge, on which the last cycle is captured
+    edges = [bench.edge_time(cycle, FIRST) for cycle in range(CYCLES + 1)]
     leads = {f"lead{cycle}": f"{offset:.6e}" for cycle, offset in enumerate(offsets)}
     deck = bench.macro_deck(corner, "wake", ["v(ref)"] + bench.q_saves(), edges,
                             parameters={**bench.code_parameters(best), **leads}, release=RELEASE)
     awake = [cycle for cycle in range(CYCLES) if edges[cycle] > RELEASE]
     with bench.start(corner, "wake", deck) as session:
-        stop = f"{edges[-1] + bench.PERIOD:.6e}"
+        stop = f"{edges[-1] + bench.PERIOD / 4:.6e}"
         for count, cycle in enumerate(awake, 1):
-            pause = edges[cycle] + bench.PERIOD / 2 + READ_AFTER
+            pause = edges[cycle] + bench.PERIOD + READ_AFTER
             if count == 1:
                 session.start_paused(bench.PRINT_STEP, stop, bench.TMAX, pause)
             else:
@@ -45,8 +46,8 @@ def main():
                 break
     awake = read
 
-    # a code counts at the falling clock edge, where the sequencer captures it
-    captured = np.array([edges[cycle] + bench.PERIOD / 2 for cycle in awake])
+    # a code counts at the next rising clock edge, where the sequencer captures it
+    captured = np.array([edges[cycle] + bench.PERIOD for cycle in awake])
 
     with open(os.path.join(corner.folder, "codes.csv"), "w") as handle:
         handle.write("time_ns,offset_lsb,code,error_lsb\n")

@@ -29,6 +29,7 @@ LINE_SPAN = 4.5e-9     # the longest pin to tap 16 delay, slow_cold included
 BURSTS = 5             # the most codes a trim search measures
 FIRST_EDGE = RELEASE + SETTLE
 SETUP = 0.1e-9         # q must be a logic level this long before the capturing edge
+HOLD = 0.1e-9          # and keep it this long after
 
 # SIMULATOR STEP
 # The step follows the local truncation error during edges. Between them it may grow to
@@ -226,20 +227,27 @@ def tap_delays(columns, corner, edge, prefix="xdut.xcore."):
 
 
 def read_codes(columns, corner, edges):
-    """The code of each cycle, every q read SETUP before the falling ref edge at the pin.
+    """The code of each cycle, every q read across the next rising ref edge at the pin.
 
-    That edge is where the sequencer captures q, so a latch that has not decided by then
-    counts with its old value, as it would in the product. An output still between the
-    logic levels gives a (lowest, highest) pair, since the flip-flop may read it either way.
+    The sequencer captures q on the rising clock edge that follows the cycle's own, so
+    the deck must carry that edge. A latch that has not decided by then counts with its
+    old value, as it would in the product. An output between the logic levels, or one
+    that changes within SETUP before to HOLD after the edge, gives a (lowest, highest)
+    pair, since the flip-flop may read it either way.
     """
     time = columns["time"]
     half = corner.vdd / 2
     codes = []
     for edge in edges:
         rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
-        fall = measure.crossing(time, columns["v(ref)"], half, rising=False, after=rise)
-        bits = [measure.logic_level_or_none(np.interp(fall - SETUP, time, columns[name]), corner.vdd)
-                for name in q_saves()]
+        capture = measure.crossing(time, columns["v(ref)"], half, after=rise + PERIOD / 2)
+        if time[-1] < capture + HOLD:
+            raise measure.MeasurementError(f"the run ends before the capture at {capture:.3e} s")
+        bits = []
+        for name in q_saves():
+            before, after = (measure.logic_level_or_none(np.interp(instant, time, columns[name]), corner.vdd)
+                             for instant in (capture - SETUP, capture + HOLD))
+            bits.append(before if before == after else None)
         low, high = measure.code_range(bits)
         codes.append(low if low == high else (low, high))
     return codes
