@@ -153,9 +153,9 @@ the README.
        the length, so the gate load on the control nets is unchanged. Rise and fall per
        stage are 133/145 ps at typ, 176/218 ps at slow_cold and 111/109 ps at fast_hot.
        decode runs at 100 MHz with one offset a code, the trim search and the LSB use the
-       third edge of a burst, and every q is read 0.1 ns before the falling ref edge at the
-       pin. The project's row decode_duty holds the top of the range at 35 % and 65 % high
-       time.
+       third edge of a burst, and every q is read across the next rising ref edge at the
+       pin (see row 28). The project's row decode_duty holds the top of the range at 35 %
+       and 65 % high time.
      - decode, decode_duty at every corner
    * - 16
      - The wake-up boost ended 52 to 54 ns after release with vbp_s still 41 mV off, its end
@@ -278,3 +278,30 @@ the README.
      - Such an output counts both ways, since the flip-flop may read either, and the
        larger error is taken.
      - decode, wake
+   * - 28
+     - At slow_cold a latch near its flip parted its outputs with a time constant of 0.62
+       to 0.69 ns (13 fF of drawn wiring on each output, 5.2 fF between the two), and q
+       followed 0.9 ns later, so read at the falling ref edge it still held the cycle
+       before (8.08 LSB: latch 6 changed q 4.98 ns after the pin, the capture was at
+       4.90 ns). decode read 1.58 LSB and wake never settled.
+     - serious
+     - q is captured on the rising ref edge that follows the cycle's own, one cycle later.
+       The last q settles 8.04, 4.37 and 2.97 ns after the pin edge at slow_cold, typ and
+       fast_hot, and the first q of the next evaluation moves 2.20, 1.25 and 0.82 ns after
+       it, so the sequencer's flip-flops get a whole period of setup and 0.82 ns of hold
+       at fast_hot. Every q must hold its level from 0.1 ns before to 0.1 ns after that
+       edge, or it counts both ways. Spacing or shielding the two output lanes in the
+       layout would shorten the time constant (0.22 to 0.35 ns without their coupling),
+       but the last latch would still miss the falling edge by tap 16's delay.
+     - decode, decode_duty and wake at every corner
+   * - 29
+     - The configurations simulate the project's own netlist of the drawn core, made from
+       Magic's by merging parallel fingers, and a wrong merge would shift every extracted
+       figure.
+     - minor
+     - Only fingers with the same model, size, gate, bulk and both nets are merged, each
+       net keeps its summed junction areas, and signoff matches the netlist against the
+       schematic and Magic's capacitance. A ramp test of 48 fingers gave the same terminal
+       currents to seven digits at ss, -40 C, and the known-answer tests of the merge run
+       in CI.
+     - tests/test_merge_fingers.py, lvs and pex of gj_core

@@ -226,6 +226,27 @@ README).
   rising and 5.14 ns falling, so tap 16 falls 10.14 ns after the rising pin edge, when the
   next rising edge is already in the line. That overlap is the likely cause; it is not
   proven. typ and fast_hot woke in 50 ns with the first bias.
+- **decode and wake at slow_cold read the previous cycle.** The latches decided right but
+  late. A scratch run of the macro fixture (slow_cold, code 3, 11 cycles at 100 MHz)
+  shows out_p and out_m of a cell near its flip rising together to about 0.5 V and
+  parting with a time constant of 0.62 to 0.69 ns, with node_p, node_m and the tail
+  already at the rail, and q following 0.9 ns later. At 8.08 LSB cell 6 changed q 4.98 ns
+  after the pin, and at 16.9 LSB cell 14 at 6.47 ns, both past the capture 0.1 ns before
+  the falling edge, so the SR latch still held the cycle before. The same offset repeated
+  read right (9.03 LSB read 6, then 7), which is also the wake's 15 and 13. The overlap
+  of tap 16's falling edge with the next rising edge was not the cause, as the taps were
+  clean in every cycle. Most of the time constant comes from the drawn output nets, about
+  13 fF each, 5.2 fF of it between out_p and out_m, which cross the array's axis on
+  neighbouring Metal3 lanes. With those couplings taken out of a scratch copy of the
+  netlist it was 0.22 to 0.35 ns, and with no wiring on the outputs 0.10 to 0.14 ns, but
+  even then the last cell misses the falling edge, because tap 16 is reached 0.98 ns
+  before it. q is now captured on the next rising ref edge, one cycle later, and must hold
+  its level from 0.1 ns before to 0.1 ns after it (design review, row 28).
+  `signoff sim signoff/gunjit.toml decode --corner slow_cold` on the merged commit gives
+  0.69 LSB and decode_duty 0.8 LSB, and wake at slow_cold 115 ns. At fast_hot decode
+  stays at 1.08 LSB (16.58 LSB reads 14 and 17.53 LSB reads 15), and both capture edges
+  read the same codes there, so that miss is the thresholds' placement, not timing. At
+  typ the 35 % cases now read right, and 15.7 LSB at 65 % still reads 13.
 - **Supply current over the limit.** 0.617 mA at typ against 0.6 mA on the extracted core
   with the cascoded bias, where the first cut drew 0.491 mA on the schematic. Split by
   block (a copy of the leak deck without power-down), the core drew 518 uA, the bias
@@ -331,6 +352,26 @@ Benches
   cycle of the extracted macro costs about 76 s of one core at typ (about 680 time points
   and 2600 Newton iterations, 85 % of it in evaluating the 1632 extracted devices and
   the bias), so the benches keep reltol=1e-4, and CI time stays open (ci_time).
+- **One device line a finger.** Magic writes every finger of the drawn core as a device
+  of its own, 1632 in all, and device evaluation was 85 % of a cycle's cost. The
+  configurations now simulate the project's own netlist, made from Magic's by merging the
+  fingers that share model, size, gate, bulk and both nets into one line with m
+  (layout/merge_fingers.py, 898 devices), which signoff matches against the schematic and
+  against Magic's capacitance. In a ramp test of 48 fingers in six groups (ss, -40 C) both
+  netlists gave the same terminal currents to seven digits. lsb at typ gave 9.776 against
+  9.767 ps in 4.3 against 6.7 core-minutes. At slow_cold, code 3, it gave 10.246 against
+  10.072 ps, with single stage delays 1 to 1.5 ps apart, because the time steps differ.
+  That is the simulator's own error at slow_cold, larger than the 0.05 ps measured at
+  typ, and it stays within the trim's spare codes.
+- **KLU.** `.options klu` gives the same time points and iterations on the macro and cuts
+  a burst by 13 % (lsb at typ: the same figures to the last digit in 3.3 core-minutes).
+  In the latch fixture it reported a singular matrix at a PSP noise node on the way to
+  the operating point (sample 2 at typ), which the session takes as a failed run, so
+  that fixture and .noise keep the default solver.
+- **The base-leg fault reran lsb.** Aimed at lsb, the fault cost about 30 core-minutes
+  at the three corners. The ratio bench now reads the fast and slow replica currents at
+  code 7 against the counted 45/32 in seconds (3.3, 3.6 and 2.8 % at typ, slow_cold and
+  fast_hot, from the uncascoded nmos legs), and the fault reads 14.5 to 14.8 % there.
 - **An output between the logic levels stopped decode.** At slow_cold a q stood at
   0.36 V at the capture instant, and the bench stopped with no figure. The flip-flop reads
   such an input as either value, so the benches now count it both ways and take the
