@@ -26,8 +26,10 @@ powers the macro down between measurements.
 ```
 
 The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 takes one
-LSB. The converter decodes offsets of 1 to 18 LSB. q is captured at the falling edge of
-ref at the pin.
+LSB. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
+on the next rising edge of ref at the pin, one cycle later. Every q has settled by then
+at every corner (8.04 ns after the pin edge at slow_cold), and none moves with the next
+evaluation until 0.82 ns after that edge (fast_hot).
 
 ## Results
 
@@ -95,16 +97,22 @@ each). The core measures 447.7 by 62.0 um (27,748 um2); doc/layout.png shows it.
 
 ## Benches
 
-Every bench of the macro takes its operating point in power-down, where every block is
+Every bench of the macro simulates gj_core as Magic extracts it from the drawn layout,
+with the parallel fingers of each device merged into one device line with m
+(layout/merge_fingers.py, 1632 fingers in 898 devices; `make extracted`). signoff takes
+this netlist as the project's own extraction and matches it against the schematic and
+against Magic's capacitance. The transient decks of the macro and the lines use the KLU
+solver. Every bench of the macro takes its operating point in power-down, where every block is
 clamped, and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
 (with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners).
 Edges come from 40 ps sources behind 500 ohm, iref from a PMOS mirror on vdda whose gate
 hangs from a buffered reference line, and each q drives a flip-flop input. The LSB is the fitted slope of
 the 16 thresholds (cut line delay less ref line delay to each tap) on the third rising
 edge of a burst at 100 MHz. A trim search runs its codes as bursts of one transient,
-changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read 0.1 ns
-before the falling ref edge at the pin, where the sequencer captures it; an output still
-between the logic levels there counts both ways, and the larger error is taken.
+changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read across
+the next rising ref edge at the pin, where the sequencer captures it. An output that is
+not at one logic level from 0.1 ns before to 0.1 ns after that edge counts both ways, and
+the larger error is taken.
 
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
