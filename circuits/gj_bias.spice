@@ -5,12 +5,16 @@
 * (fingers + base + code) / fingers at every corner. The reference diode has twice the
 * slow leg's fingers, so each leg carries half of iref per 32 fingers, and the replica
 * diodes are half as wide, at the starvers' current density as before. It takes about
-* 54 uA off the supply at typ.
+* 54 uA off the supply at typ. The nmos fingers are narrow and long, so that the
+* reference diode, the least dense device, stays 55 mV above Vdsat at fast_hot. With
+* less channel-length modulation in the nmos legs the pmos branches also run a little
+* lower, which leaves the fast nmos branch's pmos leg and cascode their 50 mV at
+* slow_cold.
 .param fingers=32                                 $ slow leg, reference and pmos legs
 .param base=6                                     $ base leg of the fast branch, k0 = base/fingers, centred for the drawn core
 .param half=16                                    $ leg that feeds the pmos reference
 .param boost=3                                    $ boost copies per finger during wake-up
-.param wfn=0.5u lfn=1u                              $ nmos finger
+.param wfn=0.3u lfn=1.5u                          $ nmos finger
 .param wfp=1u lfp=0.5u                              $ pmos finger
 .param wrn=0.25u lrn=0.5u                         $ nmos replica, 1/32 of a rising-path starver
 .param wrp=0.6u lrp=0.25u                         $ pmos replica, 1/40 of a rising-path starver
@@ -38,16 +42,17 @@ Xref_clamp vgn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xiref_pull iref pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * CASCODE BIAS
-* A pmos diode of four fingers in series sets vcp. Its five-finger leg shares the room
-* between each pmos leg and its cascode, about 45 mV above Vdsat each for the fast
-* branch at slow_cold and code 7. vcp is held low in power-down, where the cascodes
-* then sit with no field across their gates, and rises from below on release.
+* A pmos diode of four fingers in series sets vcp. Its five-finger leg and the width of
+* the diode share the room between each pmos leg and its cascode, 52 to 53 mV above
+* Vdsat for the fast branch at slow_cold and code 7. vcp is held low in power-down,
+* where the cascodes then sit with no field across their gates, and rises from below
+* on release.
 Xcas_leg vcp vgn cas_leg_s vssa sg13_lv_nmos w={5*wfn} l={lfn} ng=5
 Xsw_cas_leg cas_leg_s pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=2u l=1u ng=4
-Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w=2u l=1u ng=4
-Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w=2u l=1u ng=4
-Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w=2u l=1u ng=4
+Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=1.9u l=1u ng=4
+Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w=1.9u l=1u ng=4
+Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w=1.9u l=1u ng=4
+Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w=1.9u l=1u ng=4
 Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 Xcas_clamp vcp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
@@ -104,10 +109,10 @@ Xjoin_gp_p vgp boost_b boost_gp vdda sg13_lv_pmos w=2u l=0.13u
 
 Xboost_cas_leg boost_cas vgn_boost bcas_leg_s vssa sg13_lv_nmos w={boost*5*wfn} l={lfn} ng={boost*5}
 Xbsw_cas_leg bcas_leg_s pd_b vssa vssa sg13_lv_nmos w={boost*0.3u} l=0.13u ng={boost}
-Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
-Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
-Xbcas_d3 bcas_3 vcp_boost bcas_2 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
-Xbcas_d4 boost_cas vcp_boost bcas_3 vdda sg13_lv_pmos w={boost*2u} l=1u ng={boost*4}
+Xbcas_d1 bcas_1 vcp_boost bcas_s vdda sg13_lv_pmos w={boost*1.9u} l=1u ng={boost*4}
+Xbcas_d2 bcas_2 vcp_boost bcas_1 vdda sg13_lv_pmos w={boost*1.9u} l=1u ng={boost*4}
+Xbcas_d3 bcas_3 vcp_boost bcas_2 vdda sg13_lv_pmos w={boost*1.9u} l=1u ng={boost*4}
+Xbcas_d4 boost_cas vcp_boost bcas_3 vdda sg13_lv_pmos w={boost*1.9u} l=1u ng={boost*4}
 Xbsw_cas bcas_s pd vdda vdda sg13_lv_pmos w={boost*0.6u} l=0.13u ng={boost}
 Xjoin_cas_n vcp boost boost_cas vssa sg13_lv_nmos w=1u l=0.13u
 Xjoin_cas_p vcp boost_b boost_cas vdda sg13_lv_pmos w=1u l=0.13u
@@ -133,7 +138,7 @@ Xbsw_ns bns_s pd vdda vdda sg13_lv_pmos w={boost*fingers*wsp} l=0.13u ng={4*boos
 Xboost_dns boost_ns gate_ns bdns_s vssa sg13_lv_nmos w={boost*wrn} l={lrn} ng={boost}
 Xbsw_dns bdns_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
 Xjoin_ns_n vbn_s boost boost_ns vssa sg13_lv_nmos w=2u l=0.13u
-Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=2u l=0.13u
+Xjoin_ns_p vbn_s boost_b boost_ns vdda sg13_lv_pmos w=3u l=0.2u
 
 Xboost_nf bnf_m vgp_boost trim0_b trim1_b trim2_b bnf_s vdda gj_bias_pleg
 + copies={boost} fingers={fingers} base={base} wf={wfp} lf={lfp}
@@ -142,20 +147,23 @@ Xbsw_nf bnf_s pd vdda vdda sg13_lv_pmos w={boost*(fingers+base+7)*wsp} l=0.13u n
 Xboost_dnf boost_nf gate_nf bdnf_s vssa sg13_lv_nmos w={boost*wrn} l={lrn} ng={boost}
 Xbsw_dnf bdnf_s pd_b vssa vssa sg13_lv_nmos w={boost*4u} l=0.13u ng={boost*2}
 Xjoin_nf_n vbn_f boost boost_nf vssa sg13_lv_nmos w=2u l=0.13u
-Xjoin_nf_p vbn_f boost_b boost_nf vdda sg13_lv_pmos w=2u l=0.13u
+Xjoin_nf_p vbn_f boost_b boost_nf vdda sg13_lv_pmos w=3u l=0.2u
 
 * IDLE PAIRS
 * Once the gates are off, each pair's nodes are held, so that no node floats between two
-* cut devices. Both ends of the nmos branches' pmos cascodes are held low: held across
-* the supply, the cascode alone stood off vdda in power-down and leaked 165 nA at fast_hot.
-Xidle_gp boost_gp gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* cut devices. Each pair node is held at the end where its widest copies see no
+* voltage. The vgp and vbn pairs sit at vdda, so their pmos copies and cascodes carry
+* nothing, and the vbp and cascode-bias pairs sit low. Held low, the vbn pairs' pmos
+* copies and cut switches leaked 46 nA at fast_hot. Their join switches now stand off
+* the supply instead, so the pmos halves of those joins are long.
+Xidle_gp boost_gp gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xidle_ps boost_ps gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 Xidle_pf boost_pf gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xidle_ns boost_ns gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xidle_nf boost_nf gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_ns boost_ns gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xidle_nf boost_nf gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xidle_cas boost_cas gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xidle_bns bns_m gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-Xidle_bnf bnf_m gates_b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xidle_bns bns_m gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xidle_bnf bnf_m gates vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * BOOST GATES
 * The copies' gates follow their nets through equal nmos and pmos switches, whose
@@ -239,8 +247,11 @@ Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * GATE DELAY
 * The copies' gates let go a few ns after the pair switches open. The capacitor is a
-* pmos to vdda, where its node sits in power-down.
-Xgates_slow_n gates_slow boost vssa vssa sg13_lv_nmos w=0.15u l=1u
+* pmos to vdda, where its node sits in power-down. A long nmos leaks more than a short
+* one in this kit, so the pull-down is two half-length devices in series (1 nA against
+* 6 nA off at fast_hot).
+Xgates_slow_n1 gates_slow boost gates_slow_mid vssa sg13_lv_nmos w=0.15u l=0.5u
+Xgates_slow_n2 gates_slow_mid boost vssa vssa sg13_lv_nmos w=0.15u l=0.5u
 Xgates_slow_p gates_slow boost vdda vdda sg13_lv_pmos w=0.15u l=1u
 Xgates_cap vdda gates_slow vdda vdda sg13_lv_pmos w=2u l=2u
 Xgates_n gates gates_slow vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -249,10 +260,13 @@ Xgates_b_n gates_b gates vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 Xgates_b_p gates_b gates vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT CLAMPS
+* The vbp nets are clamped to their lines' rails, which float down in power-down, so the
+* starvers sit at zero gate voltage. Clamped to vdda, each vbp net charged the starvers'
+* gates from vdda while its rail fell, about 35 nA a line 1 us after pd at fast_hot.
 Xclamp_ns vbn_s pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xclamp_nf vbn_f pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xclamp_ps vbp_s pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-Xclamp_pf vbp_f pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+Xclamp_ps vbp_s pd rail_s vssa sg13_lv_nmos w=0.3u l=0.13u
+Xclamp_pf vbp_f pd rail_f vssa sg13_lv_nmos w=0.3u l=0.13u
 
 .ends
 
