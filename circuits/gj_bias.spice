@@ -248,7 +248,7 @@ Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 * GATE DELAY
 * The copies' gates let go a few ns after the pair switches open. The capacitor is a
 * pmos to vdda, where its node sits in power-down. A long nmos leaks more than a short
-* one in this kit, so the pull-down is two half-length devices in series (1 nA against
+* one in this kit, so the pull-down is two half-length devices in series (2 nA against
 * 6 nA off at fast_hot).
 Xgates_slow_n1 gates_slow boost gates_slow_mid vssa sg13_lv_nmos w=0.15u l=0.5u
 Xgates_slow_n2 gates_slow_mid boost vssa vssa sg13_lv_nmos w=0.15u l=0.5u
