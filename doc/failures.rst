@@ -292,6 +292,26 @@ README).
   kept. In the macro the bias draws about 70 nA more than alone 1 us after pd; that
   difference has not been traced (the lines' local rails, which float in power-down and
   feed the pmos replica diodes, are one candidate).
+  A third attempt traced every device of the macro 1 us after pd at fast_hot, from a
+  copy of the leak deck that prints each device's currents at the end. Of the bias's
+  252 nA, the vbp clamps carried 112 nA, and 71 nA of that left the bias through the vbp
+  nets: the lines' floating rails were still falling (0.85 V at that time), and the
+  starvers' gates, clamped to vdda, were charged from vdda as the rails fell. That was the
+  70 nA that the bias drew in the macro and not alone. The rest went into wide devices at
+  zero gate voltage that stood off the supply: the vbn pairs' pmos copies and cut
+  switches (46 nA), the vgp pair's join switches and pmos copy (23 nA), the vbp pairs'
+  join switches (24 nA) and the gate delay's 0.15/1 um pull-down (6 nA). In this kit a
+  long nmos leaks more than a short one (12 nA/um at L = 1 um against 1.9 nA/um at
+  0.13 um, Vgs = 0, ff, 85 C), and a short pmos more than a long one (4.2 against
+  0.32 nA/um at 0.5 um). The vbp nets are now clamped to their rails by nmos switches, so
+  the rails fall to a few mV without drawing on vdda. The vgp and vbn pair nodes are held
+  at vdda, with the vbn joins' pmos halves at 3u/0.2u, and the pull-down is two
+  0.15u/0.5u devices in series (2 nA). `signoff sim signoff/gunjit.toml leak --corner
+  fast_hot` gives 191 nA (bias 83 nA, core 84 nA, input gates 21 nA, reference 3 nA), and
+  205 nA 200 to 300 ns after pd, so the row is met with 9 nA to spare. The core draws
+  6 nA more through its rail switches now that the rails sit near 0 V. Of the core's
+  share, the latch cells' rail headers take 46 nA and the lines' rail stacks 29 nA. The
+  wake stays at 130 ns at fast_hot and 80 ns at typ.
 - **Bias headroom.** At code 7 the smallest margin above Vdsat was 0.032 V at typ and
   -0.008 V at slow_cold (0.074 V at fast_hot), against the project's 0.05 V, on the pmos
   cascode of the fast nmos branch. Attempts:
@@ -307,6 +327,23 @@ README).
      and 0.045 V. Five fingers are kept: 0.045 V at slow_cold, 0.068 V at typ and 0.046 V
      at fast_hot, where the reference diode, now at half density, is the smallest. The
      row stays open.
+  3. The two corners were taken apart. At fast_hot the reference diode runs at 0.19 V of
+     Vgs, and its margin grows with the density of the nmos fingers. These went from
+     0.5u/1u to 0.3u/1.5u, at 0.9 times the gate area (0.35u/1.5u gave 0.050 V and
+     0.35u/2u 0.060 V), and every ratio is still counted in identical fingers. The longer
+     nmos legs also have less channel-length modulation, so the pmos branches run a little
+     lower (vbn_f 0.779 V against 0.793 V at slow_cold). The fast branch's pmos leg and
+     cascode gain about 15 mV of room together, and the cascode-bias diodes, narrowed from
+     2 um to 1.9 um, split it between them. `signoff sim signoff/gunjit.toml headroom`
+     gives 0.073 V at typ, 0.052 V at slow_cold (the fast branch's trim finger, with its
+     leg at 0.053 V and its cascode at 0.052 V) and 0.056 V at fast_hot (the reference
+     diode). The row is met, with 2 mV to spare at slow_cold. The nmos legs' ratio error
+     went from -3.4, -3.7 and -2.8 % to -2.1, -2.4 and -1.7 %. Wider cascodes (2 and 3 um
+     a finger on four or eight fingers, with five to eight fingers in the cascode-bias
+     leg) and wider pmos fingers (1.5 and 2 um) were tried first, and none gave both
+     devices 0.05 V at slow_cold (0.049 V at best). The best trim code moved down to 3, 2
+     and 2 (LSB 10.02, 9.68 and 9.66 ps), where it was 4, 3 and 5. At the crossing ff,
+     1.08 V, 85 C the fast branch's cascode keeps only 0.016 V (listed).
 
 Benches
 -------
