@@ -46,7 +46,6 @@ xflop14 q14 vdd_flops vssa flop_input
 xflop15 q15 vdd_flops vssa flop_input
 
 .save i(vdda) i(vdd_bias) i(vdd_core) i(vdd_gates)
-.options klu
 * The bias's timer and boost nodes settle by leakage over about a microsecond, so the
 * window starts 900 ns after pd; the one 200 ns after pd shows how far it has come.
 * The maximum step of 0.3 ns keeps the trapezoidal rule off the stalls that 1 ns steps

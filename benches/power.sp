@@ -10,7 +10,6 @@ vref ref_source 0 pulse(0 {vdd} 200n 50p 50p 4.95n 10n)
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 .save i(vdda) v(q0) v(q15)
-.options klu
 * the maximum step is the macro benches' one (gunjit/bench.py, SIMULATOR STEP)
 .tran 20p 250n 0 0.3n
 

@@ -61,6 +61,23 @@ Latches
   3.6 ps. A 6 um tail, a weak buffer PMOS, a 4/0.3 buffer NMOS and an equalizer took the
   gate-offset estimate from 2.07 to 1.71 ps, but sample 1 by bisection gave 1.97 ps for
   both cells (typ). The first-cut sizes stay, and the 0.7 ps budget is not met.
+- **A NOR arbiter in place of the StrongARM (third attempt, not kept).** The StrongARM
+  turns mismatch into time at only 6 to 7 mV/ps, because ref_b is both its clock and its
+  in- input. Two cross-coupled NOR gates on the buffered taps, with NOR3 gates that pass
+  the decision only while both buffered taps are low and a NOR SR latch, brought the
+  offset sigma from 2.32 ps (6 of 10 samples gave a figure) to 1.14 ps (10 of 10) on the
+  latch fixture at typ, with the slowest decision at 0.69 ns (typ) and 0.85 ns nominal at
+  slow_cold. The 30-sample linearity run on that cell gave DNL of 0.32 to 0.91 LSB over
+  29 samples (one above 0.8) and INL of 0.31 to 0.73 LSB, and sample 17 gave no figure
+  (latch 9's early response did not rise with the lead). The tap buffers' 3u/0.2u NMOS
+  then dominate, at 0.61 ps each, so the 0.7 ps budget would also need larger tap buffers
+  and a larger tap load on both lines. An isolated cell drew 2.5 uA more at 100 MHz,
+  which would leave the macro near its 0.6 mA limit. An inverter ahead of a NAND arbiter
+  did worse (1.26 ps from threshold mismatch alone), because the buffered tap falls at
+  only about 10 mV/ps where that inverter trips. The cell is not kept, because the
+  specification names a StrongARM latch at each stage, and the drawn core would have to
+  be redrawn for it. The netlist stays on record in the history of the latch work, not in
+  the product.
 - **Decisions against the previous one.** A trial with long devices and no equalizer,
   decided at rising leads 1.6 ns apart, read 1, 0, 1, 0 at leads 3.5 ps apart (typ). An
   NMOS across node_p and node_m, on while ref_b is high, cleared it.

@@ -42,9 +42,10 @@ PRINT_STEP = "20p"
 TMAX = "0.3n"
 
 # KLU factors the macro's matrix in a third of the time of the default solver, at the same
-# time points and iterations (13 % of a burst at typ). .noise needs the default solver, and
-# the latch fixture keeps it too, because there KLU reported a singular matrix at a PSP
-# noise node on the way to the operating point.
+# time points and iterations (13 % of a burst at typ). .noise needs the default solver. The
+# latch fixture keeps it too, because there KLU reported a singular matrix at a PSP noise
+# node on the way to the operating point, and so do the plain decks, whose output signoff
+# judges itself.
 SOLVER = ".options klu"
 
 

@@ -17,6 +17,26 @@ ERROR = re.compile(r"(^|\s)(error|fatal)\b|simulation interrupted|timestep too s
 
 PAUSE = re.compile(r"simulation interrupted\s*$", re.IGNORECASE)
 
+# KLU reports a singular matrix where a node floats in power-down (between two cut
+# switches) on the first Newton step of the operating point. Gmin stepping then finds
+# the point, so that warning voids a run only if no stepping completes after it.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def first_error(lines, text, pausing=False):
+    """The first line of a command's output that voids the run, or None."""
+    for index, line in enumerate(lines):
+        if "->" in line and line.rstrip().endswith(text.strip()):
+            continue
+        if pausing and PAUSE.search(line):
+            continue
+        if SINGULAR.search(line) and any(STEPPED.search(later) for later in lines[index + 1:]):
+            continue
+        if ERROR.search(line):
+            return line
+    return None
+
 
 class SimulationError(RuntimeError):
     """ngspice stopped, or said something that voids the run."""
@@ -57,13 +77,9 @@ class Session:
             raise SimulationError(f"ngspice ended during '{text}'")
         self.log.write(f"# {time.monotonic() - begun:.1f} s\n")
         self.log.flush()
-        for line in lines:
-            if "->" in line and line.rstrip().endswith(text.strip()):
-                continue
-            if pausing and PAUSE.search(line):
-                continue
-            if ERROR.search(line):
-                raise SimulationError(f"'{text}': {line.strip()}")
+        error = first_error(lines, text, pausing)
+        if error:
+            raise SimulationError(f"'{text}': {error.strip()}")
         return lines
 
     def alter(self, **params):
