@@ -417,11 +417,13 @@ Benches
   10.072 ps, with single stage delays 1 to 1.5 ps apart, because the time steps differ.
   That is the simulator's own error at slow_cold, larger than the 0.05 ps measured at
   typ, and it stays within the trim's spare codes.
-- **KLU.** `.options klu` gives the same time points and iterations on the macro and cuts
-  a burst by 13 % (lsb at typ: the same figures to the last digit in 3.3 core-minutes).
-  In the latch fixture it reported a singular matrix at a PSP noise node on the way to
-  the operating point (sample 2 at typ), which the session takes as a failed run, so
-  that fixture and .noise keep the default solver.
+- **KLU.** `.options klu` gave the same time points and iterations on the macro and cut a
+  burst by 13 % (lsb at typ: the same figures to the last digit in 3.3 core-minutes
+  against 4.3). In the latch fixture it reported a singular matrix at a PSP noise node on
+  the way to the operating point (sample 2 at typ). With the bias that meets the
+  power-down row, nodes between two cut switches float in power-down, and at slow_cold
+  KLU found no operating point at all at code 2 (gmin and source stepping failed), where
+  the default solver finds it. The benches keep the default solver.
 - **The base-leg fault reran lsb.** Aimed at lsb, the fault cost about 30 core-minutes
   at the three corners. The ratio bench now reads the fast and slow replica currents at
   code 7 against the counted 45/32 in seconds (3.3, 3.6 and 2.8 % at typ, slow_cold and

@@ -41,13 +41,6 @@ HOLD = 0.1e-9          # and keep it this long after
 PRINT_STEP = "20p"
 TMAX = "0.3n"
 
-# KLU factors the macro's matrix in a third of the time of the default solver, at the same
-# time points and iterations (13 % of a burst at typ). .noise needs the default solver. The
-# latch fixture keeps it too, because there KLU reported a singular matrix at a PSP noise
-# node on the way to the operating point, and so do the plain decks, whose output signoff
-# judges itself.
-SOLVER = ".options klu"
-
 
 class Corner:
     """What signoff tells a command bench through its environment."""
@@ -168,7 +161,6 @@ def _deck(corner, title, saves, body, edges, high, parameters, release):
     return f"""gunjit {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
-{SOLVER}
 {body}
 .param {" ".join(f"{k}={v}" for k, v in params.items())}
 

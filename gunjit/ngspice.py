@@ -17,21 +17,13 @@ ERROR = re.compile(r"(^|\s)(error|fatal)\b|simulation interrupted|timestep too s
 
 PAUSE = re.compile(r"simulation interrupted\s*$", re.IGNORECASE)
 
-# KLU reports a singular matrix where a node floats in power-down (between two cut
-# switches) on the first Newton step of the operating point. Gmin stepping then finds
-# the point, so that warning voids a run only if no stepping completes after it.
-SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
-STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
-
 
 def first_error(lines, text, pausing=False):
     """The first line of a command's output that voids the run, or None."""
-    for index, line in enumerate(lines):
+    for line in lines:
         if "->" in line and line.rstrip().endswith(text.strip()):
             continue
         if pausing and PAUSE.search(line):
-            continue
-        if SINGULAR.search(line) and any(STEPPED.search(later) for later in lines[index + 1:]):
             continue
         if ERROR.search(line):
             return line

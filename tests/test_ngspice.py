@@ -34,27 +34,17 @@ def test_missing_file_fails():
 
 from gunjit.ngspice import first_error  # noqa: E402
 
-OPERATING_POINT = ["Using KLU as Direct Linear Solver\n",
-                   "Warning: singular matrix:  check node xdut.xcore.xslow_vss_mid\n",
-                   "Note: Starting dynamic gmin stepping\n",
-                   "Note: Dynamic gmin stepping completed\n"]
-
-
-def test_singular_matrix_before_completed_stepping_passes():
-    assert first_error(OPERATING_POINT, "tran 20p 1n") is None
-
-
-def test_singular_matrix_without_stepping_voids_the_run():
-    lines = ["Warning: singular matrix:  check node n1\n", "Note: Starting dynamic gmin stepping\n"]
+def test_singular_matrix_voids_the_run():
+    lines = ["Warning: singular matrix:  check node n1\n", "Note: Starting dynamic gmin stepping\n",
+             "Note: Dynamic gmin stepping completed\n"]
     assert "singular" in first_error(lines, "tran 20p 1n")
 
 
-def test_singular_matrix_after_the_stepping_voids_the_run():
-    lines = OPERATING_POINT + ["Warning: singular matrix:  check node n2\n"]
-    assert "n2" in first_error(lines, "tran 20p 1n")
-
-
 def test_timestep_too_small_voids_the_run_and_a_set_stop_does_not():
-    assert first_error(OPERATING_POINT + ["doAnalyses: timestep too small\n"], "tran 20p 1n")
+    assert first_error(["doAnalyses: timestep too small\n"], "tran 20p 1n")
     assert first_error(["tran simulation interrupted\n"], "resume", pausing=True) is None
     assert first_error(["tran simulation interrupted\n"], "resume")
+
+
+def test_the_echoed_command_is_not_read_as_output():
+    assert first_error(["ngspice 12 -> echo error\n"], "echo error") is None
