@@ -38,9 +38,10 @@ def main():
     leads = {f"lead{n}": f"{offset * lsb:.6e}" for n, (_, offset) in enumerate(cycles) if offset is not None}
     deck = bench.macro_deck(corner, "decode", ["v(ref)"] + bench.q_saves(), edges,
                             high=[f"{high}" for high, _ in cycles],
-                            parameters={**bench.code_parameters(best), **leads})
+                            parameters=leads)
     with bench.start(corner, "decode", deck) as session:
-        bench.tran(session, edges[-1] + bench.PERIOD / 4)
+        stop = edges[-1] + bench.PERIOD / 4
+        bench.start_at_code(session, corner, best, stop, stop + bench.PERIOD)
         columns = session.waveforms("codes.txt", ["v(ref)"] + bench.q_saves())
 
     measured = [n for n, (_, offset) in enumerate(cycles) if offset is not None]

@@ -28,14 +28,14 @@ def main():
     edges = [bench.edge_time(cycle, FIRST) for cycle in range(CYCLES + 1)]
     leads = {f"lead{cycle}": f"{offset:.6e}" for cycle, offset in enumerate(offsets)}
     deck = bench.macro_deck(corner, "wake", ["v(ref)"] + bench.q_saves(), edges,
-                            parameters={**bench.code_parameters(best), **leads}, release=RELEASE)
+                            parameters=leads, release=RELEASE)
     awake = [cycle for cycle in range(CYCLES) if edges[cycle] > RELEASE]
     with bench.start(corner, "wake", deck) as session:
-        stop = f"{edges[-1] + bench.PERIOD / 4:.6e}"
+        stop = edges[-1] + bench.PERIOD / 4
         for count, cycle in enumerate(awake, 1):
             pause = edges[cycle] + bench.PERIOD + READ_AFTER
             if count == 1:
-                session.start_paused(bench.PRINT_STEP, stop, bench.TMAX, pause)
+                bench.start_at_code(session, corner, best, stop, pause)
             else:
                 session.resume_paused(pause)
             columns = session.waveforms("wake.txt", ["v(ref)"] + bench.q_saves())

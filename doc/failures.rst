@@ -373,6 +373,13 @@ Benches
   1 ns. That point converges at every corner by gmin or source stepping (3.7 s at
   slow_cold, 22 s at typ, 10 s at fast_hot), and a run that falls back to the transient
   operating point fails.
+- **No operating point at code 2 at slow_cold.** With the bias that meets the
+  power-down row, the decode and wake sessions at slow_cold, whose decks were built at
+  the best code (2), found no operating point by gmin or source stepping, and the
+  transient fallback stopped on "timestep too small" at iref. The trim search's session,
+  built at code 4, converged. Every session of the macro now takes its operating point
+  at code 4 and moves the trim pins to its code at 0.5 ns, while pd is still asserted,
+  as firmware writes the trim before it releases pd.
 - **Reference gate with no capacitance.** With method=trap the bench's reference mirror
   stopped with "timestep too small" at its gate node at slow_cold, when the release moved
   the iref pin. The mirror's gate now carries a 10u/10u PMOS capacitor, as a distributed

@@ -21,6 +21,7 @@ EDGE = 50e-12          # linear ramp, 40 ps from 10 % to 90 %
 # steady state. A trim search runs its codes in bursts of one transient, and changes the
 # trim pins while it is paused before each burst.
 RELEASE = 1e-9
+TRIM_SET = 0.5e-9      # the trim pins move before the release
 SETTLE = 200e-9        # release to the first edge
 PERIOD = 10e-9         # 100 MHz reference clock
 MEASURED_EDGE = 2      # edges 0 and 1 of a burst warm the rails up
@@ -290,6 +291,20 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
 
     best = measure.search_code(evaluate, TARGET_LSB)
     return best, lsb, delays
+
+
+def start_at_code(session, corner, code, stop, pause):
+    """Start a transient of a deck built at code 4 and pause it at `pause`, having set `code`.
+
+    The operating point is taken at code 4, where every trim search starts, and the trim
+    pins move to `code` at TRIM_SET, while the macro is still powered down, as firmware
+    writes the trim before it releases pd. At slow_cold the operating point at code 2
+    found no solution by gmin or source stepping.
+    """
+    session.start_paused(PRINT_STEP, f"{stop:.6e}", TMAX, TRIM_SET)
+    for pin, level in code_parameters(code).items():
+        session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
+    session.resume_paused(pause)
 
 
 def trimmed(corner):

@@ -101,8 +101,9 @@ Every bench of the macro simulates gj_core as Magic extracts it from the drawn l
 with the parallel fingers of each device merged into one device line with m
 (layout/merge_fingers.py, 1632 fingers in 898 devices; `make extracted`). signoff takes
 this netlist as the project's own extraction and matches it against the schematic and
-against Magic's capacitance. Every bench of the macro takes its operating point in power-down, where every block is
-clamped, and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
+against Magic's capacitance. Every bench of the macro takes its operating point in
+power-down at code 4, where every block is clamped, sets its trim code at 0.5 ns (as
+firmware writes the trim before it releases pd) and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
 (with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners).
 Edges come from 40 ps sources behind 500 ohm, iref from a PMOS mirror on vdda whose gate
 hangs from a buffered reference line, and each q drives a flip-flop input. The LSB is the fitted slope of
