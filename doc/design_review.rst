@@ -221,10 +221,12 @@ the README.
        early output in one transient a sample, the line delays of the mismatch run come
        from a fixture without comparators, the wake bench stops after four good captures
        in a row, and the leak bench runs one macro, not two. The README gives each
-       bench's time. One cycle of the extracted macro costs about 76 s of one core at typ,
-       and looser simulator settings moved the thresholds by 1.3 ps rms or more
-       (doc/failures.rst, Benches), so the aim is not met, and it stands in
-       signoff/pending.
+       bench's time. The extracted core is simulated with its parallel fingers merged
+       (a third off every extracted run), and the base-leg fault reads the ratio bench in
+       seconds. Looser simulator settings moved the thresholds by 1.3 ps rms or more and
+       KLU lost the operating point at slow_cold (doc/failures.rst, Benches). The
+       clean-clone run of commit 73e76ac took 49 minutes and 314 core-minutes, so the aim
+       is not met, and it stands in signoff/pending.
      - the clean-clone run
    * - 22
      - The leak bench started in power-down and never entered it from operation.

@@ -435,6 +435,17 @@ Benches
   at the three corners. The ratio bench now reads the fast and slow replica currents at
   code 7 against the counted 45/32 in seconds (3.3, 3.6 and 2.8 % at typ, slow_cold and
   fast_hot, from the uncascoded nmos legs), and the fault reads 14.5 to 14.8 % there.
+- **CI time, still over the aim.** The attempts: the wake bench stops after four good
+  captures and the leak bench runs one macro (about 10 core-minutes); the extracted core
+  is simulated with its fingers merged (a third off every extracted run); KLU (13 % off a
+  burst, dropped, see above); the base-leg fault aimed at the ratio bench (about 30
+  core-minutes). The clean-clone run of commit 73e76ac took 49 minutes on 8 cores
+  and 314 core-minutes, against 30 and 200. Under CI's load every bench shares its
+  core with seven others, and a cycle costs about twice what it costs alone (decode at
+  typ: 19 core-minutes alone at a load of six, 30 minutes of wall time in CI). The trim
+  searches now walk three codes at every corner (4, 3 and 2), since the best code moved
+  down with the present bias. decode needs 27 cycles at each corner after its trim
+  search, and the 30 linearity samples take 2.5 to 9.8 minutes each.
 - **An output between the logic levels stopped decode.** At slow_cold a q stood at
   0.36 V at the capture instant, and the bench stopped with no figure. The flip-flop reads
   such an input as either value, so the benches now count it both ways and take the
