@@ -190,6 +190,12 @@ def code_parameters(code):
     return {"code0": code & 1, "code1": (code >> 1) & 1, "code2": (code >> 2) & 1}
 
 
+def set_code(session, corner, code):
+    """Drive the trim pins of a paused run to `code`."""
+    for pin, level in code_parameters(code).items():
+        session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
+
+
 # NAMES
 
 def tap_names(prefix="xdut.xcore."):
@@ -279,8 +285,7 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
                 raise measure.MeasurementError(f"the search starts at code {code}, the deck at code 4")
             session.start_paused(PRINT_STEP, f"{burst_edge(BURSTS, measured):.6e}", TMAX, pause_time(1, measured))
         else:
-            for pin, level in code_parameters(code).items():
-                session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
+            set_code(session, corner, code)
             session.resume_paused(pause_time(burst + 1, measured))
         order.append(code)
         columns = session.waveforms(f"taps_code{code}.txt", tap_saves(prefix))
@@ -302,8 +307,7 @@ def start_at_code(session, corner, code, stop, pause):
     found no solution by gmin or source stepping.
     """
     session.start_paused(PRINT_STEP, f"{stop:.6e}", TMAX, TRIM_SET)
-    for pin, level in code_parameters(code).items():
-        session.command(f"alter vtrim{pin[-1]} dc = {level * corner.vdd}")
+    set_code(session, corner, code)
     session.resume_paused(pause)
 
 

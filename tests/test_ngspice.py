@@ -3,7 +3,7 @@ import os
 import pytest
 
 from gunjit.measure import MeasurementError
-from gunjit.ngspice import read_wrdata
+from gunjit.ngspice import first_error, read_wrdata
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -31,8 +31,6 @@ def test_missing_file_fails():
 
 
 # OUTPUT THAT VOIDS A RUN
-
-from gunjit.ngspice import first_error  # noqa: E402
 
 def test_singular_matrix_voids_the_run():
     lines = ["Warning: singular matrix:  check node n1\n", "Note: Starting dynamic gmin stepping\n",
