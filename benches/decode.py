@@ -21,10 +21,16 @@ def offsets_lsb():
 
 
 def schedule():
-    """(high fraction, offset in LSB or None for a warm-up cycle) for every cycle of the run."""
+    """(high fraction, offset in LSB or None for a warm-up cycle) for every cycle of the run.
+
+    Two warm-up edges let the lines' rails droop as they do under a running clock. Without
+    them the first threshold read more than 0.5 LSB low on the first edge. The 35 % cases
+    follow the stepped offsets directly, because their hazard is their own short high
+    time. A 65 % case needs a 65 % cycle before it, whose short low time is the hazard.
+    """
     cycles = [(0.5, None)] * bench.MEASURED_EDGE + [(0.5, offset) for offset in offsets_lsb()]
-    for high in (0.35, 0.65):
-        cycles += [(high, None)] + [(high, offset) for offset in DUTY_OFFSETS_LSB]
+    cycles += [(0.35, offset) for offset in DUTY_OFFSETS_LSB]
+    cycles += [(0.65, None)] + [(0.65, offset) for offset in DUTY_OFFSETS_LSB]
     return cycles
 
 
@@ -40,7 +46,7 @@ def main():
                             high=[f"{high}" for high, _ in cycles],
                             parameters=leads)
     with bench.start(corner, "decode", deck) as session:
-        stop = edges[-1] + bench.PERIOD / 4
+        stop = edges[-1] + bench.READ_AFTER
         bench.start_at_code(session, corner, best, stop, stop + bench.PERIOD)
         columns = session.waveforms("codes.txt", ["v(ref)"] + bench.q_saves())
 

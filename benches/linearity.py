@@ -28,7 +28,7 @@ def main():
             handle.write(f"{i + 1},{delays[best][0][i] * 1e12:.3f},{delays[best][1][i] * 1e12:.3f},"
                          f"{offsets[i] * 1e12:.3f},{ladder[i] * 1e12:.3f}\n")
     bench.figure("best_code", best)
-    bench.figure("untrimmed_lsb_ps", lsb_by_code[4] * 1e12)
+    bench.figure("untrimmed_lsb_ps", lsb_by_code[bench.FIRST_CODE] * 1e12)
     bench.figure("lsb_ps", measure.lsb_fit(ladder) * 1e12)
     bench.figure("latch_offset_max_ps", measure.worst(offsets) * 1e12)
     bench.figure("dnl_max_lsb", measure.worst(measure.dnl(ladder)))

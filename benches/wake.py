@@ -16,7 +16,6 @@ OFFSETS_LSB = (15.1, 16.9)
 # The run pauses after each capture and ends once this many captures in a row, two of
 # each offset, decode within 1 LSB; the wake-up time is the first of them.
 STEADY = 4
-READ_AFTER = 0.3e-9         # past the next rising ref edge at the source, when q has been read
 
 
 def main():
@@ -31,9 +30,9 @@ def main():
                             parameters=leads, release=RELEASE)
     awake = [cycle for cycle in range(CYCLES) if edges[cycle] > RELEASE]
     with bench.start(corner, "wake", deck) as session:
-        stop = edges[-1] + bench.PERIOD / 4
+        stop = edges[-1] + bench.READ_AFTER
         for count, cycle in enumerate(awake, 1):
-            pause = edges[cycle] + bench.PERIOD + READ_AFTER
+            pause = edges[cycle] + bench.PERIOD + bench.READ_AFTER
             if count == 1:
                 bench.start_at_code(session, corner, best, stop, pause)
             else:

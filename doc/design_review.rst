@@ -73,7 +73,7 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
        trimmed into 8 to 12 ps.
      - serious
      - The replica diodes have the starvers' gate area. The linearity bench prints each
-       sample's untrimmed LSB (code 4) beside its best code.
+       sample's untrimmed LSB (code 3, where the trim search starts) beside its best code.
      - linearity (untrimmed_lsb_ps, best_code)
    * - 9
      - The CPU estimate left out the model's sweep and the faults' reruns.

@@ -28,9 +28,11 @@ MEASURED_EDGE = 2      # edges 0 and 1 of a burst warm the rails up
 QUIET = 60e-9          # trim change to the next burst, for the bias to settle
 LINE_SPAN = 4.5e-9     # the longest pin to tap 16 delay, slow_cold included
 BURSTS = 5             # the most codes a trim search measures
+FIRST_CODE = 3         # best at typ, one step from the best at both extremes
 FIRST_EDGE = RELEASE + SETTLE
 SETUP = 0.1e-9         # q must be a logic level this long before the capturing edge
 HOLD = 0.1e-9          # and keep it this long after
+READ_AFTER = 0.3e-9    # past the capturing edge at the source, when q has been read
 
 # SIMULATOR STEP
 # The step follows the local truncation error during edges. Between them it may grow to
@@ -268,8 +270,10 @@ def code_text(code):
 def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
     """LSB and tap delays by trim code, one burst a code; the best code is the one nearest 10 ps.
 
-    The deck must start at code 4, the search's first code, and carry bursts of `measured`
-    warm-up edges and the measured one. The run is left paused after the last burst.
+    The deck must be built at code 4 and carry bursts of `measured` warm-up edges and the
+    measured one. The search starts at FIRST_CODE, set in power-down as start_at_code does,
+    so that a trim centred between codes 2 and 3 is found in two bursts. The run is left
+    paused after the last burst.
     """
     delays, lsb = {}, {}
     order = []
@@ -281,9 +285,7 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
         if burst >= BURSTS:
             raise measure.MeasurementError(f"the trim search needs more than {BURSTS} bursts")
         if burst == 0:
-            if code != 4:
-                raise measure.MeasurementError(f"the search starts at code {code}, the deck at code 4")
-            session.start_paused(PRINT_STEP, f"{burst_edge(BURSTS, measured):.6e}", TMAX, pause_time(1, measured))
+            start_at_code(session, corner, code, burst_edge(BURSTS, measured), pause_time(1, measured))
         else:
             set_code(session, corner, code)
             session.resume_paused(pause_time(burst + 1, measured))
@@ -294,17 +296,17 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
         lsb[code] = measure.lsb_fit(measure.thresholds(*delays[code]))
         return lsb[code]
 
-    best = measure.search_code(evaluate, TARGET_LSB)
+    best = measure.search_code(evaluate, TARGET_LSB, start=FIRST_CODE)
     return best, lsb, delays
 
 
 def start_at_code(session, corner, code, stop, pause):
     """Start a transient of a deck built at code 4 and pause it at `pause`, having set `code`.
 
-    The operating point is taken at code 4, where every trim search starts, and the trim
-    pins move to `code` at TRIM_SET, while the macro is still powered down, as firmware
-    writes the trim before it releases pd. At slow_cold the operating point at code 2
-    found no solution by gmin or source stepping.
+    The operating point is taken at code 4, and the trim pins move to `code` at TRIM_SET,
+    while the macro is still powered down, as firmware writes the trim before it releases
+    pd. At slow_cold the operating point at code 2 found no solution by gmin or source
+    stepping.
     """
     session.start_paused(PRINT_STEP, f"{stop:.6e}", TMAX, TRIM_SET)
     set_code(session, corner, code)
