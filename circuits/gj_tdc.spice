@@ -18,12 +18,16 @@ cw_pd pd vssa 20f
 .ends gj_tdc
 
 .subckt gj_inputs cut ref pd in_s in_f vdda vssa
-* Both gates are drawn alike and loaded alike, because any difference between them is a
-* zero offset of the whole converter. They hold both line inputs low in power-down.
+* Both gates are drawn alike and hold their line's input low in power-down. The gate
+* capacitor on in_f sets the zero of the converter. Without it the thresholds sat 0.28 to
+* 0.39 LSB above (i + 1) LSB, because S0 sees a gate's sharp edge where every later stage
+* sees a stage's, and the latches add about 0.1 LSB. A narrower ref pull-up gave the same
+* shift, but the gates then drew 11 nA more in power-down with the clocks running.
 xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xcut_gate cut pd_b in_s vdda vssa gj_input_gate
 xref_gate ref pd_b in_f vdda vssa gj_input_gate
+xzero_load vssa in_f vssa vssa sg13_lv_nmos w=0.4u l=0.36u      ; delays ref into its line by about 3 ps at typ
 .ends gj_inputs
 
 .subckt gj_input_gate in enable out vdda vssa

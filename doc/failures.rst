@@ -264,6 +264,27 @@ README).
   stays at 1.08 LSB (16.58 LSB reads 14 and 17.53 LSB reads 15), and both capture edges
   read the same codes there, so that miss is the thresholds' placement, not timing. At
   typ the 35 % cases now read right, and 15.7 LSB at 65 % still reads 13.
+- **Thresholds above the code boundaries.** With q read on the next rising edge, decode
+  still missed at fast_hot (17.53 LSB read 15, and 6.2 to 9.0 LSB read one code low) and
+  decode_duty at typ (15.7 LSB at 65 % read 13). The lsb bench's thresholds, from the tap
+  delays of the extracted lines at the best code, sat 0.28 (typ), 0.39 (slow_cold) and
+  0.39 LSB (fast_hot) above (i + 1) LSB, nearly alike at every tap, and the latch
+  fixture's mean offset adds about 0.12 LSB (typ, 26 samples). S0 is driven by the input
+  gate's sharp edge, where every later stage sees a stage's slower one, so the lead-in is
+  not one LSB. This is the third attempt on both rows, and it sets the zero in the input
+  gates. A narrower ref pull-up (1.8u against 2u) met decode at every corner (0.69, 0.92
+  and 0.53 LSB at typ, slow_cold and fast_hot) and decode_duty (0.2, 0.2 and 0.8 LSB),
+  but the input gates then drew 32 nA in power-down at fast_hot where they drew 21 nA, and
+  pd_current read 202 nA. A 2.25u cut pull-up did the same (205 nA). In a DC run of one
+  gate the narrower device leaked less, so the extra current appears only with the
+  clocks running in power-down. It was not traced further. With the enable transistor
+  at the top of the NAND stack the gates drew 112 nA, because the clocked device below
+  holds the off device's drain at ground half the time. The zero is now set by a
+  0.4u/0.36u gate capacitor on in_f, with both gates alike. `signoff sim
+  signoff/gunjit.toml lsb` and `decode` at each corner on the commit that adds it put the
+  lines' thresholds at -0.08, -0.10 and +0.14 LSB about (i + 1) LSB, and give decode
+  0.69, 0.75 and 0.53 LSB and decode_duty 0.2, 0.2 and 0.8 LSB. A 0.6u/0.6u capacitor
+  moved the zero by 0.80 LSB at typ and left the gates at 20 nA in power-down.
 - **Supply current over the limit.** 0.617 mA at typ against 0.6 mA on the extracted core
   with the cascoded bias, where the first cut drew 0.491 mA on the schematic. Split by
   block (a copy of the leak deck without power-down), the core drew 518 uA, the bias
@@ -380,6 +401,27 @@ Benches
   built at code 4, converged. Every session of the macro now takes its operating point
   at code 4 and moves the trim pins to its code at 0.5 ns, while pd is still asserted,
   as firmware writes the trim before it releases pd.
+- **Operating point lost to an input-gate width.** With the ref gate's pull-up at 1.75u
+  or 1.8u in place of 2u, the operating point in power-down at slow_cold failed by every
+  stepping method, and the transient fallback stopped with every node at NaN. Other
+  routes (noopiter, a nodeset of the pd levels, rshunt=1e13) found it on some decks and
+  lost it on others, among them the unchanged 2u deck. Two Newton solutions of one deck
+  agreed within 40 uV, but with 1 Tohm from every node to ground 297 nodes moved by more
+  than 1 mV: nodes of the bias that float between off devices in power-down, held only by
+  leakage at -40 C. Every configuration now runs with rshunt=1e12 and noopiter, which
+  starts at gmin stepping from zero, and eight decks (the three corners, three gate widths
+  and three crossings) converged that way. The shunts carry 0.3 to 0.4 nA in all. The
+  plain Newton iteration with rshunt reported a singular matrix at the reference gate at
+  slow_cold before gmin stepping found the point, which the benches count as an error,
+  and noopiter skips it. A transient operating point left some floating nodes above the
+  supply, so it is not used. Clamping those nodes in power-down would mend the cause in
+  the bias. It was not done, because each clamp changes the power-down current, which
+  has 9 nA of margin.
+- **Trim bursts read towards the code before.** With 60 ns of quiet after a trim change,
+  a burst reads about 0.05 ps of the LSB towards the code measured before it (typ: code 3
+  read 9.96 ps as the first burst and 10.02 ps after code 4, and code 4 read 10.80 ps
+  first and 10.75 ps after code 3), so about 6 % of the step is still settling. The
+  search starts at code 3, the best code at typ, where that burst follows the release.
 - **Reference gate with no capacitance.** With method=trap the bench's reference mirror
   stopped with "timestep too small" at its gate node at slow_cold, when the release moved
   the iref pin. The mirror's gate now carries a 10u/10u PMOS capacitor, as a distributed

@@ -26,7 +26,7 @@ powers the macro down between measurements.
 ```
 
 The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 takes one
-LSB. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
+LSB, and a gate capacitor on the fast line's input sets that zero. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
 on the next rising edge of ref at the pin, one cycle later. Every q has settled by then
 at every corner (8.04 ns after the pin edge at slow_cold), and none moves with the next
 evaluation until 0.82 ns after that edge (fast_hot).
@@ -102,14 +102,18 @@ with the parallel fingers of each device merged into one device line with m
 (layout/merge_fingers.py, 1632 fingers in 898 devices; `make extracted`). signoff takes
 this netlist as the project's own extraction and matches it against the schematic and
 against Magic's capacitance. Every bench of the macro takes its operating point in
-power-down at code 4, where every block is clamped, sets its trim code at 0.5 ns (as
-firmware writes the trim before it releases pd) and releases pd at 1 ns. The simulator's step may grow to 0.3 ns between edges
-(with 1 ns the trapezoidal rule stalled some 20 ns after the release at some corners).
+power-down at code 4, sets its trim code at 0.5 ns (as firmware writes the trim before it
+releases pd) and releases pd at 1 ns. Some nodes of the bias float in power-down, so every
+run puts 1 Tohm from each node to ground (rshunt, under 0.5 nA in all) and starts the
+operating point at gmin stepping (noopiter). The simulator's step may grow to 0.3 ns
+between edges (with 1 ns the trapezoidal rule stalled some 20 ns after the release at
+some corners).
 Edges come from 40 ps sources behind 500 ohm, iref from a PMOS mirror on vdda whose gate
 hangs from a buffered reference line, and each q drives a flip-flop input. The LSB is the fitted slope of
 the 16 thresholds (cut line delay less ref line delay to each tap) on the third rising
 edge of a burst at 100 MHz. A trim search runs its codes as bursts of one transient,
-changes the trim pins in pauses, and walks from code 4 towards 10 ps. q is read across
+changes the trim pins in pauses, and starts at code 3 (set in power-down) and walks
+towards 10 ps. q is read across
 the next rising ref edge at the pin, where the sequencer captures it. An output that is
 not at one logic level from 0.1 ns before to 0.1 ns after that edge counts both ways, and
 the larger error is taken.
