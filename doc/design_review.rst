@@ -307,3 +307,21 @@ the README.
        currents to seven digits at ss, -40 C, and the known-answer tests of the merge run
        in CI.
      - tests/test_merge_fingers.py, lvs and pex of gj_core
+   * - 30
+     - The thresholds of the extracted macro sat 0.28 to 0.39 LSB above (i + 1) LSB at the
+       three corners, so decode read one code low at fast_hot and at 65 % high time at
+       typ.
+     - serious
+     - A 0.4u/0.36u gate capacitor on the fast line's input sets the zero. A narrower ref
+       pull-up did the same but raised the input gates' power-down current by 11 nA.
+     - decode, decode_duty, leak
+   * - 31
+     - Nodes of the bias float between off devices in power-down, and at slow_cold the
+       operating point was lost with every node at NaN after a change of an input gate's
+       width.
+     - serious
+     - Every configuration runs with 1 Tohm from each node to ground (rshunt=1e12) and
+       starts the operating point at gmin stepping (noopiter). Clamping the floating nodes
+       in power-down is the fix in the circuit. It is not made, because each clamp moves
+       the power-down current, which has about 9 nA of margin.
+     - every macro bench at slow_cold
