@@ -416,7 +416,10 @@ Benches
   and noopiter skips it. A transient operating point left some floating nodes above the
   supply, so it is not used. Clamping those nodes in power-down would mend the cause in
   the bias. It was not done, because each clamp changes the power-down current, which
-  has 9 nA of margin.
+  has 9 nA of margin. The macro with the schematic core still finds no operating point
+  at slow_cold (`signoff sim signoff/gunjit.toml decode --corner slow_cold --schematic`
+  on commit eaeaf86: dynamic gmin stepping failed and true gmin stepping stopped on a
+  singular matrix at the reference gate). CI judges the extracted core, which converges.
 - **Trim bursts read towards the code before.** With 60 ns of quiet after a trim change,
   a burst reads about 0.05 ps of the LSB towards the code measured before it (typ: code 3
   read 9.96 ps as the first burst and 10.02 ps after code 4, and code 4 read 10.80 ps
@@ -477,17 +480,23 @@ Benches
   at the three corners. The ratio bench now reads the fast and slow replica currents at
   code 7 against the counted 45/32 in seconds (3.3, 3.6 and 2.8 % at typ, slow_cold and
   fast_hot, from the uncascoded nmos legs), and the fault reads 14.5 to 14.8 % there.
-- **CI time, still over the aim.** The attempts: the wake bench stops after four good
+- **CI time over the aim, mended.** The attempts: the wake bench stops after four good
   captures and the leak bench runs one macro (about 10 core-minutes); the extracted core
   is simulated with its fingers merged (a third off every extracted run); KLU (13 % off a
   burst, dropped, see above); the base-leg fault aimed at the ratio bench (about 30
-  core-minutes). The clean-clone run of commit 73e76ac took 49 minutes on 8 cores
-  and 314 core-minutes, against 30 and 200. Under CI's load every bench shares its
-  core with seven others, and a cycle costs about twice what it costs alone (decode at
-  typ: 19 core-minutes alone at a load of six, 30 minutes of wall time in CI). The trim
-  searches now walk three codes at every corner (4, 3 and 2), since the best code moved
-  down with the present bias. decode needs 27 cycles at each corner after its trim
-  search, and the 30 linearity samples take 2.5 to 9.8 minutes each.
+  core-minutes). The clean-clone run of commit 73e76ac still took 49 minutes on 8 cores
+  and 314 core-minutes, against 30 and 200, with the trim searches walking three codes
+  (4, 3 and 2) at every corner. The fifth attempt starts every search at code 3 (set in
+  power-down), which finds the present best codes in two bursts, drops the warm-up cycle
+  of the 35 % decode cases, and ends the decode and wake runs 0.3 ns after their last
+  capture edge. The clean-clone run of commit b026ad6 took 25.6 minutes and 156
+  core-minutes. On commit 61f88c5 one run of the lsb bench alone at typ took 273 s of
+  user time, and eight copies at once took 303 to 314 s each, so the load of a full
+  machine costs about 14 %; the factor of two seen in the earlier CI runs did not recur.
+- **decode without warm-up edges.** To save two cycles a corner the stepped offsets were
+  started on the first edge after the settling. The first offset, 1.47 LSB, then read
+  code 1 at typ and at slow_cold (1.03 LSB of error), because the lines' rails have not
+  drooped on a first edge. The two warm-up edges stay.
 - **An output between the logic levels stopped decode.** At slow_cold a q stood at
   0.36 V at the capture instant, and the bench stopped with no figure. The flip-flop reads
   such an input as either value, so the benches now count it both ways and take the

@@ -35,45 +35,49 @@ evaluation until 0.82 ns after that edge (fast_hot).
 
 The extracted figures below come from one clean-clone CI run (`bash .ci/run` in a fresh
 clone, which runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of
-commit 73e76ac, "Take wake out of the pending list" (2026-12-21). It took 49
-minutes on 8 cores and 314 core-minutes, and ended SIGNOFF OPEN for gunjit and
-SIGNOFF PASS for gj_core. The macro's rows ran on gj_core as extracted from the drawn
-layout (Magic's netlist with its parallel fingers merged), with the bias generator and
-the input gates as schematics; signoff's table calls these figures "on the schematic",
-because the bias is not drawn. The schematic column is older: it comes from `signoff sim
-signoff/gunjit.toml lsb decode --schematic` on the circuits of commit c1e9fe0, with the
-first halved-current bias and q read at the falling edge, and was not run again with the
-present bias and capture edge. The mismatch rows ran on the line and latch fixtures of
-the schematics, at typ over 30 fixed-seed samples.
+commit b026ad6, "Take decode and decode_duty out of the pending list" (2026-12-21). It
+took 25.6 minutes on 8 cores and 156 core-minutes, and ended SIGNOFF OPEN for gunjit and
+SIGNOFF PASS for gj_core. One more simulation (the schematic decode at typ below) ran on
+the machine during its first 20 minutes. The macro's rows ran on gj_core as extracted
+from the drawn layout (Magic's netlist with its parallel fingers merged), with the bias
+generator and the input gates as schematics; signoff's table calls these figures "on the
+schematic", because the bias is not drawn. The schematic column comes from `signoff sim
+signoff/gunjit.toml decode --schematic` on commit eaeaf86, which has the same circuits.
+The mismatch rows ran on the line and latch fixtures of the schematics, at typ over 30
+fixed-seed samples.
 
-| Row | Limit | typ | slow_cold | fast_hot | Schematic core, commit c1e9fe0 (typ, slow_cold, fast_hot) | Status |
+| Row | Limit | typ | slow_cold | fast_hot | Schematic core, commit eaeaf86 | Status |
 |---|---|---|---|---|---|---|
-| lsb (best code) | 8 to 12 ps | 10.02 ps (3) | 9.68 ps (2) | 9.66 ps (2) | 8.57 (7), 9.64 (7), 8.55 (7) ps | met, 1.66 ps of margin at worst, within 3.4 % of 10 ps |
-| lsb of gj_core alone | 8 to 12 ps | 10.02 ps (3) | 9.68 ps (2) | 9.66 ps (2) | | met (SIGNOFF PASS) |
-| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | 7, 7, 7 | met extracted, with codes 0 and 1 below the best at slow_cold and fast_hot |
-| decode_typ | at most 1 LSB | 0.53 LSB | | | 1.14 LSB | met (0.47 LSB of margin) |
-| decode | at most 1 LSB | 0.53 LSB | 0.81 LSB | 1.03 LSB | 1.14, 0.81, 1.25 LSB | open at fast_hot (17.53 LSB reads 15) |
-| decode_duty (project's own) | at most 1 LSB | 1.2 LSB | 0.8 LSB | 0.8 LSB | 0.8, 1.8, 1.2 LSB | open at typ (15.7 LSB at 65 % high time reads 13) |
-| wake | at most 150 ns | 75 ns | 95 ns | 135 ns | | met |
-| pd_current | at most 200 nA | | | 191 nA (bias 83, core 84, input gates 21, reference 3) | | met |
-| supply_current | at most 0.6 mA | 0.555 mA | | | | met |
-| dnl (30 samples) | at most 0.8 LSB | 0.50 to 1.47 LSB over 26 samples, samples 1, 15, 20 and 25 no figure | | | | open |
-| inl (30 samples) | at most 1.5 LSB | 0.35 to 1.03 LSB over 26 samples, four samples no figure | | | | open (four samples) |
+| lsb (best code) | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | typ 9.37 ps (7); slow_cold no operating point; fast_hot not run | met, 1.65 ps of margin at worst, within 3.5 % of 10 ps |
+| lsb of gj_core alone | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | | met (SIGNOFF PASS) |
+| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | typ 7 | met extracted, with codes 0 and 1 below the best at slow_cold and fast_hot |
+| decode_typ | at most 1 LSB | 0.69 LSB | | | 1.03 LSB | met (0.31 LSB of margin) |
+| decode | at most 1 LSB | 0.69 LSB | 0.75 LSB | 0.53 LSB | typ 1.03 LSB | met |
+| decode_duty (project's own) | at most 1 LSB | 0.2 LSB | 0.2 LSB | 0.8 LSB | typ 0.8 LSB | met |
+| wake | at most 150 ns | 75 ns | 95 ns | 115 ns | | met |
+| pd_current | at most 200 nA | | | 191 nA | | met, 9 nA of margin |
+| supply_current | at most 0.6 mA | 0.558 mA | | | | met |
+| dnl (30 samples) | at most 0.8 LSB | 0.42 to 1.61 LSB over 26 samples, samples 1, 15, 20 and 25 no figure | | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.29 to 1.25 LSB over 26 samples, four samples no figure | | | | open (four samples) |
 | inl_stretch | below 1 LSB | as inl | | | | stretch, not met |
 | bias_headroom (project's own) | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V | | met, 2 mV of margin at slow_cold |
 | bias_ratio (project's own) | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % | | met |
 | sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.69 ps | 0.30 ps | 1.07 ps | | met |
-| gj_core drc, lvs, extraction | clean | | | | | met, 3166 fF of wiring |
+| gj_core drc, lvs, extraction | clean | | | | | met |
 | gj_core area | reported | | | | | 27,748 um2 (447.7 x 62.0 um) |
 | base_leg fault (bias_ratio) | caught | caught | caught | caught | | caught |
 | open_tap fault (gj_core lvs) | caught | | | | | caught |
 
+In the same run the power-down current splits into the bias (83 nA), the core (84 nA),
+the input gates (21 nA) and the reference source (3 nA).
+
 On the extracted core the ref edge reaches tap 16 2.94 ns after the pin at typ, 3.95 ns at
 slow_cold and 2.43 ns at fast_hot (at the best code), because each drawn tap carries
-13.7 fF of wiring. The
-schematic core carries none, so its stages are faster and its best code is the last one.
-Rows that are open stand in signoff/pending with their reasons, and doc/failures.rst
-gives the causes and the attempts.
+13.7 fF of wiring. The schematic core carries none, so its stages are faster. At typ its
+best code is the last one and it decodes within 1.03 LSB (17.53 LSB reads 15), and at
+slow_cold it finds no operating point. signoff judges the extracted core, as it does
+once a layout exists. Rows that are open stand in signoff/pending with their reasons, and
+doc/failures.rst gives the causes and the attempts.
 
 ## Blocks
 
@@ -120,27 +124,25 @@ the larger error is taken.
 
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
-| lsb | trim search on the macro, three bursts (codes 4, 3 and 2) | lsb, trim_spare | 10.0, 13.2, 10.5 |
-| decode | trim search, then 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and at 65 % high time, at 100 MHz, and one more edge for the last capture | decode_typ, decode, decode_duty | 30.2, 37.0, 30.4 |
-| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, until four captures in a row decode within 1 LSB or 16 cycles have run | wake | 13.2, 17.5, 18.1 |
-| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 2.5 to 9.8 a sample, 112 in all |
-| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 13.5 (fast_hot) |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 4.5 |
+| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 4.5, 4.1, 4.6 |
+| decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 16.3, 15.8, 16.0 |
+| wake | trim search, then pd released at 20 ns with the clocks running and offsets of 15.1 and 16.9 LSB alternating, until four captures in a row decode within 1 LSB or 16 cycles have run | wake | 6.4, 6.5, 9.2 |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.6 to 7.0 a sample, 68 in all |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 7.7 (fast_hot) |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 3.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
 | noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 9.9, 13.0, 10.1, with DRC, LVS and extraction under 1 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 5.0, 4.6, 4.9, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores, so each bench shared its core.
-The whole run took 49 minutes and 314 core-minutes (user and system time of `.ci/run`),
-above the aim of 30 minutes and 200 core-minutes. Alone, one clock cycle of the extracted
-macro costs about 35 s of one core at typ with the merged fingers (76 s before); under
-CI's load it costs about twice that. Looser simulator settings moved the thresholds by
-1.3 ps rms or more, and KLU found no operating point at slow_cold with the present bias,
-so the cost comes down only with fewer cycles. decode needs 27 cycles at each corner on
-top of its trim search, and wake up to 19.
+on 8 cores. The whole run took 25.6 minutes and 156 core-minutes (user and system time of
+`.ci/run`), within the aim of 30 minutes and 200 core-minutes. One clock cycle of the
+extracted macro costs about 25 s of one core at typ with the merged fingers. Looser
+simulator settings moved the thresholds by 1.3 ps rms or more, so the cost comes down only
+with fewer cycles. The trim searches start at code 3, the best code at typ and one step
+from the best at slow_cold and fast_hot, so the present macro needs two bursts a search.
 
 The LSB's numerical error was measured once against a run at reltol=2e-5 (typ, code 4):
 0.05 ps on the LSB and 0.35 ps rms on the thresholds, which shows as about 0.05 LSB of
@@ -170,7 +172,6 @@ CI, recorded in doc/crossings.rst).
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
-items are the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.47 LSB),
-decode at fast_hot (the top offset reads one code low), the top codes at 65 % high time
-at typ, and the CI time (314 core-minutes against 200). The model, the sequencer with its
-flow and the datasheet are not built yet.
+item is the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.61 LSB), with
+four mismatch samples in which the latch-offset fixture finds no flip. The model, the
+sequencer with its flow and the datasheet are not built yet.
