@@ -27,7 +27,7 @@ xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xcut_gate cut pd_b in_s vdda vssa gj_input_gate
 xref_gate ref pd_b in_f vdda vssa gj_input_gate
-xzero_load vssa in_f vssa vssa sg13_lv_nmos w=0.4u l=0.36u      ; delays ref into its line by about 3 ps at typ
+xzero_load vssa in_f vssa vssa sg13_lv_nmos w=0.4u l=0.36u      ; delays ref into its line by about 3.6 ps at typ
 .ends gj_inputs
 
 .subckt gj_input_gate in enable out vdda vssa
