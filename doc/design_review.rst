@@ -217,7 +217,7 @@ the README.
        print step.
      - serious
      - Trim codes run as bursts of one transient with the trim pins altered in pauses,
-       the trim search walks from code 4, the latch offsets come from the comparators'
+       the trim search starts at code 3, the latch offsets come from the comparators'
        early output in one transient a sample, the line delays of the mismatch run come
        from a fixture without comparators, the wake bench stops after four good captures
        in a row, and the leak bench runs one macro, not two. The README gives each
@@ -225,8 +225,10 @@ the README.
        (a third off every extracted run), and the base-leg fault reads the ratio bench in
        seconds. Looser simulator settings moved the thresholds by 1.3 ps rms or more and
        KLU lost the operating point at slow_cold (doc/failures.rst, Benches). The
-       clean-clone run of commit 73e76ac took 49 minutes and 314 core-minutes, so the aim
-       is not met, and it stands in signoff/pending.
+       clean-clone run of commit 73e76ac took 49 minutes and 314 core-minutes. With the
+       searches starting at code 3 (two bursts each) and the decode and wake runs ending
+       at their last capture, the clean-clone run of commit b026ad6 took 25.6 minutes and
+       156 core-minutes, within the aim.
      - the clean-clone run
    * - 22
      - The leak bench started in power-down and never entered it from operation.
@@ -270,8 +272,8 @@ the README.
      - serious
      - Every leg carries half that density (a reference diode of twice the fingers,
        replicas of half the width): 0.561 mA at typ in the clean-clone run of commit
-       85dcbd3. At fast_hot the top offset of decode now reads one code low (1.03 LSB) and
-       the wake takes 130 ns, where they were 0.69 LSB and 50 ns.
+       85dcbd3. At fast_hot the top offset of decode then read one code low (1.03 LSB) and
+       the wake took 130 ns, where they were 0.69 LSB and 50 ns. Row 30 mends the decode.
      - power (supply_current), decode, wake
    * - 27
      - decode stopped with no figure when a q stood between the logic levels at the
