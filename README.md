@@ -38,7 +38,9 @@ clone, which runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml)
 commit b026ad6, "Take decode and decode_duty out of the pending list" (2026-12-21). It
 took 25.6 minutes on 8 cores and 156 core-minutes, and ended SIGNOFF OPEN for gunjit and
 SIGNOFF PASS for gj_core. One more simulation (the schematic decode at typ below) ran on
-the machine during its first 20 minutes. The macro's rows ran on gj_core as extracted
+the machine during its first 20 minutes. A second clean-clone run, of commit ae65f69
+(which changes only documents and comments), had the machine to itself and gave the same
+figures in 19.4 minutes and 128 core-minutes. The macro's rows ran on gj_core as extracted
 from the drawn layout (Magic's netlist with its parallel fingers merged), with the bias
 generator and the input gates as schematics; signoff's table calls these figures "on the
 schematic", because the bias is not drawn. The schematic column comes from `signoff sim
