@@ -493,6 +493,11 @@ Benches
   core-minutes. On commit 61f88c5 one run of the lsb bench alone at typ took 273 s of
   user time, and eight copies at once took 303 to 314 s each, so the load of a full
   machine costs about 14 %; the factor of two seen in the earlier CI runs did not recur.
+- **A settings file taken for a configuration.** The simulator settings shared by the
+  three configurations were first put in signoff/simulator.toml, and `make test`, which
+  runs signoff on every signoff/*.toml, stopped with SIGNOFF ERROR on it ("kind must be
+  one of ..."). The file now lies in signoff/settings/, and the next clean-clone run
+  passed with the same figures.
 - **decode without warm-up edges.** To save two cycles a corner the stepped offsets were
   started on the first edge after the settling. The first offset, 1.47 LSB, then read
   code 1 at typ and at slow_cold (1.03 LSB of error), because the lines' rails have not

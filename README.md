@@ -40,7 +40,9 @@ took 25.6 minutes on 8 cores and 156 core-minutes, and ended SIGNOFF OPEN for gu
 SIGNOFF PASS for gj_core. One more simulation (the schematic decode at typ below) ran on
 the machine during its first 20 minutes. A second clean-clone run, of commit ae65f69
 (which changes only documents and comments), had the machine to itself and gave the same
-figures in 19.4 minutes and 128 core-minutes. The macro's rows ran on gj_core as extracted
+figures in 19.4 minutes and 128 core-minutes, and a third, of commit 0771542 (which moves
+the simulator settings into signoff/settings/simulator.toml), gave them again in 16.1
+minutes and 105 core-minutes. The macro's rows ran on gj_core as extracted
 from the drawn layout (Magic's netlist with its parallel fingers merged), with the bias
 generator and the input gates as schematics; signoff's table calls these figures "on the
 schematic", because the bias is not drawn. The schematic column comes from `signoff sim
