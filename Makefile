@@ -3,8 +3,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+RUN ?= build/signoff/gunjit/spec
+MODEL_RUN ?= $(RUN)/model/$(CORNER)
+RECORDS ?= doc
 
-.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout extracted layout-png clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout extracted layout-png \
+	model-mismatch model-rms-sweep model-cdf datasheet-plots clean
 
 test: unit signoff
 
@@ -53,6 +57,23 @@ layout-png: layout
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 crossings: extracted
 	signoff run crossings/crossings.toml
+
+# RECORDS
+# Too long for CI. Each writes a CSV, whose first line names its input folder and the
+# commit, and a PNG into $(RECORDS). RUN is a spec folder of signoff (a whole run, or
+# build/signoff/gunjit.sim.BENCH/spec for one bench), and MODEL_RUN a folder holding
+# blocks.csv and model.csv.
+model-mismatch:
+	env PYTHONPATH=. $(PYTHON) records/model_records.py --output $(RECORDS) mismatch $(RUN)/linearity
+
+model-rms-sweep:
+	env PYTHONPATH=. $(PYTHON) records/model_records.py --output $(RECORDS) rms-sweep $(MODEL_RUN)
+
+model-cdf:
+	env PYTHONPATH=. $(PYTHON) records/model_records.py --output $(RECORDS) cdf $(MODEL_RUN)
+
+datasheet-plots:
+	env PYTHONPATH=. $(PYTHON) records/datasheet.py --output $(RECORDS) all $(RUN)
 
 clean:
 	rm -rf build
