@@ -163,6 +163,27 @@ draws the core, `make layout-png` renders doc/layout.png from it, and `make cros
 runs the blocks' shortest benches at the crossings of the specification's ranges (outside
 CI, recorded in doc/crossings.rst).
 
+Records that are too long for CI come from the model (gunjit/model.py) and from a finished
+run. Each target writes a CSV and a PNG into doc/ (or `RECORDS=folder`), and the CSV's
+first line names the input folder and the commit. `RUN` is the spec folder of a run
+(build/signoff/gunjit/spec by default, or build/signoff/gunjit.sim.BENCH/spec after
+`signoff sim`), and `MODEL_RUN` is a folder that holds blocks.csv and model.csv.
+
+| Target | Input | Plot |
+|---|---|---|
+| model-mismatch | RUN/linearity | largest \|DNL\| and best-fit \|INL\| of 1000 converters drawn from the spread within the samples |
+| model-rms-sweep | MODEL_RUN | recovered rms error against an input of 5 to 40 ps rms, ten seeds a point |
+| model-cdf | MODEL_RUN | counts / N against threshold for 20 ps rms, with the fitted Gaussian |
+| datasheet-plots | RUN | transfer at each corner, DNL and INL of every mismatch sample, wake-up, power-down current by block |
+
+| File | Columns | Contents |
+|---|---|---|
+| blocks.csv | tap,slow_ps,fast_ps,latch_offset_ps | pin-to-tap delays of both lines and the latch offsets, taps 1 to 16 |
+| model.csv | name,value | one row each of lsb_ps (the LSB that firmware uses), slow_stage_noise_ps, fast_stage_noise_ps and latch_noise_ps (rms of one stage or latch, estimates from .noise) |
+
+A mismatch sample whose bench failed leaves no stages.csv. The records name such samples
+and leave them out, so the spread comes from the samples that ran.
+
 ## Tools
 
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and
@@ -170,12 +191,13 @@ CI, recorded in doc/crossings.rst).
   SIGNOFF OPEN means that every failure is listed in signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout's Python module for the
   layout script (`$PYTHON_EXE`).
-- Python 3.11 with numpy, and pytest for the tests (`requirements.txt`).
+- Python 3.11 with numpy, matplotlib for the record plots, and pytest for the tests
+  (`requirements.txt`).
 
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
 item is the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.61 LSB), with
-four mismatch samples in which the latch-offset fixture finds no flip. The model, the
-sequencer with its flow and the datasheet are not built yet.
+four mismatch samples in which the latch-offset fixture finds no flip. The model's bench,
+the sequencer with its flow and the datasheet are not built yet.
