@@ -102,6 +102,17 @@ def clock_points(edges, leads, high="0.5", period=PERIOD):
     return points
 
 
+def clock_vector(edges, leads, vdd, high=0.5):
+    """The numbers of a clock's PWL, as `alter` takes them: rising edges at `edges`, each
+    ahead by its lead in seconds."""
+    points = [(0.0, 0.0)]
+    for edge, lead in zip(edges, leads):
+        rise = edge - lead
+        fall = rise + high * PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return points
+
+
 def release_points(release=RELEASE):
     """pd high at the operating point, low from `release` on."""
     return [(0, "vdd"), (release, "vdd"), (f"{release}+{EDGE}", 0)]
@@ -235,29 +246,34 @@ def tap_delays(columns, corner, edge, prefix="xdut.xcore."):
     return delays[0], delays[1]
 
 
-def read_codes(columns, corner, edges):
-    """The code of each cycle, every q read across the next rising ref edge at the pin.
+def read_bits(columns, corner, edge):
+    """The sixteen q of the cycle begun at `edge`, read across the next rising ref edge at the pin.
 
     The sequencer captures q on the rising clock edge that follows the cycle's own, so
     the deck must carry that edge. A latch that has not decided by then counts with its
     old value, as it would in the product. An output between the logic levels, or one
-    that changes within SETUP before to HOLD after the edge, gives a (lowest, highest)
-    pair, since the flip-flop may read it either way.
+    that changes within SETUP before to HOLD after the edge, reads None, since the
+    flip-flop may take it either way.
     """
     time = columns["time"]
     half = corner.vdd / 2
+    rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
+    capture = measure.crossing(time, columns["v(ref)"], half, after=rise + PERIOD / 2)
+    if time[-1] < capture + HOLD:
+        raise measure.MeasurementError(f"the run ends before the capture at {capture:.3e} s")
+    bits = []
+    for name in q_saves():
+        before, after = (measure.logic_level_or_none(np.interp(instant, time, columns[name]), corner.vdd)
+                         for instant in (capture - SETUP, capture + HOLD))
+        bits.append(before if before == after else None)
+    return bits
+
+
+def read_codes(columns, corner, edges):
+    """The code of each cycle, a (lowest, highest) pair where an output was undecided at its capture."""
     codes = []
     for edge in edges:
-        rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
-        capture = measure.crossing(time, columns["v(ref)"], half, after=rise + PERIOD / 2)
-        if time[-1] < capture + HOLD:
-            raise measure.MeasurementError(f"the run ends before the capture at {capture:.3e} s")
-        bits = []
-        for name in q_saves():
-            before, after = (measure.logic_level_or_none(np.interp(instant, time, columns[name]), corner.vdd)
-                             for instant in (capture - SETUP, capture + HOLD))
-            bits.append(before if before == after else None)
-        low, high = measure.code_range(bits)
+        low, high = measure.code_range(read_bits(columns, corner, edge))
         codes.append(low if low == high else (low, high))
     return codes
 
@@ -267,16 +283,16 @@ def code_text(code):
     return f"{code[0]}-{code[1]}" if isinstance(code, tuple) else str(code)
 
 
-def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
+def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE, visited=None, stop=None):
     """LSB and tap delays by trim code, one burst a code; the best code is the one nearest 10 ps.
 
     The deck must be built at code 4 and carry bursts of `measured` warm-up edges and the
     measured one. The search starts at FIRST_CODE, set in power-down as start_at_code does,
     so that a trim centred between codes 2 and 3 is found in two bursts. The run is left
-    paused after the last burst.
+    paused after the last burst, with the trim pins at the last code in `visited`.
     """
     delays, lsb = {}, {}
-    order = []
+    order = [] if visited is None else visited
 
     def evaluate(code):
         if code in lsb:
@@ -285,7 +301,8 @@ def trim_search(session, corner, prefix="xdut.xcore.", measured=MEASURED_EDGE):
         if burst >= BURSTS:
             raise measure.MeasurementError(f"the trim search needs more than {BURSTS} bursts")
         if burst == 0:
-            start_at_code(session, corner, code, burst_edge(BURSTS, measured), pause_time(1, measured))
+            end = burst_edge(BURSTS, measured) if stop is None else stop
+            start_at_code(session, corner, code, end, pause_time(1, measured))
         else:
             set_code(session, corner, code)
             session.resume_paused(pause_time(burst + 1, measured))

@@ -92,6 +92,11 @@ class Session:
         self.command(f"stop when time > {pause:.6e}")
         self.command("resume", pausing=True)
 
+    def alter_pwl(self, source, points):
+        """Replace a PWL source's points in a paused run; the points ahead of the pause take effect."""
+        values = " ".join(f"{time:.9e} {value:.6g}" for time, value in points)
+        self.command(f"alter @{source}[pwl] = [ {values} ]")
+
     def waveforms(self, path, vectors):
         """Write the vectors of the last analysis to a file and read them back as columns."""
         self.command(f"wrdata {path} " + " ".join(vectors))
