@@ -132,15 +132,16 @@ def schematics(corner, *names):
     return "\n".join(f'.include "{ROOT}/circuits/{name}.spice"' for name in names if name not in defined)
 
 
-def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, release=RELEASE):
+def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, release=RELEASE, logic=None):
     """A deck around gj_tdc in the benches' common fixture.
 
     The clocks rise at `edges` (the trim-search bursts by default), and cut leads ref by
-    the parameter lead<n> at edge n.
+    the parameter lead<n> at edge n. `logic` holds deck lines that drive pd_source in
+    place of the release source.
     """
     return _deck(corner, title, saves, f'{schematics(corner, "gj_bias", "gj_core", "gj_tdc")}\n'
                  f'.include "{ROOT}/benches/fixture.spice"',
-                 edges, high, parameters, release)
+                 edges, high, parameters, release, logic)
 
 
 def lines_deck(corner, title, saves, edges=None):
@@ -166,12 +167,13 @@ def lines_deck(corner, title, saves, edges=None):
     return _deck(corner, title, saves, "\n".join(body), edges, "0.5", None, RELEASE)
 
 
-def _deck(corner, title, saves, body, edges, high, parameters, release):
+def _deck(corner, title, saves, body, edges, high, parameters, release, logic=None):
     edges = burst_edges() if edges is None else edges
     params = {"code0": 0, "code1": 0, "code2": 1}
     params.update({f"lead{n}": 0 for n in range(len(edges))})
     params.update(parameters or {})
     leads = [f"lead{n}" for n in range(len(edges))]
+    pd = logic if logic else f"vpd pd_source 0 {pwl(release_points(release))}"
     return f"""gunjit {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -180,7 +182,7 @@ def _deck(corner, title, saves, body, edges, high, parameters, release):
 
 vcut cut_source 0 {pwl(clock_points(edges, leads, high))}
 vref ref_source 0 {pwl(clock_points(edges, ["0"] * len(edges), high))}
-vpd pd_source 0 {pwl(release_points(release))}
+{pd}
 
 .save {" ".join(saves)}
 .end
