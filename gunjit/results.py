@@ -73,6 +73,14 @@ def column(rows, name):
     return np.array([row[name] for row in rows])
 
 
+def single_value(rows, name, path):
+    """The one value that a column holds in every row."""
+    values = set(column(rows, name))
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: {name} differs between rows")
+    return values.pop()
+
+
 # BLOCK FIGURES
 
 def _taps(rows, path):
@@ -188,7 +196,7 @@ def read_transfer(path):
 
 def read_wake_codes(path):
     """The wake bench's codes.csv, codes as (lowest, highest)."""
-    return read_table(path, ["time_ns", "offset_lsb", "code", "error_lsb"], {"code": code_ends})
+    return read_table(path, ["time_ns", "release_ns", "offset_lsb", "code", "error_lsb"], {"code": code_ends})
 
 
 def read_leak_log(path):

@@ -1,7 +1,6 @@
 """Datasheet plots from a signoff run: transfer, linearity of the mismatch samples, wake-up, power-down current."""
 
 import argparse
-import importlib.util
 import os
 import sys
 
@@ -17,14 +16,6 @@ DECODE_LIMIT = 1.0
 WAKE_LIMIT_NS = 150.0
 LEAK_LIMIT_NA = 200.0
 BLOCKS = (("reference_na", "reference"), ("bias_na", "bias"), ("core_na", "core"), ("gates_na", "input gates"))
-
-
-def wake_release_ns():
-    """The wake bench's pd release, read from the bench so that the two never differ."""
-    spec = importlib.util.spec_from_file_location("wake_bench", os.path.join(results.ROOT, "benches", "wake.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench.RELEASE * 1e9
 
 
 def netlists(found):
@@ -116,8 +107,7 @@ def linearity(folder, output):
 # WAKE-UP
 
 def wake(folder, output):
-    release = wake_release_ns()
-    rows, corners = [], []
+    rows, corners, releases = [], [], []
     fig, axis = figure()
     found = results.corner_files(folder, "codes.csv")
     netlist = netlists(found)
@@ -125,22 +115,27 @@ def wake(folder, output):
         table = results.read_wake_codes(path)
         times = results.column(table, "time_ns")
         errors = results.column(table, "error_lsb")
+        release = results.single_value(table, "release_ns", path)
         settled = measure.settled_time(times, errors, DECODE_LIMIT) - release
         corners.append(f"{corner} {settled:.0f} ns")
+        releases.append(f"{corner} {release:.2f} ns")
         for row in table:
             low, high = row["code"]
-            rows.append((corner, f"{row['time_ns']:.1f}", row["offset_lsb"], low, high, f"{row['error_lsb']:.3f}"))
+            rows.append((corner, f"{row['time_ns']:.1f}", f"{release:.3f}", row["offset_lsb"], low, high,
+                         f"{row['error_lsb']:.3f}"))
         axis.plot(times - release, errors, "o-", markersize=4, label=f"{corner}, within 1 LSB from {settled:.0f} ns")
     axis.axhline(DECODE_LIMIT, color="black", linewidth=0.7)
     axis.axvline(WAKE_LIMIT_NS, color="tab:red", linestyle="--", label=f"limit {WAKE_LIMIT_NS:.0f} ns")
     axis.set_ylim(bottom=0)
     axis.set_xlabel("capture time after pd release (ns)")
     axis.set_ylabel("decoding error (LSB)")
-    axis.set_title(f"Wake-up, {netlist} gj_core, offsets of 15.1 and 16.9 LSB alternating", fontsize=10)
+    axis.set_title(f"Wake-up, {netlist} gj_core, offsets of 15.1 and 16.9 LSB alternating, then 9.5 LSB",
+                   fontsize=10)
     axis.legend(fontsize=8)
     comments = [results.provenance(folder),
-                f"{netlist} gj_core; pd released at {release:g} ns; wake-up: {', '.join(corners)}"]
-    header = ["corner", "time_ns", "offset_lsb", "code_low", "code_high", "error_lsb"]
+                f"{netlist} gj_core; pd released by the sequencer at {', '.join(releases)}; "
+                f"wake-up: {', '.join(corners)}"]
+    header = ["corner", "time_ns", "release_ns", "offset_lsb", "code_low", "code_high", "error_lsb"]
     return write_csv(output, "datasheet_wake", comments, header, rows), save(fig, output, "datasheet_wake")
 
 
