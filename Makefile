@@ -7,7 +7,7 @@ RUN ?= build/signoff/gunjit/spec
 MODEL_RUN ?= $(RUN)/model/$(CORNER)
 RECORDS ?= doc
 
-.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout extracted layout-png \
+.PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise layout extracted layout-png \
 	model-mismatch model-rms-sweep model-cdf datasheet-plots clean
 
 test: unit signoff
@@ -35,6 +35,11 @@ signoff: extracted
 transfer: extracted
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
+
+# The sequencer and the macro through d_cosim, which the wake bench runs, and its counts.
+system: extracted
+	signoff sim signoff/gunjit.toml wake --corner $(CORNER)
+	@cat build/signoff/gunjit.sim.wake/spec/wake/$(CORNER)/counts.csv
 
 lsb decode wake power leak linearity noise: extracted
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
