@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise layout extracted layout-png clean
+.PHONY: test unit signoff transfer crossings lsb decode wake power leak linearity noise sequencer layout extracted layout-png clean
 
 test: unit signoff
 
@@ -34,6 +34,12 @@ transfer: extracted
 
 lsb decode wake power leak linearity noise: extracted
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
+
+# The sequencer's bench, its reset test and its flow, outside signoff.
+sequencer:
+	bash benches/sequencer.sh
+	bash benches/reset.sh
+	env PYTHONPATH=. $(PYTHON) flow/run.py
 
 # The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
 # import of the kit writes under TMPDIR, so every run gets its own.
