@@ -92,6 +92,7 @@ doc/failures.rst gives the causes and the attempts.
 | gj_bias | circuits/gj_bias.spice | counted-finger mirrors from iref into replica diodes, pmos cascodes, 3-bit trim, wake-up boost, power-down |
 | gj_core | circuits/gj_core.spice, layout/gj_core.py | the two lines and the latches, drawn as one array of 18 units |
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
+| gj_sequencer | rtl/gj_sequencer.sv | acquisition sequencer on the reference clock: wake, wait, count into sixteen saturating 15-bit counters, power down |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
 moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
@@ -139,9 +140,14 @@ the larger error is taken.
 | noise | .noise of one slow stage at its threshold, over the edge's slope | sampler_jitter | under 1 |
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 5.0, 4.6, 4.9, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
+| sequencer | Verilator bench of gj_sequencer around a model of the macro's pins, once | sequencer_bench | under 1 |
+| reset | Icarus reset test of gj_sequencer, once | sequencer_reset | under 1 |
+| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 5.5 (one core) |
+| counter_enable fault | the sequencer bench on a copy with the counters' enable stuck | faults | under 1 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores. The whole run took 25.6 minutes and 156 core-minutes (user and system time of
+on 8 cores. No CI run has included the sequencer yet, so its three rows give the wall
+time of `signoff sim`, and the counter_enable row that of the bench on a patched copy. The whole run took 25.6 minutes and 156 core-minutes (user and system time of
 `.ci/run`), within the aim of 30 minutes and 200 core-minutes. One clock cycle of the
 extracted macro costs about 25 s of one core at typ with the merged fingers. Looser
 simulator settings moved the thresholds by 1.3 ps rms or more, so the cost comes down only
@@ -157,6 +163,7 @@ DNL on a nominal macro.
     make transfer        # the macro's main job at typ: stepped offsets in, codes out
     make test            # the known-answer tests, then signoff run on every configuration
 
+`make sequencer` runs the sequencer's bench, its reset test and its flow (doc/sequencer.rst).
 `make test` is what CI runs (`.ci/run`). `make lsb`, `make decode`, `make wake` and the
 other bench names run one bench at `CORNER=typ` (or slow_cold, fast_hot). `make layout`
 draws the core, `make layout-png` renders doc/layout.png from it, and `make crossings`
@@ -171,11 +178,13 @@ CI, recorded in doc/crossings.rst).
 - ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout's Python module for the
   layout script (`$PYTHON_EXE`).
 - Python 3.11 with numpy, and pytest for the tests (`requirements.txt`).
+- Verilator 5 and Icarus Verilog for the sequencer's benches, and the OpenROAD flow scripts
+  in `FLOW_HOME` (Yosys, OpenROAD and OpenSTA) for its flow.
 
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
 item is the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.61 LSB), with
-four mismatch samples in which the latch-offset fixture finds no flip. The model, the
-sequencer with its flow and the datasheet are not built yet.
+four mismatch samples in which the latch-offset fixture finds no flip. The model and the
+datasheet are not built yet.
