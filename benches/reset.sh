@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the sequencer's reset test in Icarus and prints its unknown_outputs line.
 set -euo pipefail
 
 work="$(realpath -m "${SIGNOFF_DIR:-build/reset}")"

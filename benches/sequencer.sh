@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Builds the sequencer bench with Verilator, runs it with a fixed seed and prints its
-# failures line. Every tool's output stays in the run folder's logs.
 set -euo pipefail
 
 work="$(realpath -m "${SIGNOFF_DIR:-build/sequencer}")"
