@@ -383,6 +383,26 @@ README).
      and 2 (LSB 10.02, 9.68 and 9.66 ps), where it was 4, 3 and 5. At the crossing ff,
      1.08 V, 85 C the fast branch's cascode keeps only 0.016 V (listed).
 
+Model
+-----
+
+- **Latch memory showed in the macro's transitions.** The model bench first bisected the
+  first and last code transitions on alternating cycles, so that each probe was read at
+  the next rising edge before its successor was set. At slow_cold the first transition
+  came out at 11.5 ps against the model's 18.0 ps and the last at 170.5 ps against
+  165.0 ps, which made the macro's LSB 10.60 ps against 9.66 ps (model_lsb 0.94 ps,
+  model_rms 9.4 %). Before each first-transition probe latch 1 had decided 1 at a lead of
+  about 165 ps, and before each last-transition probe latch 16 had decided 0, and the
+  StrongARM's inner nodes, which are not reset, keep part of that decision. Each
+  transition is now bisected on consecutive cycles, and a decision is read 9.6 ns after
+  its edge, before the next cut edge, so that the next probe can follow it. slow_cold then
+  gave 15.5 and 165.5 ps, an LSB of 10.00 ps against the model's 9.66 ps (0.34 ps), and
+  3.4 % of rms error. At typ the two orders gave the same transitions within 1 ps.
+- **The half-width starver barely moved an unweighted fit.** With a plain least-squares
+  probit fit in place of the model's recovery, the fault read 10.5 % of rms error at typ.
+  The model's recovery weights each stage by its binomial information, as firmware's will,
+  and reads 31.1 % at typ and 18.4 % at slow_cold on the same fault.
+
 Benches
 -------
 
