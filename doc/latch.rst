@@ -104,6 +104,22 @@ budget needs a comparator that holds the input difference for the whole regenera
 (a preamplifier ahead of the latch pair), a clock separate from the in- input, or steeper
 taps.
 
+Noise
+-----
+
+The noise bench estimates the cell's jitter from .noise, because ngspice has no periodic
+noise analysis. The tap buffers are treated like the line stages, with the output noise
+at the threshold divided by the slope of a real edge at cut_b and ref_b. For the
+comparator we take the input pair's input-referred noise density with both gates low and
+both drains held at their level in the middle of the integration window, read at the
+window's noise bandwidth 1/(2T). The window T opens when ref_b falls through half the
+supply and closes when the outputs' common mode has risen by a tenth of the supply, both
+taken from a transient of the cell with its taps aligned. The rms noise voltage is divided
+by the mean slew of cut_b over the window (its fall within T, over T) and not by its slope
+at the threshold, because cut_b has settled well before the window closes and a lead only
+counts while the gates move. At typ this gives 0.108 ps, where the slope at the threshold
+would give 0.040 ps.
+
 Offset measurement
 ------------------
 
