@@ -1,7 +1,8 @@
 """The model against the transistors at one corner: block runs in, the recovered rms and the LSB out.
 
 The model's thresholds come from the extracted core's lines (pin-to-tap delays at the best
-trim code, in the macro) and from the latch-offset fixture, with the stage noise of .noise.
+trim code, in the macro) and from the latch-offset fixture, with the noise of the stages and
+of the latch cell estimated from .noise.
 The macro's own LSB comes from its first and last code transitions, found by bisection on
 the same transistors in the same run.
 """
@@ -84,7 +85,7 @@ def stop_time():
 
 def main():
     corner = bench.Corner()
-    noise = stage_noise(corner)["stage_ps"] * 1e-12
+    noise = {name: value * 1e-12 for name, value in stage_noise(corner).items() if name.endswith("_ps")}
     offsets = latch.latch_offsets(corner, refine=False)
 
     deck = bench.macro_deck(corner, "model", bench.tap_saves() + bench.q_saves())
@@ -96,9 +97,9 @@ def main():
     macro_lsb = (last - first) / (LATCHES[1] - LATCHES[0])
     model_lsb = measure.lsb_fit(ladder)
 
-    # The fast stage's noise is taken equal to the slow stage's, and the latches' is left out.
     counts = model.capture_counts(ladder, INPUT_RMS, 9.5 * macro_lsb, seed=SEED, cycles=CYCLES,
-                                  slow_noise=noise, fast_noise=noise)
+                                  slow_noise=noise["stage_ps"], fast_noise=noise["fast_stage_ps"],
+                                  latch_noise=noise["latch_ps"])
     # firmware knows only the measured LSB and decodes with uniform thresholds
     recovered, mean = model.recover(counts, CYCLES, macro_lsb)
 
@@ -109,15 +110,15 @@ def main():
                          f"{offsets[tap] * 1e12:.3f}\n")
     with open(os.path.join(corner.folder, "model.csv"), "w") as handle:
         handle.write("name,value\n")
-        for name, value in (("lsb_ps", macro_lsb), ("slow_stage_noise_ps", noise), ("fast_stage_noise_ps", noise),
-                            ("latch_noise_ps", 0.0)):
+        for name, value in (("lsb_ps", macro_lsb), ("slow_stage_noise_ps", noise["stage_ps"]),
+                            ("fast_stage_noise_ps", noise["fast_stage_ps"]), ("latch_noise_ps", noise["latch_ps"])):
             handle.write(f"{name},{value * 1e12:.6g}\n")
     with open(os.path.join(corner.folder, "counts.csv"), "w") as handle:
         handle.write("stage,count,model_threshold_ps\n")
         for stage, (count, threshold) in enumerate(zip(counts, ladder), 1):
             handle.write(f"{stage},{count},{threshold * 1e12:.3f}\n")
     bench.figure("best_code", best)
-    bench.figure("stage_noise_ps", noise * 1e12)
+    bench.figure("sampler_jitter_ps", noise["jitter_ps"] * 1e12)
     bench.figure("model_lsb_ps", model_lsb * 1e12)
     bench.figure("macro_lsb_ps", macro_lsb * 1e12)
     bench.figure("macro_first_ps", first * 1e12)
