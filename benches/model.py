@@ -2,9 +2,8 @@
 
 The model's thresholds come from the extracted core's lines (pin-to-tap delays at the best
 trim code, in the macro) and from the latch-offset fixture, with the noise of the stages and
-of the latch cell estimated from .noise.
-The macro's own LSB comes from its first and last code transitions, found by bisection on
-the same transistors in the same run.
+of the latch cell estimated from .noise. The macro's own LSB comes from its first and last
+code transitions, found by bisection on the same transistors in the same run.
 """
 
 import os
