@@ -30,15 +30,19 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
        fault would not be caught.
      - serious
      - The planted trim fault leaves out the fast branch's base leg. The lsb bench prints
-       the best code at each corner. The fault entry is not built yet.
-     - lsb (best_code); fault not built yet
+       the best code at each corner. The fault entry aims at the ratio bench, which reads
+       the counted current ratio in seconds.
+     - lsb (best_code); fault base_leg on bias_ratio
    * - 3
      - The model took its thresholds from the netlist that it was compared with, so no
        circuit fault could move a model figure.
      - serious
      - The model is to decode the counts with uniform thresholds at the measured LSB and to
-       take its LSB from block runs. Not built yet.
-     - model (model_rms, model_lsb), not built yet
+       take its LSB from block runs. The model bench takes the per-stage delays from the
+       extracted core's lines in the macro and the latch offsets from the latch fixture, and
+       holds its LSB against the macro's own first and last transitions. The half-width
+       starver of slow stage 8 moves model_rms from 0.4 to 31 % at typ.
+     - model (model_rms, model_lsb) at every corner; fault half_width_starver
    * - 4
      - In power-down, iref was shunted to vssa, so a reference on vdda kept 20 uA flowing.
      - serious
@@ -101,10 +105,10 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
      - The model's LSB was to be compared with the schematic macro only, and no row ran
        lsb or decode on the extracted netlist.
      - serious
-     - The model bench is to take its comparison LSB from the extracted gj_core at every
-       corner, under a configuration of kind analog for gj_core that runs lsb and decode on
-       the extracted netlist. Not built yet, and listed.
-     - model_lsb, extracted lsb and decode, not built yet
+     - The model bench takes its comparison LSB from the first and last transitions of the
+       macro with the extracted core, at every corner. Every bench of the macro runs on the
+       extracted core, and gj_core's own configuration of kind analog runs lsb on it.
+     - model_lsb, lsb (gj_core), decode
    * - 13
      - With the PMOS replica diodes on vdda, the lines' local rail sags by about 55 mV
        under a 5 ns clock, while vbp recovers towards its vdda-referred value over about
@@ -123,7 +127,7 @@ the fix or the reason for none, and the bench and row that cover it. A row whose
      - Stages of about 150 ps (typ) are accepted, and the LSB is still 10 ps. The benches
        read every q at the falling ref edge at the pin, where the sequencer will capture
        it (row 15).
-     - decode, decode_duty, wake; sequencer not built yet
+     - decode, decode_duty, wake; the sequencer's flow constrains q at 8.04 and 0.82 ns
 
 Review of the first cut
 -----------------------
