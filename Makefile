@@ -7,8 +7,8 @@ RUN ?= build/signoff/gunjit/spec
 MODEL_RUN ?= $(RUN)/model/$(CORNER)
 RECORDS ?= doc
 
-.PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise layout extracted layout-png \
-	model-mismatch model-rms-sweep model-cdf datasheet-plots clean
+.PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise sequencer layout \
+	extracted layout-png model-mismatch model-rms-sweep model-cdf datasheet-plots clean
 
 test: unit signoff
 
@@ -43,6 +43,12 @@ system: extracted
 
 lsb decode wake power leak linearity noise: extracted
 	signoff sim signoff/gunjit.toml $@ --corner $(CORNER)
+
+# The sequencer's bench, its reset test and its flow, outside signoff.
+sequencer:
+	bash benches/sequencer.sh
+	bash benches/reset.sh
+	env PYTHONPATH=. $(PYTHON) flow/run.py
 
 # The drawn core. The kit's PCells need the klayout module of $(PYTHON_EXE), and each
 # import of the kit writes under TMPDIR, so every run gets its own.
