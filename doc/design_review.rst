@@ -223,8 +223,9 @@ the README.
      - Trim codes run as bursts of one transient with the trim pins altered in pauses,
        the trim search starts at code 3, the latch offsets come from the comparators'
        early output in one transient a sample, the line delays of the mismatch run come
-       from a fixture without comparators, the wake bench stops after four good captures
-       in a row, and the leak bench runs one macro, not two. The README gives each
+       from a fixture without comparators, the wake bench stopped after four good captures
+       in a row (it now runs to the end of the sequencer's captures, which the system run
+       needs), and the leak bench runs one macro, not two. The README gives each
        bench's time. The extracted core is simulated with its parallel fingers merged
        (a third off every extracted run), and the base-leg fault reads the ratio bench in
        seconds. Looser simulator settings moved the thresholds by 1.3 ps rms or more and
