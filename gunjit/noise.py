@@ -37,7 +37,7 @@ def stage_noise(corner):
     jitter_ps is the whole path. The decks' own figures come along by name.
     """
     lines = ("gj_bias", "gj_slow_line", "gj_fast_line")
-    values = run(corner, "noise_stage", lines, STAGE_FIGURES)
+    values = line_noise(corner)
     edges = run(corner, "noise_edges", lines + ("gj_latches",), EDGE_FIGURES)
     latch = run(corner, "noise_latch", ("gj_latches",), LATCH_FIGURES, circuit={"drain": edges["drain"]},
                 control={name: edges[name] for name in ("cut_slope", "ref_slope", "window")})
@@ -52,6 +52,11 @@ def stage_noise(corner):
     values["latch_ps"] = latch_jitter(latch["cut_buffer_ps"], latch["ref_buffer_ps"], values["comparator_ps"])
     values["jitter_ps"] = path_jitter(values["stage_ps"], values["fast_stage_ps"], values["latch_ps"])
     return values
+
+
+def line_noise(corner):
+    """The rms jitter in ps of one stage of each line (stage_ps, fast_stage_ps), an estimate from .noise."""
+    return run(corner, "noise_stage", ("gj_bias", "gj_slow_line", "gj_fast_line"), STAGE_FIGURES)
 
 
 # ARITHMETIC
