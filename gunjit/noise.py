@@ -8,6 +8,7 @@ import subprocess
 from gunjit import bench
 from gunjit.measure import MeasurementError
 from gunjit.ngspice import ERROR
+from gunjit.results import printed_values
 
 STAGES = 17                # S0 to S16 of each line lie on the path to the last latch
 HELD_CURRENT = 1e-6        # least drain current of the held pair, in A
@@ -125,15 +126,4 @@ def read_figures(text, names, source="the log"):
                 continue
         if ERROR.search(line) or MISSING.search(line):
             raise MeasurementError(f"{source}: {line}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"{source}: {name} printed {len(found)} times, expected once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"{source}: {name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"{source}: {name} = {found[0]}")
-    return values
+    return printed_values(text, names, source)

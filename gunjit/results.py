@@ -199,6 +199,22 @@ def read_wake_codes(path):
     return read_table(path, ["time_ns", "release_ns", "offset_lsb", "code", "error_lsb"], {"code": code_ends})
 
 
+def printed_values(text, names, source):
+    """The figures that a log prints as "name = number", each exactly once and finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"{source}: {name} printed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{source}: {name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{source}: {name} = {found[0]}")
+    return values
+
+
 def read_leak_log(path):
     """The power-down currents that the leak deck prints, in nA, each exactly once.
 
@@ -208,15 +224,7 @@ def read_leak_log(path):
         raise MeasurementError(f"{path}: missing")
     with open(path) as handle:
         text = handle.read()
-    currents = {}
-    for name in LEAK_NAMES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"{path}: {name} printed {len(found)} times, expected once")
-        try:
-            currents[name] = _number(found[0])
-        except ValueError:
-            raise MeasurementError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    currents = printed_values(text, LEAK_NAMES, path)
     parts = sum(currents[name] for name in LEAK_NAMES[1:])
     if not math.isclose(parts, currents["ipd_na"], rel_tol=1e-3, abs_tol=1e-3):
         raise MeasurementError(f"{path}: the blocks add up to {parts} nA, not ipd_na {currents['ipd_na']}")
