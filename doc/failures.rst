@@ -402,6 +402,19 @@ Model
   probit fit in place of the model's recovery, the fault read 10.5 % of rms error at typ.
   The model's recovery weights each stage by its binomial information, as firmware's will,
   and reads 31.1 % at typ and 18.4 % at slow_cold on the same fault.
+- **CI over 30 minutes with the model and its fault.** The first clean-clone run with the
+  model bench, the half-width fault and the sequencer's flow (commit 8eca7f6) took 32.4
+  minutes and 143 core-minutes. The model bench took 280 to 320 s, with its latch fixture,
+  its noise deck and two full bursts of trim search in series, and the faults ran after
+  every row, two runs at a time, so the half-width fault added 11.6 minutes. The model
+  bench now takes its trim from the first edge of each burst, as the linearity bench does,
+  and its delays from the first probe, the third edge after the best code is set. Its
+  latch fixture and the line stages' .noise run in a second process beside the macro, and
+  the latch cell's .noise is left to the noise bench. It then took 201 to 212 s, the fault
+  6.9 minutes, and the clean-clone run of commit 62022b3, which added the system run and
+  the latch cell's noise to the noise bench, 24.9 minutes and 137 core-minutes. Listing
+  the longest benches first in the configuration changed nothing, because signoff starts
+  its runs in the order of the rows. The run stays 7 core-minutes above our aim of 130.
 
 Benches
 -------

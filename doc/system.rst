@@ -49,7 +49,7 @@ is not high from done to the end of the run stop the bench with an error. Points
   simulation once, so the system run is a single transient.
 
 tests/test_system.py runs the same wrapper, bridges and schedule with ideal sources on the
-ref and q pins in under a second. `signoff sim` gave wake_ns = 79.4, 109.5 and 99.4 ns
+ref and q pins in under a second. ``signoff sim`` gave wake_ns = 79.4, 109.5 and 99.4 ns
 (typ, slow_cold, fast_hot), releases at 35.55 to 35.60 ns, system_count_errors = 0 and
 system_code_after_done = 0 at all three. The earlier bench released pd from a source at
 20 ns, 5 ns ahead of a clock edge, and gave 75, 95 and 115 ns. At fast_hot the last code

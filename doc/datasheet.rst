@@ -1,0 +1,427 @@
+gunjit datasheet
+================
+
+gunjit measures the jitter of a clock on an SG13G2 microcontroller. The clock under test
+(cut) and a clean reference clock (ref) each run down a line of 18 current-starved stages.
+The cut line is slower by one LSB of about 10 ps a stage, so the ref edge gains one LSB on
+the cut edge at every stage. A StrongARM latch at each of 16 taps records which edge came
+first, and the number of ones is a thermometer code of the lead of cut over ref. The
+acquisition sequencer counts, for every stage, how many of N cycles saw cut first. The
+sixteen counts are the jitter CDF, from which firmware recovers the rms jitter. A trimmed
+bias generator sets both lines from a reference current and powers the macro down between
+measurements.
+
+::
+
+      trim[2:0]  pd   iref
+          |       |     |
+      +---v-------v-----v---+   vbn_s vbp_s rail_s
+      |       gj_bias       |-------------------------+
+      +---------------------+   vbn_f vbp_f rail_f    |
+                                                      |
+      cut --[gate]--> slow line  S0 S1 ... S16 S17    |
+                                    |        |        |
+                                 16 latch cells -----> q0..q15 --> gj_sequencer --> counts
+                                    |        |                        (clk = ref)
+      ref --[gate]--> fast line  S0 S1 ... S16 S17
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Pin
+     - Dir
+     - Function
+   * - cut
+     - in
+     - clock under test, vdda levels; its rising edges are measured
+   * - ref
+     - in
+     - reference clock, vdda levels, 100 MHz; also the sequencer's clock
+   * - iref
+     - in
+     - reference current, 20 uA sunk from a PMOS source on vdda; the pin is pulled towards
+       vdda in power-down, so the source stops
+   * - pd
+     - in
+     - power-down, active high, vdda levels
+   * - trim0 to trim2
+     - in
+     - static trim code of the LSB, 0 to 7; written before pd is released
+   * - q0 to q15
+     - out
+     - thermometer code, q(i - 1) = 1 when cut leads ref by more than (i + 1) LSB; low
+       in power-down
+   * - vdda, vssa
+     - supply
+     - 1.08 to 1.32 V, -40 to 85 C
+
+Transfer
+--------
+
+Latch i (1 to 16) reads 1 when cut leads ref at the pins by more than T_i = (i + 1) LSB,
+because the lead-in stage S0 takes one LSB. Code k, the number of ones, stands for a lead
+of (k + 3/2) LSB, so the converter decodes leads of 1 to 18 LSB and saturates at 0 and 16
+outside them. A bubble is counted where it lies. Firmware places the mean cut edge near
+9.5 LSB with a coarse delay outside the macro, so a jitter of 20 ps rms spans the range at
+about 4 sigma each side.
+
+The q of a cycle is read on the next rising edge of ref at the pin. Every q has settled
+8.04 ns after its own ref edge at slow_cold, and none moves with the next evaluation until
+0.82 ns after the next edge at fast_hot. The sequencer's flow constrains q with these two
+figures.
+
+Each trim code adds current to the fast line and moves the LSB by 0.7 to 0.9 ps. The best
+code is 3 at typ and 2 at slow_cold and fast_hot, so one code is left to spare at each end
+of the range. The trim is static and must not change while the lines run.
+
+Acquisition
+-----------
+
+gj_sequencer (rtl/gj_sequencer.sv) runs on the reference clock. On a rising edge of start
+it clears its sixteen counters, releases pd, waits wait_cycles cycles while the bias
+settles, then adds q[i] into counter i on each of capture_cycles rising edges. It then
+raises pd and done. The counters are 15 bits wide and saturate, so 16384 captures always
+fit. The sequencer's note (doc/sequencer.rst) gives its ports, special cases and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 6 70
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk, rst_n
+     - in
+     - 1
+     - reference clock (the ref pin's clock), asynchronous reset active low
+   * - start
+     - in
+     - 1
+     - a run begins at its rising edge (two-flop synchroniser); ignored while busy
+   * - wait_cycles
+     - in
+     - 8
+     - cycles from the release of pd to the first counted evaluation (24)
+   * - capture_cycles
+     - in
+     - 15
+     - captures in a run (16384); 0 gives 32768
+   * - q, count_sel
+     - in
+     - 16, 4
+     - thermometer code from the macro, stage whose count is read
+   * - pd, busy, done
+     - out
+     - 1
+     - power-down of the macro (high at reset and when idle), run in progress, run finished
+   * - count
+     - out
+     - 15
+     - count of stage count_sel, stable while done
+
+R is the rising clk edge at which pd falls, the third after start rises. W is wait_cycles
+and N is capture_cycles.
+
+::
+
+    clk edge   R-2   R-1   R     R+1 .. R+W   R+W+1  ..  R+W+N   R+W+N+1
+    start    _/"""""""""""""""""\_____________________________________________
+    pd       """""""""""""""""""\__________________________________/""""""""""
+    busy     ___________________/""""""""""""""""""""""""""""""""""""""""\____
+    done     """" last run """""\_________________________________________/""""
+    macro       powered down    |  waking   | evaluations R+W .. R+W+N-1 | off
+    q taken                                 | R+W+1 ...... R+W+N |
+
+Firmware runs a measurement as follows:
+
+- Write the trim code found at test, with pd high.
+- Write wait_cycles and capture_cycles, then raise start.
+- Wait for done, and read the sixteen counts through count_sel.
+- Recover the rms and the mean from the counts, N and the LSB with gunjit.model.recover.
+
+The default wait of 24 cycles (240 ns at 100 MHz) covers the 150 ns wake-up limit with
+margin. A wait of 15 cycles meets it exactly, and the system run below uses 15.
+
+The rms recovery fits a Gaussian CDF to the sixteen shares count_i / N at uniform
+thresholds (i + 1) LSB, weighting each stage by its binomial information (a probit fit).
+Firmware never sees the true thresholds, so per-stage errors show in the result. At 10 ps
+LSB the method stays within 0.3 % from 5 to 40 ps rms on an ideal converter, where the
+moments of the code histogram with Sheppard's correction were 1.7 % off at 5 ps and 4 %
+low at 40 ps. On the model of the macro at typ (doc/model_rms_sweep.png, ten seeds a
+point) the mean recovered rms lies within 1.1 % of the input from 7.5 to 40 ps and reads
+3.1 % high at 5 ps, half an LSB.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from one clean-clone CI run (``bash .ci/run`` in a fresh clone) of
+commit 62022b3 on 2026-12-22, which ran ``signoff run`` on signoff/gunjit.toml and
+signoff/gj_core.toml in 24.9 minutes. The source column says what was simulated:
+
+- extracted: the macro with gj_core as extracted from the drawn layout (Magic's netlist,
+  parallel fingers merged), the bias generator and the input gates as schematics, 40 ps
+  edges through 500 ohm, iref from a PMOS source on vdda, each q loaded by a flip-flop
+  input;
+- schematic: a fixture of the blocks' schematics with estimated wire loads;
+- model: gunjit/model.py on block figures of the same corner, held against the extracted
+  macro;
+- logic and flow: the sequencer's RTL in Verilator and Icarus, and its routed netlist in
+  OpenSTA.
+
+Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
+1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 11 11 11 15 20
+
+   * - Row
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+     - Margin at worst
+     - Source
+   * - LSB at the best trim code (code)
+     - 8 to 12 ps
+     - 10.00 ps (3)
+     - 9.66 ps (2)
+     - 9.65 ps (2)
+     - 1.65 ps
+     - extracted; gj_core alone gives the same
+   * - Decoding error of stepped offsets, 1.5 to 17.5 LSB, 50 % high
+     - 1 LSB
+     - 0.69 LSB
+     - 0.75 LSB
+     - 0.53 LSB
+     - 0.25 LSB
+     - extracted
+   * - Decoding error near the top, 35 % and 65 % high on both pins
+     - 1 LSB
+     - 0.2 LSB
+     - 0.2 LSB
+     - 0.8 LSB
+     - 0.2 LSB
+     - extracted
+   * - Wake-up, pd release to the first code within 1 LSB
+     - 150 ns
+     - 79.4 ns
+     - 109.5 ns
+     - 99.4 ns
+     - 40.5 ns
+     - extracted, pd from the sequencer
+   * - Sequencer counts at 9.5 LSB against the expected ones
+     - 0 errors
+     - 0
+     - 0
+     - 0
+     -
+     - extracted and logic through d_cosim
+   * - Analog-supply current in power-down
+     - 200 nA
+     -
+     -
+     - 191.2 nA
+     - 8.8 nA
+     - extracted
+   * - Analog-supply current at 100 MHz
+     - 0.6 mA
+     - 0.558 mA
+     -
+     -
+     - 0.042 mA
+     - extracted
+   * - Largest DNL after trim, 30 mismatch samples
+     - 0.8 LSB
+     - 0.42 to 1.61 LSB (26 samples)
+     -
+     -
+     - unmet, 4 samples no figure
+     - schematic
+   * - Largest best-fit INL after trim, 30 mismatch samples
+     - 1.5 LSB (1 LSB stretch)
+     - 0.29 to 1.25 LSB (26 samples)
+     -
+     -
+     - 4 samples no figure
+     - schematic
+   * - Model's rms error on a 20 ps rms input
+     - 10 %
+     - 0.26 %
+     - 3.85 %
+     - 1.82 %
+     - 6.15 %
+     - model
+   * - Model's LSB against the macro's
+     - 1 ps
+     - 0.02 ps
+     - 0.24 ps
+     - 0.19 ps
+     - 0.76 ps
+     - model and extracted
+   * - Sampler-referred jitter (stretch, estimate from .noise)
+     - 2 ps rms
+     - 0.64 ps
+     - 0.32 ps
+     - 0.99 ps
+     - 1.01 ps
+     - schematic
+   * - Bias headroom, smallest Vds - Vdsat at code 7
+     - 0.05 V
+     - 0.073 V
+     - 0.052 V
+     - 0.056 V
+     - 2 mV
+     - schematic
+   * - Fast-to-slow current ratio against 45/32 at code 7
+     - 4.6 %
+     - 2.06 %
+     - 2.38 %
+     - 1.70 %
+     - 2.2 %
+     - schematic
+   * - Best trim code, one to spare at each end
+     - 1 to 6
+     - 3
+     - 2
+     - 2
+     - one code
+     - extracted
+   * - Sequencer bench failures, reset test unknown outputs
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - logic
+   * - Sequencer setup and hold slack, 5 % derate
+     - 0 ns
+     - slow: 1.403 ns, 0.106 ns
+     -
+     - fast: 2.041 ns, 0.121 ns
+     - 0.106 ns
+     - flow (slow 1.08 V 125 C, fast 1.32 V -40 C)
+   * - Sequencer routing, DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - flow
+
+In the same run the power-down current splits into the bias (83 nA), the core (84 nA), the
+input gates (21 nA) and the reference source (3 nA). The model recovered 19.95, 20.77 and
+20.36 ps at typ, slow_cold and fast_hot, with the macro's first and last transitions at
+16.1 and 166.7 ps, 16.4 and 164.7 ps, and 17.8 and 165.6 ps. The sampler-jitter estimate
+sums one stage of each line (0.117 and 0.099 ps at typ) over the 17 stages of the path to
+the last latch, both tap buffers of the latch cell and its comparator's input-referred
+noise over its integration window.
+
+The four planted faults were caught in the same run: the fast branch's base leg left out
+(bias_ratio 14.0 to 14.3 %), the rising-path starver of slow stage 8 at half width
+(model_rms 18.6 to 31.7 %), a tap wire of the array left open (gj_core's LVS), and the
+sequencer's counter enable stuck (217 failures of the sequencer bench).
+
+The drawn core (gj_core, both lines and the sixteen latch cells) measures 447.7 by
+62.0 um, 27,748 um2. The bias generator and the input gates are not drawn.
+
+Operating range
+---------------
+
+Every bench of the macro runs both clocks at 100 MHz, which is the highest clock
+characterised. The q of a cycle settles within 8.04 ns of its ref edge at slow_cold, so the
+capture on the next rising edge bounds the reference period at about 8.1 ns there. No
+bench has run faster than 100 MHz.
+
+The duty-cycle row drives cut and ref together at 35 % and at 65 % high time near the top
+of the range, where a short low time or an early falling edge would harm the last stages
+first, and decodes within 1 LSB at every corner. Both pins then have the same high time.
+A cut whose high time differs from ref's is not characterised. The review of the drawn
+core found that cut at 65 % against ref at 50 % leaves the previous falling edge in the
+slow line as the next rising edge enters at slow_cold, which moves the upper thresholds
+by about 6 LSB. Until the input gates shape each edge into a pulse of fixed width, cut and
+ref must be driven with equal high times, within 35 % to 65 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range at which decoding within 1 LSB was run
+   * - Clock of cut and ref
+     - 100 MHz
+   * - High time, cut and ref equal
+     - 35 % to 65 % (decode_duty, near the top of the range), 50 % over the whole range
+   * - High time, cut and ref different
+     - not characterised; not allowed
+   * - Lead of cut over ref
+     - 1 to 18 LSB
+
+Plots
+-----
+
+Each plot is made by a make target from the run above, and the CSV beside it names its
+input folder and the commit that made it (62022b3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Plot
+     - Target
+     - Shows
+   * - doc/datasheet_transfer.png
+     - datasheet-plots
+     - code against lead at each corner, 50 % and 35 % / 65 % high
+   * - doc/datasheet_linearity.png
+     - datasheet-plots
+     - DNL and best-fit INL of the 26 mismatch samples that gave a figure
+   * - doc/model_mismatch.png
+     - model-mismatch
+     - largest DNL and INL of 1000 converters drawn by the model from the spread within
+       those samples (step sigma 2.12 ps, latch offset sigma 2.51 ps): 49 % meet 0.8 LSB
+       of DNL and every one meets 1.5 LSB of INL
+   * - doc/datasheet_wake.png
+     - datasheet-plots
+     - decoding error of each capture after the sequencer releases pd
+   * - doc/datasheet_leak.png
+     - datasheet-plots
+     - power-down current by block at fast_hot
+   * - doc/model_cdf.png
+     - model-cdf
+     - the model's CDF at typ for 20 ps rms, with the fitted Gaussian and the recovered rms
+   * - doc/model_rms_sweep.png
+     - model-rms-sweep
+     - recovered rms error against an input of 5 to 40 ps rms at typ, ten seeds a point
+   * - doc/layout.png
+     - layout-png
+     - the drawn core
+
+.. image:: datasheet_transfer.png
+.. image:: datasheet_linearity.png
+.. image:: model_mismatch.png
+.. image:: datasheet_wake.png
+.. image:: datasheet_leak.png
+.. image:: model_cdf.png
+.. image:: model_rms_sweep.png
+.. image:: layout.png
+
+Open items
+----------
+
+- DNL and INL over the 30 mismatch samples miss their rows, and four samples give no
+  figure, because the StrongARM cell's time offset has about 2.4 ps of sigma against a
+  budget of 1.0 ps. The plots above show every sample that gave a figure. signoff/pending
+  lists both rows with their best figures and the three recorded attempts.
+- The clocks must have equal high times (Operating range).
+- The bias generator and the input gates are not drawn, so only the core's area is
+  known.
+- The macro with the schematic core finds no operating point at slow_cold. The macro
+  with the extracted core, which every row judges, finds it at every corner.
+- At the crossing of fast process, 1.08 V and 85 C, the bias leaves 0.016 V above Vdsat on
+  the fast nmos branch's cascode, against the project's own 0.05 V (doc/crossings.rst).

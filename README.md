@@ -21,67 +21,77 @@ powers the macro down between measurements.
                                 c1 ... c16 (taps)
                                    |        |
                                gj_latches  16 x (tap buffers, StrongARM, SR latch) --> q0..q15
-                                   |        |
-  ref --[gate]--> gj_fast_line  S0 S1 ... S16 S17
+                                   |        |                                             |
+  ref --[gate]--> gj_fast_line  S0 S1 ... S16 S17                                         v
+                                                  gj_sequencer (clk = ref): pd, wait, 16 counters
 ```
 
 The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 takes one
 LSB, and a gate capacitor on the fast line's input sets that zero. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
 on the next rising edge of ref at the pin, one cycle later. Every q has settled by then
 at every corner (8.04 ns after the pin edge at slow_cold), and none moves with the next
-evaluation until 0.82 ns after that edge (fast_hot).
+evaluation until 0.82 ns after that edge (fast_hot). The acquisition sequencer
+(rtl/gj_sequencer.sv) releases pd, waits, counts each q into its own counter over N
+captures and powers the macro down, and gunjit/model.py recovers the rms jitter from the
+sixteen counts as firmware will. doc/datasheet.rst is the integrator's document.
+
+`make transfer` runs the macro's main job at typ (stepped offsets in, codes out), and
+`make test` runs the known-answer tests and then the sign-off, as CI does.
 
 ## Results
 
-The extracted figures below come from one clean-clone CI run (`bash .ci/run` in a fresh
-clone, which runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of
-commit b026ad6, "Take decode and decode_duty out of the pending list" (2026-12-21). It
-took 25.6 minutes on 8 cores and 156 core-minutes, and ended SIGNOFF OPEN for gunjit and
-SIGNOFF PASS for gj_core. One more simulation (the schematic decode at typ below) ran on
-the machine during its first 20 minutes. A second clean-clone run, of commit ae65f69
-(which changes only documents and comments), had the machine to itself and gave the same
-figures in 19.4 minutes and 128 core-minutes, and a third, of commit 0771542 (which moves
-the simulator settings into signoff/settings/simulator.toml), gave them again in 16.1
-minutes and 105 core-minutes. The macro's rows ran on gj_core as extracted
-from the drawn layout (Magic's netlist with its parallel fingers merged), with the bias
-generator and the input gates as schematics; signoff's table calls these figures "on the
-schematic", because the bias is not drawn. The schematic column comes from `signoff sim
-signoff/gunjit.toml decode --schematic` on commit eaeaf86, which has the same circuits.
-The mismatch rows ran on the line and latch fixtures of the schematics, at typ over 30
-fixed-seed samples.
+The figures below come from one clean-clone CI run (`bash .ci/run` in a fresh clone, which
+runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit 62022b3 on
+2026-12-22. It took 24.9 minutes on 8 cores and 137 core-minutes (user and system time),
+and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The macro's rows ran on
+gj_core as extracted from the drawn layout (Magic's netlist with its parallel fingers
+merged), with the bias generator and the input gates as schematics; signoff's table calls
+these figures "on the schematic", because the bias is not drawn. The mismatch rows ran on
+the line and latch fixtures of the schematics, at typ over 30 fixed-seed samples, and the
+model's rows on gunjit/model.py against the extracted macro. doc/datasheet.rst gives the
+same figures with their margins and plots.
 
-| Row | Limit | typ | slow_cold | fast_hot | Schematic core, commit eaeaf86 | Status |
-|---|---|---|---|---|---|---|
-| lsb (best code) | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | typ 9.37 ps (7); slow_cold no operating point; fast_hot not run | met, 1.65 ps of margin at worst, within 3.5 % of 10 ps |
-| lsb of gj_core alone | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | | met (SIGNOFF PASS) |
-| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | typ 7 | met extracted, with codes 0 and 1 below the best at slow_cold and fast_hot |
-| decode_typ | at most 1 LSB | 0.69 LSB | | | 1.03 LSB | met (0.31 LSB of margin) |
-| decode | at most 1 LSB | 0.69 LSB | 0.75 LSB | 0.53 LSB | typ 1.03 LSB | met |
-| decode_duty (project's own) | at most 1 LSB | 0.2 LSB | 0.2 LSB | 0.8 LSB | typ 0.8 LSB | met |
-| wake | at most 150 ns | 75 ns | 95 ns | 115 ns | | met |
-| pd_current | at most 200 nA | | | 191 nA | | met, 9 nA of margin |
-| supply_current | at most 0.6 mA | 0.558 mA | | | | met |
-| dnl (30 samples) | at most 0.8 LSB | 0.42 to 1.61 LSB over 26 samples, samples 1, 15, 20 and 25 no figure | | | | open |
-| inl (30 samples) | at most 1.5 LSB | 0.29 to 1.25 LSB over 26 samples, four samples no figure | | | | open (four samples) |
-| inl_stretch | below 1 LSB | as inl | | | | stretch, not met |
-| bias_headroom (project's own) | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V | | met, 2 mV of margin at slow_cold |
-| bias_ratio (project's own) | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % | | met |
-| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.69 ps | 0.30 ps | 1.07 ps | | met |
-| gj_core drc, lvs, extraction | clean | | | | | met |
-| gj_core area | reported | | | | | 27,748 um2 (447.7 x 62.0 um) |
-| base_leg fault (bias_ratio) | caught | caught | caught | caught | | caught |
-| open_tap fault (gj_core lvs) | caught | | | | | caught |
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| lsb (best code) | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | met |
+| lsb of gj_core alone | 8 to 12 ps | 10.00 ps (3) | 9.66 ps (2) | 9.65 ps (2) | met (SIGNOFF PASS) |
+| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | met |
+| decode_typ | at most 1 LSB | 0.69 LSB | | | met |
+| decode | at most 1 LSB | 0.69 LSB | 0.75 LSB | 0.53 LSB | met |
+| decode_duty (project's own) | at most 1 LSB | 0.2 LSB | 0.2 LSB | 0.8 LSB | met, both pins at the same high time |
+| wake | at most 150 ns | 79.4 ns | 109.5 ns | 99.4 ns | met, pd from the sequencer |
+| system (project's own) | 0 count errors | 0 | 0 | 0 | met |
+| pd_current | at most 200 nA | | | 191.2 nA | met, 8.8 nA of margin |
+| supply_current | at most 0.6 mA | 0.558 mA | | | met |
+| dnl (30 samples) | at most 0.8 LSB | 0.42 to 1.61 LSB over 26 samples, samples 1, 15, 20 and 25 no figure | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.29 to 1.25 LSB over 26 samples, four samples no figure | | | open (four samples) |
+| inl_stretch | below 1 LSB | as inl | | | stretch, not met |
+| model_rms | at most 10 % | 0.26 % | 3.85 % | 1.82 % | met |
+| model_lsb | at most 1 ps | 0.02 ps | 0.24 ps | 0.19 ps | met |
+| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.64 ps | 0.32 ps | 0.99 ps | met |
+| bias_headroom (project's own) | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V | met, 2 mV of margin at slow_cold |
+| bias_ratio (project's own) | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % | met |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.403, 0.106 ns | | | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.041, 0.121 ns | | | met |
+| flow_violations | 0 | 0 | | | met |
+| gj_core drc, lvs, extraction | clean | | | | met |
+| gj_core area | reported | | | | 27,748 um2 (447.7 x 62.0 um) |
+| base_leg fault (bias_ratio) | caught | 14.0 to 14.3 % | | | caught |
+| half_width_starver fault (model_rms) | caught | 18.6 to 31.7 % | | | caught |
+| open_tap fault (gj_core lvs) | caught | | | | caught |
+| counter_enable fault (sequencer_bench) | caught | 217 failures | | | caught |
 
-In the same run the power-down current splits into the bias (83 nA), the core (84 nA),
-the input gates (21 nA) and the reference source (3 nA).
-
-On the extracted core the ref edge reaches tap 16 2.94 ns after the pin at typ, 3.95 ns at
-slow_cold and 2.43 ns at fast_hot (at the best code), because each drawn tap carries
-13.7 fF of wiring. The schematic core carries none, so its stages are faster. At typ its
-best code is the last one and it decodes within 1.03 LSB (17.53 LSB reads 15), and at
-slow_cold it finds no operating point. signoff judges the extracted core, as it does
-once a layout exists. Rows that are open stand in signoff/pending with their reasons, and
+The flow's rows are the sequencer's routed netlist at its own slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) library corners, printed under typ. In the same run the power-down current
+splits into the bias (83 nA), the core (84 nA), the input gates (21 nA) and the reference
+source (3 nA). Rows that are open stand in signoff/pending with their reasons, and
 doc/failures.rst gives the causes and the attempts.
+
+The macro with the schematic core (no tap wiring, so its stages are faster) was last run on
+commit eaeaf86: at typ its best code was 7, the top, and it decoded within 1.03 LSB, and at
+slow_cold it found no operating point. signoff judges the extracted core, as it does once a
+layout exists.
 
 ## Blocks
 
@@ -132,30 +142,34 @@ ngspice's d_cosim (doc/system.rst).
 
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
-| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 4.5, 4.1, 4.6 |
-| decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 16.3, 15.8, 16.0 |
-| wake | trim search, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | not run in CI yet; 6.5, 6.3, 7.1 in `signoff sim` |
-| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.6 to 7.0 a sample, 68 in all |
-| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 7.7 (fast_hot) |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 3.0 |
+| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.1, 2.8, 3.1 |
+| decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 10.1, 9.6, 10.0 |
+| wake | trim search, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.6, 6.0, 7.2 |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
+| model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.4, 3.4, 3.5 |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 4.8 (fast_hot) |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
 | noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 5.0, 4.6, 4.9, with DRC, LVS and extraction under 1 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 3.1, 3.0, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
+| half_width_starver fault | the model bench at the three corners on a copy whose stage 8 of the slow line is drawn and extracted again with its rising-path starver at half width | faults | 3.4, 3.2, 3.5 |
 | sequencer | Verilator bench of gj_sequencer around a model of the macro's pins, once | sequencer_bench | under 1 |
 | reset | Icarus reset test of gj_sequencer, once | sequencer_reset | under 1 |
-| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 5.5 (one core) |
+| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 5.4 |
 | counter_enable fault | the sequencer bench on a copy with the counters' enable stuck | faults | under 1 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores. No CI run has included the sequencer yet, so its three rows give the wall
-time of `signoff sim`, and the counter_enable row that of the bench on a patched copy. The whole run took 25.6 minutes and 156 core-minutes (user and system time of
-`.ci/run`), within the aim of 30 minutes and 200 core-minutes. One clock cycle of the
-extracted macro costs about 25 s of one core at typ with the merged fingers. Looser
-simulator settings moved the thresholds by 1.3 ps rms or more, so the cost comes down only
-with fewer cycles. The trim searches start at code 3, the best code at typ and one step
-from the best at slow_cold and fast_hot, so the present macro needs two bursts a search.
+on 8 cores. signoff started the runs in the order of the rows, so the 30 linearity samples
+ran before the wake, model and flow benches, and the faults ran after every row, two runs
+at a time. The whole run took 24.9 minutes and 137 core-minutes (user and system time of
+`.ci/run`), within 30 minutes and 200 core-minutes and 7 core-minutes above our aim of
+130. One clock cycle of the extracted macro costs about 16 s of one core at typ with the
+merged fingers. Looser simulator settings moved the thresholds by 1.3 ps rms or more, so
+the cost comes down only with fewer cycles. The trim searches start at code 3, the best
+code at typ and one step from the best at slow_cold and fast_hot, so the present macro
+needs two bursts a search.
 
 The LSB's numerical error was measured once against a run at reltol=2e-5 (typ, code 4):
 0.05 ps on the LSB and 0.35 ps rms on the thresholds, which shows as about 0.05 LSB of
@@ -191,7 +205,9 @@ first line names the input folder and the commit. `RUN` is the spec folder of a 
 | blocks.csv | tap,slow_ps,fast_ps,latch_offset_ps | pin-to-tap delays of both lines and the latch offsets, taps 1 to 16 |
 | model.csv | name,value | one row each of lsb_ps (the LSB that firmware uses), slow_stage_noise_ps, fast_stage_noise_ps and latch_noise_ps (rms of one stage or latch, estimates from .noise) |
 
-A mismatch sample whose bench failed leaves no stages.csv. The records name such samples
+The records and plots in doc/ were made by these targets from the clean-clone run of commit
+62022b3, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
+no stages.csv. The records name such samples
 and leave them out, so the spread comes from the samples that ran.
 
 ## Tools
@@ -211,6 +227,10 @@ and leave them out, so the spread comes from the samples that ran.
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
-item is the latch cell's time offset (about 2 ps of sigma, so dnl reaches 1.61 LSB), with
-four mismatch samples in which the latch-offset fixture finds no flip. The datasheet is
-not built yet.
+item is the latch cell's time offset (about 2.4 ps of sigma against a budget of 1.0 ps, so
+dnl reaches 1.61 LSB), with four mismatch samples in which the latch-offset fixture finds
+no flip. The clocks must be driven with equal high times until the input gates shape each
+edge into a pulse of fixed width, because a cut high time other than ref's moves the upper
+thresholds (doc/datasheet.rst, Operating range). The bias headroom at the crossing of fast
+process, 1.08 V and 85 C, and the linearity run with the starvers' mismatch switched off,
+stay listed.
