@@ -9,72 +9,13 @@ first and last code transitions, found by bisection on the same transistors in t
 import os
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from gunjit import bench, latch, measure, model
 from gunjit.noise import line_noise
+from gunjit.transitions import LATCHES, PROBES, bisect
 
 INPUT_RMS = 20e-12
 CYCLES = 16384
 SEED = 1
-# Each transition is bisected within BRACKET of the model's threshold, on PROBES edges, so
-# it is known within 2 * BRACKET / 2**PROBES (2 ps) and the LSB within a fifteenth of that.
-BRACKET = 8e-12
-PROBES = 3
-LATCHES = (0, bench.TAPS - 1)         # the first and the last code transition
-# A decision is read this long after its ref edge at the pin, before the next cut edge, so
-# that the next probe can follow it. Every q has settled 8.04 ns after its edge at slow_cold.
-READ = bench.PERIOD - 0.4e-9
-
-
-def bisect(session, corner, visited, best, centres):
-    """First and last code transitions of the macro at the best code, as leads at the pins,
-    and the pin-to-tap delays of both lines on the first probe edge.
-
-    The run continues from the paused trim search with the best code, the search's quiet
-    and two warm-up edges, so that the first probe is the third edge, as in the lsb bench.
-    Each transition is bisected on consecutive cycles, so that a latch's previous decision
-    was taken at a lead near its present one, as in a slow ramp. Alternating the two
-    transitions from cycle to cycle moved them by -6.5 and +5.5 ps at slow_cold, because
-    each latch keeps some of its previous decision.
-    """
-    history = [bench.burst_edge(burst, 0) for burst in range(len(visited))]
-    bench.set_code(session, corner, best)
-    warm_up = bench.MEASURED_EDGE
-    first = bench.burst_edge(len(visited), 0)
-    edges = [first + cycle * bench.PERIOD for cycle in range(warm_up + len(LATCHES) * PROBES)]
-    leads = [0.0] * len(edges)
-    session.alter_pwl("vref", bench.clock_vector(history + edges, [0.0] * (len(history) + len(edges)), corner.vdd))
-
-    transitions = []
-    delays = None
-    for side, (latch_index, centre) in enumerate(zip(LATCHES, centres)):
-        low, high = centre - BRACKET, centre + BRACKET
-        seen = set()
-        for probe in range(PROBES):
-            edge = warm_up + side * PROBES + probe
-            leads[edge] = (low + high) / 2
-            session.alter_pwl("vcut", bench.clock_vector(history + edges, [0.0] * len(history) + leads,
-                                                         corner.vdd))
-            session.resume_paused(edges[edge] + READ)
-            if delays is None:
-                delays = bench.tap_delays(session.waveforms("taps.txt", bench.tap_saves()), corner, edges[edge])
-            columns = session.waveforms("probes.txt", bench.q_saves())
-            level = np.interp(edges[edge] + READ, columns["time"], columns[f"v(q{latch_index})"])
-            bit = measure.logic_level_or_none(level, corner.vdd)
-            seen.add(bit)
-            if bit is None:
-                low = high = leads[edge]
-            elif bit == 1:
-                high = leads[edge]
-            else:
-                low = leads[edge]
-        if seen in ({0}, {1}):
-            raise measure.MeasurementError(
-                f"latch {latch_index + 1}: every probe read {seen.pop()}, so its transition lies more "
-                f"than {BRACKET * 1e12:.0f} ps from the model's {centre * 1e12:.2f} ps")
-        transitions.append((low + high) / 2)
-    return transitions, delays
 
 
 def block_runs(corner):
@@ -102,7 +43,8 @@ def main():
                                                         stop=stop_time())
         offsets, noise = blocks.result()
         centres = measure.thresholds(*searched[best], offsets)[list(LATCHES)]
-        (first, last), delays = bisect(session, corner, visited, best, centres)
+        (first, last), first_probe = bisect(session, corner, visited, best, centres)
+        delays = bench.tap_delays(session.waveforms("taps.txt", bench.tap_saves()), corner, first_probe)
     ladder = measure.thresholds(*delays, offsets)
     macro_lsb = (last - first) / (LATCHES[1] - LATCHES[0])
     model_lsb = measure.lsb_fit(ladder)
