@@ -414,7 +414,9 @@ Model
   6.9 minutes, and the clean-clone run of commit 62022b3, which added the system run and
   the latch cell's noise to the noise bench, 24.9 minutes and 137 core-minutes. Listing
   the longest benches first in the configuration changed nothing, because signoff starts
-  its runs in the order of the rows. The run stays 7 core-minutes above our aim of 130.
+  its runs in the order of the rows. The run stays above our aim of 130 core-minutes: a
+  second clean-clone run of the same benches (commit 1902485) took 26.1 minutes and 148.5
+  core-minutes.
 
 Benches
 -------
