@@ -83,19 +83,24 @@ module sequencer_tb;
         #1;
     endtask
 
-    task automatic read_counts(input string when);
+    task automatic read_counts(input string when, input bit zero = 1'b0);
         for (int stage = 0; stage < 16; stage++) begin
             count_sel = 4'(stage);
             #0.2;
-            check($sformatf("%s: count of stage %0d", when, stage), int'(count), expected[stage]);
+            check($sformatf("%s: count of stage %0d", when, stage), int'(count), zero ? 0 : expected[stage]);
         end
     endtask
 
     task automatic read_zero_counts(input string when);
-        for (int stage = 0; stage < 16; stage++) begin
-            count_sel = 4'(stage);
-            #0.2;
-            check($sformatf("%s: count of stage %0d", when, stage), int'(count), 0);
+        read_counts(when, 1'b1);
+    endtask
+
+    // Releases reset and checks that the sequencer stays idle with pd high for some edges.
+    task automatic leave_reset(input string when, input int edges);
+        rst_n = 1'b1;
+        repeat (edges) begin
+            after_edge();
+            check_status(when, 1, 0, 0);
         end
     endtask
 
@@ -183,11 +188,7 @@ module sequencer_tb;
         #22;
         check_status("in reset", 1, 0, 0);
         read_zero_counts("in reset");
-        rst_n = 1'b1;
-        repeat (5) begin
-            after_edge();
-            check_status("idle after reset", 1, 0, 0);
-        end
+        leave_reset("idle after reset", 5);
 
         // short run, firmware's wait
         run("short run", 24, 100, 95, 40);
@@ -244,11 +245,7 @@ module sequencer_tb;
         after_edge();
         after_edge();
         #1.7;
-        rst_n = 1'b1;
-        repeat (10) begin
-            after_edge();
-            check_status("idle after reset during captures", 1, 0, 0);
-        end
+        leave_reset("idle after reset during captures", 10);
         run("run after reset", 24, 300, 95, 40);
 
         // reset during the wait, with start held high through it
@@ -261,11 +258,7 @@ module sequencer_tb;
         check_status("reset during wait", 1, 0, 0);
         after_edge();
         #3;
-        rst_n = 1'b1;
-        repeat (10) begin
-            after_edge();
-            check_status("start held high through reset", 1, 0, 0);
-        end
+        leave_reset("start held high through reset", 10);
         start = 1'b0;
         repeat (3) after_edge();
         run("run after reset during wait", 24, 64, 95, 40);
