@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from gunjit import bench, latch, measure, model
 from gunjit.noise import line_noise
-from gunjit.transitions import LATCHES, PROBES, bisect
+from gunjit.transitions import LATCHES, bisect, stop_time
 
 INPUT_RMS = 20e-12
 CYCLES = 16384
@@ -24,11 +24,6 @@ def block_runs(corner):
     offsets = latch.latch_offsets(corner, refine=False)
     noise = {name: value * 1e-12 for name, value in line_noise(corner).items() if name.endswith("_ps")}
     return offsets, noise
-
-
-def stop_time():
-    """Past the last probe of a bisection that follows a trim search of every burst."""
-    return bench.burst_edge(bench.BURSTS, 0) + (bench.MEASURED_EDGE + len(LATCHES) * PROBES + 1) * bench.PERIOD
 
 
 def main():

@@ -7,9 +7,9 @@ import subprocess
 
 import numpy as np
 
+from gunjit.bench import ROOT
 from gunjit.measure import MeasurementError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGES = 16
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 LEAK_NAMES = ("ipd_na", "reference_na", "bias_na", "core_na", "gates_na")

@@ -7,10 +7,10 @@ import subprocess
 import numpy as np
 
 from gunjit import bench, measure
+from gunjit.bench import ROOT
 from gunjit.measure import MeasurementError
 from gunjit.ngspice import SimulationError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGES = 16
 TOP = "system_top"
 SOURCES = ("benches/system.sv", "rtl/gj_sequencer.sv")   # the wrapper's timescale comes first

@@ -59,3 +59,8 @@ def bisect(session, corner, visited, best, centres):
                 f"than {BRACKET * 1e12:.0f} ps from the model's {centre * 1e12:.2f} ps")
         transitions.append((low + high) / 2)
     return transitions, edges[warm_up]
+
+
+def stop_time():
+    """Past the last probe of a bisection that follows a trim search of every burst."""
+    return bench.burst_edge(bench.BURSTS, 0) + (bench.MEASURED_EDGE + len(LATCHES) * PROBES + 1) * bench.PERIOD
