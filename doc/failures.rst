@@ -418,6 +418,29 @@ Model
   second clean-clone run of the same benches (commit 1902485) took 26.1 minutes and 148.5
   core-minutes.
 
+System run and noise
+--------------------
+
+- **pd low at the operating point.** d_cosim drives its outputs low until the logic first
+  changes them, so the sequencer's pd came up low and the operating point was taken awake.
+  The wrapper sends pd inverted and the deck inverts it back.
+- **Reset missed.** Icarus ignored a reset that was already asserted when the
+  co-simulation started. rst_n is now high at the operating point and pulses low at 0.2 ns.
+- **Two clock edges a cycle.** An adc_bridge reads x between its thresholds, and Icarus
+  took both 0 to x and x to 1 as rising edges. The wrapper's clock keeps its last level
+  while the bridge reads x.
+- **Other time steps with XSPICE.** ngspice lowers trtol from 7 to 1 for the whole circuit
+  once it holds an XSPICE device, so the system run stepped unlike every other bench. It
+  sets xtrtol=7 and fails unless the log says so.
+- **Rail sag in a lone latch cell.** For the tap buffers' noise a single cell's rail sagged
+  to 1.09 V during the edge, against 1.17 V with all sixteen cells on the shared rail and
+  headers, and the buffer slope moved by 8 %. The noise decks now take cell 16 of the whole
+  gj_latches.
+- **Comparator in an arbitrary state.** With both taps at threshold the comparator settled
+  in any DC state and moved the cut buffer's noise by 25 %. Each buffer is now held at its
+  threshold with the other tap where it stands when cut leads, and the comparator's pair
+  is measured with its drains held, which the deck checks by the pair's current.
+
 Benches
 -------
 
