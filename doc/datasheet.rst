@@ -161,8 +161,8 @@ Electrical characteristics
 
 Every figure comes from one clean-clone CI run (``bash .ci/run`` in a fresh clone) of
 commit 62022b3 on 2026-12-22, which ran ``signoff run`` on signoff/gunjit.toml and
-signoff/gj_core.toml in 24.9 minutes. A second run, of commit 1902485, gave the same
-figures. The source column says what was simulated:
+signoff/gj_core.toml in 24.9 minutes. Later runs, of commits 1902485 and 18182e8, gave the
+same figures. The source column says what was simulated:
 
 - extracted: the macro with gj_core as extracted from the drawn layout (Magic's netlist,
   parallel fingers merged), the bias generator and the input gates as schematics, 40 ps

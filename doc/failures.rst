@@ -414,9 +414,9 @@ Model
   6.9 minutes, and the clean-clone run of commit 62022b3, which added the system run and
   the latch cell's noise to the noise bench, 24.9 minutes and 137 core-minutes. Listing
   the longest benches first in the configuration changed nothing, because signoff starts
-  its runs in the order of the rows. The run stays above our aim of 130 core-minutes: a
-  second clean-clone run of the same benches (commit 1902485) took 26.1 minutes and 148.5
-  core-minutes.
+  its runs in the order of the rows. The run stays above our aim of 130 core-minutes: two
+  later clean-clone runs of the same benches (commits 1902485 and 18182e8) took 148.5 and
+  142.5 core-minutes.
 
 System run and noise
 --------------------

@@ -46,7 +46,8 @@ runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit 62
 and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. A second clean-clone run,
 of commit 1902485 (which moves the bisection of the model bench into gunjit/transitions.py
 with its tests, and adds documents), gave the same figures to the last digit in 26.1
-minutes and 148.5 core-minutes. The macro's rows ran on
+minutes and 148.5 core-minutes, and a third, of commit 18182e8 (small mends to the sequencer
+bench and the Python package), gave them again in 25.7 minutes and 142.5 core-minutes. The macro's rows ran on
 gj_core as extracted from the drawn layout (Magic's netlist with its parallel fingers
 merged), with the bias generator and the input gates as schematics; signoff's table calls
 these figures "on the schematic", because the bias is not drawn. The mismatch rows ran on
@@ -167,8 +168,9 @@ The minutes are wall time in the CI run named above, where both configurations r
 on 8 cores. signoff started the runs in the order of the rows, so the 30 linearity samples
 ran before the wake, model and flow benches, and the faults ran after every row, two runs
 at a time. The whole run took 24.9 minutes and 137 core-minutes (user and system time of
-`.ci/run`), within 30 minutes and 200 core-minutes but above our aim of 130, and the run
-of commit 1902485 took 26.1 minutes and 148.5 core-minutes for the same work. One clock cycle of the extracted macro costs about 16 s of one core at typ with the
+`.ci/run`), within 30 minutes and 200 core-minutes but above our aim of 130, and the runs
+of commits 1902485 and 18182e8 took 26.1 and 25.7 minutes and 148.5 and 142.5 core-minutes
+for the same work. One clock cycle of the extracted macro costs about 16 s of one core at typ with the
 merged fingers. Looser simulator settings moved the thresholds by 1.3 ps rms or more, so
 the cost comes down only with fewer cycles. The trim searches start at code 3, the best
 code at typ and one step from the best at slow_cold and fast_hot, so the present macro
