@@ -8,7 +8,8 @@ MODEL_RUN ?= $(RUN)/model/$(CORNER)
 RECORDS ?= doc
 
 .PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise sequencer layout \
-	extracted layout-png model-mismatch model-rms-sweep model-cdf datasheet-plots clean
+	extracted layout-png model-mismatch model-rms-sweep model-cdf datasheet-plots stage-steps starver-share \
+	stage-sensitivity clean
 
 test: unit signoff
 
@@ -85,6 +86,30 @@ model-cdf:
 
 datasheet-plots:
 	env PYTHONPATH=. $(PYTHON) records/datasheet.py --output $(RECORDS) all $(RUN)
+
+# STAGE PAIR
+# The input gates, the bias and both lines from their schematics, with tap loads and no
+# latches, at typ (benches/lines.toml). Each target writes its record into $(RECORDS).
+# starver-share runs the lines with the starvers' mismatch switched off in copies of the
+# line netlists, which leaves the switching devices' share of the stage step.
+LINES_RUN ?= build/lines
+
+stage-steps:
+	signoff sim benches/lines.toml steps --corner typ --samples 30 -j 2 --out $(LINES_RUN)/steps
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_steps \
+		--about "lines at the best trim code" steps $(LINES_RUN)/steps/spec/steps
+
+starver-share:
+	signoff sim benches/lines.toml starvers_matched --corner typ --samples 30 -j 2 --out $(LINES_RUN)/starvers
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name starver_share \
+		--about "lines at the best trim code with the starvers' mismatch off" steps $(LINES_RUN)/starvers/spec/starvers_matched
+
+stage-sensitivity:
+	signoff sim benches/lines.toml gate length --corner typ -j 2 --out $(LINES_RUN)/sensitivity
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_gate_sensitivity \
+		--about "gate offsets of 20 mV, per mV" sensitivity $(LINES_RUN)/sensitivity/spec/gate
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_length_sensitivity \
+		--about "length offsets of 5 nm, per nm" sensitivity $(LINES_RUN)/sensitivity/spec/length
 
 clean:
 	rm -rf build
