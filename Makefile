@@ -9,7 +9,7 @@ RECORDS ?= doc
 
 .PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise sequencer layout \
 	extracted layout-png model-mismatch model-rms-sweep model-cdf datasheet-plots stage-steps starver-share \
-	stage-sensitivity clean
+	outside-share stage-sensitivity clean
 
 test: unit signoff
 
@@ -91,7 +91,8 @@ datasheet-plots:
 # The input gates, the bias and both lines from their schematics, with tap loads and no
 # latches, at typ (benches/lines.toml). Each target writes its record into $(RECORDS).
 # starver-share runs the lines with the starvers' mismatch switched off in copies of the
-# line netlists, which leaves the switching devices' share of the stage step.
+# line netlists, which leaves the switching devices' share of the stage step, and
+# outside-share switches off every switch and starver, which leaves the rest.
 LINES_RUN ?= build/lines
 
 stage-steps:
@@ -103,6 +104,12 @@ starver-share:
 	signoff sim benches/lines.toml starvers_matched --corner typ --samples 30 -j 2 --out $(LINES_RUN)/starvers
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name starver_share \
 		--about "lines at the best trim code with the starvers' mismatch off" steps $(LINES_RUN)/starvers/spec/starvers_matched
+
+outside-share:
+	signoff sim benches/lines.toml stages_matched --corner typ --samples 30 -j 2 --out $(LINES_RUN)/stages
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name outside_share \
+		--about "lines at the best trim code with the mismatch of every switch and starver off" steps \
+		$(LINES_RUN)/stages/spec/stages_matched
 
 stage-sensitivity:
 	signoff sim benches/lines.toml gate length --corner typ -j 2 --out $(LINES_RUN)/sensitivity

@@ -50,10 +50,10 @@ def write_lines(corner, slow, fast):
 
 # STAGE STEPS
 
-def steps(corner, matched):
+def steps(corner, matched=None):
     deck = bench.lines_deck(corner, "lines", bench.tap_saves(""), edges=bench.burst_edges(WARM_UP_EDGES))
     if matched:
-        deck = with_copies(deck, line_files(corner, lines.matched_starvers))
+        deck = with_copies(deck, line_files(corner, matched))
     with bench.start(corner, "lines", deck) as session:
         best, lsb_by_code, delays = bench.trim_search(session, corner, prefix="", measured=WARM_UP_EDGES)
 
@@ -76,7 +76,8 @@ def sensitivity(corner, code, kind):
         return lines.offset_stages(text, line, PROBES, kind)
 
     offset, unit = OFFSETS[kind]
-    deck = bench.lines_deck(corner, "sensitivity", bench.tap_saves(""), edges=[bench.FIRST_EDGE])
+    saves = bench.tap_saves("") + ["i(vdda)"]
+    deck = bench.lines_deck(corner, "sensitivity", saves, edges=[bench.FIRST_EDGE])
     deck = with_copies(deck, line_files(corner, probed)).replace(
         "\n.end\n", f"\n.param gate_offset=0 length_offset=0\n.option reltol={RELTOL}\n.end\n")
     stop = bench.FIRST_EDGE + bench.PERIOD
@@ -85,7 +86,7 @@ def sensitivity(corner, code, kind):
         for sign, name in ((1, "plus"), (-1, "minus")):
             session.alter(**{f"{kind}_offset": sign * offset}, **bench.code_parameters(code))
             bench.tran(session, stop)
-            columns = session.waveforms(f"taps_{name}.txt", bench.tap_saves("") + ["i(vdda)"])
+            columns = session.waveforms(f"taps_{name}.txt", saves)
             ladders[sign] = bench.tap_delays(columns, corner, bench.FIRST_EDGE, prefix="")
             charges.append(edge_charge(columns))
 
@@ -125,14 +126,15 @@ def edge_charge(columns):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", choices=("steps", "starvers_matched", "gate", "length"))
+    parser.add_argument("run", choices=("steps", "starvers_matched", "stages_matched", "gate", "length"))
     parser.add_argument("--code", type=int, default=bench.FIRST_CODE)
     arguments = parser.parse_args()
     corner = bench.Corner()
     if arguments.run in OFFSETS:
         sensitivity(corner, arguments.code, arguments.run)
     else:
-        steps(corner, arguments.run == "starvers_matched")
+        steps(corner, {"steps": None, "starvers_matched": lines.matched_starvers,
+                       "stages_matched": lines.matched_stages}[arguments.run])
 
 
 if __name__ == "__main__":

@@ -83,18 +83,27 @@ def sigma_vth(model, width, length):
 
 def matched_starvers(text, line):
     """A line netlist with the kit's mismatch switched off (mm_ok=0) on the four starvers of its stage."""
+    return matched(text, line, STARVERS)
+
+
+def matched_stages(text, line):
+    """A line netlist with the kit's mismatch switched off on every switch and starver of its stage."""
+    return matched(text, line, DEVICES)
+
+
+def matched(text, line, devices):
     lines, start, end = _subckt(text, stage_name(line))
     found = []
     for number in range(start + 1, end):
         match = DEVICE_LINE.match(lines[number].strip())
-        if match and match["name"].lower() in STARVERS:
+        if match and match["name"].lower() in devices:
             if "mm_ok" in match["parameters"].lower():
                 raise MeasurementError(f"{match['name']}: already sets mm_ok")
             lines[number] = f"{match['name']} {match['drain']} {match['gate']} {match['source']} {match['body']} " \
                             f"{match['model']} {match['parameters']} mm_ok=0"
             found.append(match["name"].lower())
-    if sorted(found) != sorted(STARVERS):
-        raise MeasurementError(f"{stage_name(line)}: starvers found {found}, expected {list(STARVERS)}")
+    if sorted(found) != sorted(devices):
+        raise MeasurementError(f"{stage_name(line)}: found {found} to match, expected {list(devices)}")
     return "\n".join(lines) + "\n"
 
 

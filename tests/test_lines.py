@@ -126,7 +126,7 @@ def test_matched_starvers_touch_only_the_starvers(line):
 
 
 def test_matched_starvers_need_all_four():
-    with pytest.raises(MeasurementError, match="starvers"):
+    with pytest.raises(MeasurementError, match="to match"):
         lines.matched_starvers(netlist().replace("xn_starve2 ", "xn_other "), "slow")
     with pytest.raises(MeasurementError):
         lines.matched_starvers(netlist(), "fast")
