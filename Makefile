@@ -98,25 +98,27 @@ LINES_RUN ?= build/lines
 stage-steps:
 	signoff sim benches/lines.toml steps --corner typ --samples 30 -j 2 --out $(LINES_RUN)/steps
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_steps \
-		--about "lines at the best trim code" steps $(LINES_RUN)/steps/spec/steps
+		--about "lines" steps $(LINES_RUN)/steps/spec/steps
 
 starver-share:
 	signoff sim benches/lines.toml starvers_matched --corner typ --samples 30 -j 2 --out $(LINES_RUN)/starvers
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name starver_share \
-		--about "lines at the best trim code with the starvers' mismatch off" steps $(LINES_RUN)/starvers/spec/starvers_matched
+		--about "lines with the starvers' mismatch off" steps $(LINES_RUN)/starvers/spec/starvers_matched
 
 outside-share:
 	signoff sim benches/lines.toml stages_matched --corner typ --samples 30 -j 2 --out $(LINES_RUN)/stages
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name outside_share \
-		--about "lines at the best trim code with the mismatch of every switch and starver off" steps \
+		--about "lines with the mismatch of every switch and starver off" steps \
 		$(LINES_RUN)/stages/spec/stages_matched
 
 stage-sensitivity:
-	signoff sim benches/lines.toml gate length --corner typ -j 2 --out $(LINES_RUN)/sensitivity
+	signoff sim benches/lines.toml gate length mobility --corner typ -j 2 --out $(LINES_RUN)/sensitivity
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_gate_sensitivity \
 		--about "gate offsets of 20 mV, per mV" sensitivity $(LINES_RUN)/sensitivity/spec/gate
 	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_length_sensitivity \
 		--about "length offsets of 5 nm, per nm" sensitivity $(LINES_RUN)/sensitivity/spec/length
+	env PYTHONPATH=. $(PYTHON) records/stage_records.py --output $(RECORDS) --name stage_mobility_sensitivity \
+		--about "mobility factor moved by 1 %, per %" sensitivity $(LINES_RUN)/sensitivity/spec/mobility
 
 clean:
 	rm -rf build

@@ -14,9 +14,12 @@ GATE_OFFSET = 20e-3
 # off the rising path within 0.01 ps/mV of zero.
 RELTOL = 1e-5
 LENGTH_OFFSET = 5e-9
-# Stage k carries the offset device and stage k + 1 shows its slew, so the probes sit on
-# odd stages and never see each other.
-PROBES = {2 * index + 1: device for index, device in enumerate(lines.DEVICES)}
+MOBILITY_OFFSET = 0.01
+# Stage k carries the offset device, stage k - 1 sees it as its load and stage k + 1 as
+# its input slope, so the probes sit three stages apart, in two runs. Stage 1's delay
+# starts at the pin, so the first probe is on stage 3.
+PROBE_SETS = ({3: "xn_switch1", 6: "xn_starve1", 9: "xp_switch2", 12: "xp_starve2", 15: "xn_switch2"},
+              {3: "xp_switch1", 6: "xp_starve1", 9: "xn_starve2"})
 
 
 def line_files(corner, alter):
@@ -68,46 +71,74 @@ def steps(corner, matched=None):
 # SENSITIVITY
 # Each offset is applied with both signs and the shift taken as their difference over
 # twice the offset, in ps per unit: per mV of gate offset, or per nm of length.
-OFFSETS = {"gate": (GATE_OFFSET, 1e-3), "length": (LENGTH_OFFSET, 1e-9)}
+OFFSETS = {"gate": (GATE_OFFSET, 1e-3), "length": (LENGTH_OFFSET, 1e-9), "mobility": (MOBILITY_OFFSET, 1e-2)}
 
 
 def sensitivity(corner, code, kind):
-    def probed(text, line):
-        return lines.offset_stages(text, line, PROBES, kind)
-
     offset, unit = OFFSETS[kind]
-    saves = bench.tap_saves("") + ["i(vdda)"]
-    deck = bench.lines_deck(corner, "sensitivity", saves, edges=[bench.FIRST_EDGE])
-    deck = with_copies(deck, line_files(corner, probed)).replace(
-        "\n.end\n", f"\n.param gate_offset=0 length_offset=0\n.option reltol={RELTOL}\n.end\n")
-    stop = bench.FIRST_EDGE + bench.PERIOD
-    ladders, charges = {}, []
-    with bench.start(corner, "sensitivity", deck) as session:
-        for sign, name in ((1, "plus"), (-1, "minus")):
-            session.alter(**{f"{kind}_offset": sign * offset}, **bench.code_parameters(code))
-            bench.tran(session, stop)
-            columns = session.waveforms(f"taps_{name}.txt", saves)
-            ladders[sign] = bench.tap_delays(columns, corner, bench.FIRST_EDGE, prefix="")
-            charges.append(edge_charge(columns))
-
     with open(os.path.join(bench.ROOT, "circuits", "gj_slow_line.spice")) as handle:
         devices = lines.stage_devices(handle.read(), "slow")
-    variance = 0.0
-    with open(os.path.join(corner.folder, "sensitivity.csv"), "w") as handle:
-        handle.write("line,device,stage,own_ps_per_unit,next_ps_per_unit,sigma_units,sigma_ps\n")
+    variance, charges, rows = 0.0, [], []
+    for number, probes in enumerate(PROBE_SETS):
+        ladders = probe_run(corner, code, kind, probes, number, charges)
         for index, line in enumerate(lines.LINES):
-            for stage, device in PROBES.items():
-                own, following = (shift / (2 * offset / unit) for shift in
-                                  lines.stage_shifts(ladders[-1][index], ladders[1][index], stage))
-                sigma = (lines.sigma_vth(*devices[device]) if kind == "gate" else lines.SIGMA_LENGTH) / unit
-                share = sigma * np.hypot(own, following)
+            for stage, device in probes.items():
+                shifts = [shift / (2 * offset / unit) for shift in
+                          lines.stage_shifts(ladders[-1][index], ladders[1][index], stage)]
+                sigma = {"gate": lines.sigma_vth(*devices[device]), "length": lines.SIGMA_LENGTH,
+                         "mobility": lines.sigma_mobility(*devices[device])}[kind] / unit
+                share = sigma * float(np.sqrt(np.sum(np.square(shifts))))
                 variance += share ** 2
-                handle.write(f"{line},{device},{stage},{own * 1e12:.5f},{following * 1e12:.5f},"
-                             f"{sigma:.3f},{share * 1e12:.4f}\n")
+                rows.append(f"{line},{device},{stage},{','.join(f'{shift * 1e12:.5f}' for shift in shifts)},"
+                            f"{sigma:.3f},{share * 1e12:.4f}")
+        if number == 0:
+            bench.figure("lsb_ps", measure.lsb_fit(measure.thresholds(*ladders[1])) * 1e12)
+
+    with open(os.path.join(corner.folder, "sensitivity.csv"), "w") as handle:
+        handle.write("line,device,stage,previous_ps_per_unit,own_ps_per_unit,next_ps_per_unit,sigma_units,sigma_ps\n")
+        handle.write("\n".join(rows) + "\n")
     bench.figure("code", code)
-    bench.figure("lsb_ps", measure.lsb_fit(measure.thresholds(*ladders[1])) * 1e12)
     bench.figure("line_current_ua", np.mean(charges) / bench.PERIOD * 1e6)
     bench.figure(f"{kind}_step_sigma_ps", np.sqrt(variance) * 1e12)
+
+
+def probe_run(corner, code, kind, probes, number, charges):
+    """Pin-to-tap ladders of both lines with the probed devices moved by +offset (key 1) and -offset (key -1)."""
+    def probed(text, line):
+        return lines.offset_stages(text, line, probes, kind)
+
+    offset, _ = OFFSETS[kind]
+    saves = bench.tap_saves("") + ["i(vdda)"]
+    deck = bench.lines_deck(corner, "sensitivity", saves, edges=[bench.FIRST_EDGE])
+    if kind != "mobility":
+        deck = with_copies(deck, line_files(corner, probed))
+    deck = deck.replace("\n.end\n", f"\n.param gate_offset=0 length_offset=0\n.option reltol={RELTOL}\n.end\n")
+    ladders = {}
+    with bench.start(corner, f"sensitivity{number}", deck) as session:
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            if kind == "mobility":
+                session.alter(**bench.code_parameters(code))
+                set_mobility(session, probes, 1 + sign * offset)
+            else:
+                session.alter(**{f"{kind}_offset": sign * offset}, **bench.code_parameters(code))
+            bench.tran(session, bench.FIRST_EDGE + bench.PERIOD)
+            columns = session.waveforms(f"taps{number}_{name}.txt", saves)
+            ladders[sign] = bench.tap_delays(columns, corner, bench.FIRST_EDGE, prefix="")
+            charges.append(edge_charge(columns))
+    return ladders
+
+
+def set_mobility(session, probes, factor):
+    """Set the kit's mobility factor of each probed device in both lines; it lives on the
+    PSP instance inside the kit's subcircuit, which only alter reaches."""
+    for line in ("xslow", "xfast"):
+        for stage, device in probes.items():
+            kind = "nmos" if device.startswith("xn") else "pmos"
+            path = f"n.{line}.xstage{stage}.{device}.nsg13_lv_{kind}"
+            session.command(f"alter @{path}[factuo] = {factor}")
+            shown = [text.split("=")[-1] for text in session.command(f"print @{path}[factuo]") if "[factuo] =" in text]
+            if len(shown) != 1 or abs(float(shown[0]) - factor) > 1e-9:
+                raise measure.MeasurementError(f"{path}: factuo reads {shown}, not {factor}")
 
 
 def edge_charge(columns):
@@ -126,7 +157,7 @@ def edge_charge(columns):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", choices=("steps", "starvers_matched", "stages_matched", "gate", "length"))
+    parser.add_argument("run", choices=("steps", "starvers_matched", "stages_matched", "gate", "length", "mobility"))
     parser.add_argument("--code", type=int, default=bench.FIRST_CODE)
     arguments = parser.parse_args()
     corner = bench.Corner()

@@ -19,6 +19,7 @@ DEVICES = ("xn_switch1", "xn_starve1", "xp_switch2", "xp_starve2",
 # MISMATCH OF THE KIT
 # sg13g2_moslv_mismatch.lib: Avt in V um, and a length draw of 2 nm for every device
 AVT = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
+AMU = {"sg13_lv_nmos": 0.005, "sg13_lv_pmos": 0.0033}     # mobility factor, um
 SIGMA_LENGTH = 2e-9
 
 DEVICE_LINE = re.compile(r"^(?P<name>x\w+)\s+(?P<drain>\S+)\s+(?P<gate>\S+)\s+(?P<source>\S+)\s+(?P<body>\S+)\s+"
@@ -77,6 +78,15 @@ def sigma_vth(model, width, length):
     if not (width > 0 and length > 0):
         raise MeasurementError(f"device area must be positive, got {width} x {length}")
     return AVT[model] / math.sqrt(width * length * 1e12)
+
+
+def sigma_mobility(model, width, length):
+    """Sigma of the kit's mobility factor, as a fraction, for a device of total width and length in m."""
+    if model not in AMU:
+        raise MeasurementError(f"no mobility constant for {model}")
+    if not (width > 0 and length > 0):
+        raise MeasurementError(f"device area must be positive, got {width} x {length}")
+    return AMU[model] / math.sqrt(width * length * 1e12)
 
 
 # NETLIST COPIES
@@ -171,18 +181,19 @@ def step_sigma(samples):
 
 
 def stage_shifts(base, moved, stage):
-    """Shift of stage `stage`'s own delay and of the next stage's, between two pin-to-tap ladders.
+    """Shifts of the delays of stages k - 1, k and k + 1 between two pin-to-tap ladders.
 
-    Stage k drives tap k, so its delay is tap k less tap k - 1 (the pin for stage 1).
+    Stage k drives tap k, so its delay is tap k less tap k - 1. Stage k - 1 sees stage k's
+    input as its load, and stage k + 1 sees its output as its input slope.
     """
-    base = np.concatenate([[0.0], _finite_vector(base, "base delays", TAPS)])
-    moved = np.concatenate([[0.0], _finite_vector(moved, "moved delays", TAPS)])
-    if base.size != moved.size:
-        raise MeasurementError("the two ladders differ in length")
-    if not 1 <= stage < base.size - 1:
-        raise MeasurementError(f"stage {stage} needs a next stage within the taps")
+    base = _finite_vector(base, "base delays", TAPS)
+    moved = _finite_vector(moved, "moved delays", TAPS)
+    if base.size != TAPS or moved.size != TAPS:
+        raise MeasurementError(f"need {TAPS} taps in each ladder, got {base.size} and {moved.size}")
+    if not 2 <= stage <= TAPS - 1:
+        raise MeasurementError(f"stage {stage} needs measured stages on both sides")
     change = np.diff(moved) - np.diff(base)
-    return float(change[stage - 1]), float(change[stage])
+    return tuple(float(change[index]) for index in (stage - 3, stage - 2, stage - 1))
 
 
 # RUN FOLDERS

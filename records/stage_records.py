@@ -25,7 +25,8 @@ def steps(arguments):
 
 def sensitivity(arguments):
     path = os.path.join(arguments.folder, "typ", "sensitivity.csv")
-    header = ["line", "device", "stage", "own_ps_per_unit", "next_ps_per_unit", "sigma_units", "sigma_ps"]
+    header = ["line", "device", "stage", "previous_ps_per_unit", "own_ps_per_unit", "next_ps_per_unit",
+              "sigma_units", "sigma_ps"]
     rows = results.read_table(path, header, {"line": str, "device": str, "stage": int})
     if sorted((row["line"], row["device"]) for row in rows) != sorted(
             (line, device) for line in lines.LINES for device in lines.DEVICES):

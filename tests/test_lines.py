@@ -71,20 +71,26 @@ def test_no_samples_fail():
         lines.step_sigma([])
 
 
-def test_shifts_of_a_stage_and_its_next():
+def test_shifts_of_a_stage_and_its_neighbours():
     base = 90e-12 * (STAGES - 1)
     moved = base.copy()
+    moved[3:] -= 0.3e-12                             # stage 4 faster by 0.3 ps
     moved[4:] += 2e-12                               # stage 5 slower by 2 ps
     moved[5:] -= 0.5e-12                             # and stage 6 faster by 0.5 ps
-    assert lines.stage_shifts(base, moved, 5) == pytest.approx((2e-12, -0.5e-12))
-    assert lines.stage_shifts(moved, base, 5) == pytest.approx((-2e-12, 0.5e-12))
-    assert lines.stage_shifts(base, moved, 1) == pytest.approx((0, 0), abs=1e-18)
+    assert lines.stage_shifts(base, moved, 5) == pytest.approx((-0.3e-12, 2e-12, -0.5e-12))
+    assert lines.stage_shifts(moved, base, 5) == pytest.approx((0.3e-12, -2e-12, 0.5e-12))
+    assert lines.stage_shifts(base, moved, 9) == pytest.approx((0, 0, 0), abs=1e-18)
 
 
-@pytest.mark.parametrize("stage", [0, 16])
-def test_shifts_need_a_next_stage(stage):
+@pytest.mark.parametrize("stage", [1, 16])
+def test_shifts_need_stages_on_both_sides(stage):
     with pytest.raises(MeasurementError):
         lines.stage_shifts(90e-12 * STAGES, 90e-12 * STAGES, stage)
+
+
+def test_shifts_of_short_ladders_fail():
+    with pytest.raises(MeasurementError):
+        lines.stage_shifts(90e-12 * STAGES[:15], 90e-12 * STAGES[:15], 5)
 
 
 # DEVICES
