@@ -578,3 +578,27 @@ Benches
   value. The source now carries `ac 1`.
 - **`meas` has no derivative in `.control`.** The noise bench takes the slope from the 40 %
   and 60 % crossings.
+
+Stage pair mismatch
+-------------------
+
+- **Gate-offset shifts lost in the simulator's error.** With 5 mV offsets at reltol=1e-4
+  the falling-path devices, which cannot move a rising edge, showed up to 0.04 ps/mV, and
+  the total came out 1.09 ps where the finer run gives 1.13 ps. The sensitivity runs now
+  use 20 mV of each sign at reltol=1e-5, where those devices sit within 0.01 ps/mV of zero.
+- **The nominal lines show a step sigma of 0.54 ps.** With no mismatch at all, the 15
+  steps at typ lie between 8.8 and 11.1 ps at reltol=1e-4. That is the simulator's
+  error, which the linearity bench counts as mismatch. It stands in the budget as its own
+  line.
+- **A probe on stage 1 read xn_switch1 low.** The first sensitivity runs moved each
+  device in one of the odd stages 1 to 15. Stage 1 is driven from S0 and the input gate,
+  and xn_switch1 there read 0.14 ps/mV where stage 3 reads 0.21 ps/mV, so the gate budget
+  came out 1.13 ps where it is 1.53 ps, and the shares did not add up to the mismatch run.
+  The probes now sit three stages apart from stage 3, and each is measured with the stage
+  before it and the stage after it.
+- **Resizing did not reach 1.4 ps.** Twelve sizes of the stage devices were run
+  (doc/lines.rst). Narrower or longer PMOS switches raised both shares, wider switches
+  cost 14 to 16 uA a um of width, and wider starvers pulled the LSB at code 3 down to
+  6 to 8.5 ps, out of the trim's reach. The stage keeps its sizes.
+- **A sample run without -j.** `signoff sim` with samples and no -j ran its samples on
+  every core. The make targets give -j 2.
