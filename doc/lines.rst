@@ -333,8 +333,8 @@ outside_share.csv, and stage_gate_sensitivity.csv, stage_length_sensitivity.csv 
 stage_mobility_sensitivity.csv), with one row a sample or a device. Every run used the
 circuits of commit 6086e6a. stage_steps ran through its target on commit a0e7ba4 and
 starver_share on commit c38ad67. outside_share ran on c38ad67 with its bench mode not yet
-committed (it is in a0e7ba4), and the gate, length and mobility runs ran with the bench
-of commit 1f2ab9b before it was committed. The sizes tried were run with the gate and
+committed (it is in a0e7ba4), and the gate, length and mobility runs through their
+target on commit f8da563. The sizes tried were run with the gate and
 length benches on the line netlists edited in place and were not committed. The stage's sizes are unchanged, so the LSB, power, leakage and slow_cold
 line-delay rows stand at their last recorded figures, and the margin for a larger tap
 buffer was not measured here.
