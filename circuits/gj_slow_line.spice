@@ -64,5 +64,5 @@ xn_hold_out out pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 .subckt gj_slow_dummy_buffer in vddl vssl vssa
 xp_input out in vddl vddl sg13_lv_pmos w=3u l=0.13u
 xn_input out in vssl vssa sg13_lv_nmos w=3u l=0.2u
-xp_load vddl out vddl vddl sg13_lv_pmos w=2u l=0.13u       $ stands in for the comparator input
+xp_load vddl out vddl vddl sg13_lv_pmos w=4u l=0.2u        $ stands in for the comparator's input pair
 .ends gj_slow_dummy_buffer
