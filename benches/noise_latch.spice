@@ -13,7 +13,9 @@ xbuffers vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa v
 xflop q15 vdda vssa flop_input
 
 * COMPARATOR IN EVALUATION
-* Both taps of cell 16 are high, so the input pair's gates are low. At DC the free latch
+* Both taps of cell 16 are high, so ref_b is low and the tail is on. cut_b is held at vref,
+* where the pair is balanced, through a follower of the shared reference, so the
+* reference's own noise reaches input_m as it does in the core. At DC the free latch
 * settles at its metastable point with the pair in triode, so the pair's drains are held
 * at their level in the middle of the integration window and their currents are sensed.
 * A renamed inner net would leave these sources on a net of their own, so the bench
@@ -22,8 +24,8 @@ xcomparator vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vss
 + vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vdda
 + vssa held_q0 held_q1 held_q2 held_q3 held_q4 held_q5 held_q6 held_q7
 + held_q8 held_q9 held_q10 held_q11 held_q12 held_q13 held_q14 held_q15 vdda vssa gj_latches
-vgate_p xcomparator.xcell16.cut_b vssa dc 0 ac 1
-vgate_m xcomparator.xcell16.ref_b vssa dc 0
+ebalance balance vssa xcomparator.vref vssa 1
+vgate_p xcomparator.xcell16.cut_b balance dc 0 ac 1
 vdrain_p xcomparator.xcell16.node_p vssa dc {drain}
 vdrain_m xcomparator.xcell16.node_m vssa dc {drain}
 hsense_p sense_p vssa vdrain_p 1k
