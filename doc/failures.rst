@@ -578,3 +578,38 @@ Benches
   value. The source now carries `ac 1`.
 - **`meas` has no derivative in `.control`.** The noise bench takes the slope from the 40 %
   and 60 % crossings.
+
+Latch cell against a reference
+------------------------------
+
+These come from a scratch fixture of single cells, each with its c tap from a slow stage
+and its r tap from a fast stage behind the drawn tap wire, whose flip was bisected over
+transients, and from the latch_memory bench. The scratch fixture set vref with a source and
+shifted one gate at a time with a 5 mV source in series. It is not kept in the repository.
+
+- **A comparison against a fixed level is a race.** With ref_b on the tail alone, the tail
+  turns on about 20 ps after the r tap crosses half the supply, and cut_b falls through
+  vref over about 60 ps. The pair is steered fully to one side before the cross-coupled
+  pair engages, so the lead sets how long input_m runs alone and not a small input
+  difference, and the latch commits 100 to 170 ps after the tail turns on. The flip moved
+  with vref by 300 to 600 ps/V (typ, 2u/0.2u pair): -131, -70, -41, -22 and +16 ps at vref
+  0.5, 0.4, 0.3, 0.2 and 0.1 V. A reference near the tap buffer's threshold (about 0.5 V)
+  puts the flip more than 100 ps from zero.
+- **No gain against the old cell's mismatch.** Over 14 sizings (tail 0.5 to 6 um, pair 1 to
+  4 um wide, unequal pair widths, inner nodes equalized or reset to vssa) the input pair
+  shifted the flip by 0.14 to 0.46 ps/mV and the cross-coupled PMOS by 0.10 to 0.24 ps/mV
+  (r from a slow stage, no tap wire). With the r tap from a fast stage and the tap wire, the
+  kept sizes at vref 0.2 V gave 0.39 and 0.31 ps/mV for the pair, 0.43 ps/mV for a
+  cross-coupled PMOS, 0.06 ps/mV for a cross-coupled NMOS and 0.16 and 0.22 ps/mV for the
+  tap buffers' NMOS (typ). A narrow tail that limits the current made the race longer and
+  the shifts larger.
+- **Systematic offset over corners.** The kept cell flips at a lead of -19.0 ps at typ,
+  -65.3 ps at slow_cold and -1.5 ps at fast_hot (latch_memory at commit 2f1ba0a, 10 ns
+  period). vref follows the NMOS threshold (0.29, 0.36 and 0.22 V), and the race lasts
+  longer at slow_cold. The spread is about 6 LSB, which the converter's zero cannot take
+  up at every corner.
+- **The cut tap's complement locked the comparator.** With cut_b against its own inverse,
+  input_m turns off once the inputs have crossed. A cell near its flip stopped with out_m
+  at 0.6 V and out_p at 0.22 V until the reset, and q kept its old value.
+- **A reference at vssa with a wider input_p.** input_m fully on and input_p 1.2 to 2 times
+  wider put the flip at +34 to +61 ps and gave 0.29 to 2.2 ps/mV for input_m.

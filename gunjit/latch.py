@@ -176,11 +176,11 @@ def latch_offsets(corner, decision_times=False, refine=True):
 
 # DECISION MEMORY
 
-MEMORY_PERIOD = 4e-9                                        # leaves the cell 2.5 ns of reset, against 8.5 ns at 100 MHz
+MEMORY_PERIOD = 10e-9                                       # 100 MHz, as in the product; quiet time costs little
 FAR = 150e-12                                               # a lead that decides without doubt
 MEMORY_SEQUENCE = ("-far", "far", "lead_one", "-far", "lead_zero")
 BRACKET = (-120e-12, 80e-12)                                # source leads that hold every corner's flip
-MEMORY_STEPS = 14                                           # to 0.012 ps
+MEMORY_STEPS = 13                                           # to 0.024 ps
 MEMORY_SAVES = ("v(c16)", "v(r16)", "v(q15)")
 
 
