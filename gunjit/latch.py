@@ -112,7 +112,7 @@ def latch_offsets(corner, decision_times=False, refine=True):
     responses of the two edges around it. With refine, or where that reading fails, the
     cell is decided again at leads FINE apart around the flip found, and the second figure
     is kept. A cell that does not flip within its row is moved by the span of a row and
-    tried again. With decision_times, the slower decision of the two edges around each flip
+    tried again, and one whose flip lies between two rows gets a row across the gap. With decision_times, the slower decision of the two edges around each flip
     is returned as well. A cell without a flip after PASSES transients fails by its name,
     corner and sample.
     """
@@ -120,6 +120,8 @@ def latch_offsets(corner, decision_times=False, refine=True):
     steps = np.full(bench.TAPS, COARSE)
     offsets = np.full(bench.TAPS, np.nan)
     slowest = np.full(bench.TAPS, np.nan)
+    zeros = np.full(bench.TAPS, -np.inf)                    # highest pin lead that decided 0
+    ones = np.full(bench.TAPS, np.inf)                      # lowest pin lead that decided 1
     reasons = {}
     with bench.start(corner, "latches", offset_deck(corner)) as session:
         for attempt in range(PASSES):
@@ -138,11 +140,20 @@ def latch_offsets(corner, decision_times=False, refine=True):
                 # the row is set at the sources, so the skew of this edge's stages is taken off
                 middle = LEADS.size // 2
                 skew = leads[middle] - (centres[index] + steps[index] * LEADS[middle])
+                for lead, bit in zip(leads, bits):
+                    if bit == 0:
+                        zeros[index] = max(zeros[index], lead)
+                    else:
+                        ones[index] = min(ones[index], lead)
                 if all(bit == bits[0] for bit in bits):
-                    span = (LEADS[-1] - LEADS[0] + 1) * steps[index]
-                    centres[index] += span if bits[0] == 0 else -span
-                    steps[index] = COARSE
                     reasons[index] = f"decisions {bits} along the row"
+                    if np.isfinite(zeros[index]) and np.isfinite(ones[index]):
+                        # the flip lies between two rows, so the next row spans the gap
+                        centres[index] = (zeros[index] + ones[index]) / 2 - skew
+                        steps[index] = max(FINE, (ones[index] - zeros[index]) / (LEADS[-1] - LEADS[0] + 2))
+                    else:
+                        span = (LEADS[-1] - LEADS[0]) * steps[index]
+                        centres[index] += span if bits[0] == 0 else -span
                     continue
                 try:
                     low = measure.flip_index(bits)

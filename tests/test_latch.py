@@ -182,3 +182,12 @@ def test_a_cell_without_a_flip_fails_by_name_and_sample(monkeypatch):
     flips[6] = 1e-9
     with pytest.raises(measure.MeasurementError, match=r"typ, sample 17: .*latch 6: decisions \[0, 0, 0, 0, 0\]"):
         run_offsets(monkeypatch, Fixture(flips))
+
+
+def test_a_flip_between_two_rows_is_found(monkeypatch):
+    # a first row just below the flip and a moved row just above it would leave it in the gap
+    flips = np.linspace(-21e-12, -14e-12, bench.TAPS)
+    flips[7] = -17e-12 + 14e-12
+    fixture = Fixture(flips)
+    offsets = run_offsets(monkeypatch, fixture, refine=False)
+    assert offsets == pytest.approx(flips, abs=0.02e-12)
