@@ -613,3 +613,21 @@ shifted one gate at a time with a 5 mV source in series. It is not kept in the r
   at 0.6 V and out_p at 0.22 V until the reset, and q kept its old value.
 - **A reference at vssa with a wider input_p.** input_m fully on and input_p 1.2 to 2 times
   wider put the flip at +34 to +61 ps and gave 0.29 to 2.2 ps/mV for input_m.
+- **Offset sigma 3.8 ps.** The linearity run at commit 8a6fdc8 (typ, schematics) was
+  stopped after twelve samples for time. Eight gave a figure, with an offset sigma of 2.83
+  to 4.37 ps within a sample (3.79 ps rms), a mean offset of -8.8 ps, DNL of 0.69 to
+  1.77 LSB and INL of 0.56 to 0.97 LSB. The other four stopped on a cell whose decisions
+  at leads 1 ps apart were not monotonic ([1, 0, 0, 0, 1] in sample 5, and likewise in
+  samples 7, 9 and 11).
+- **Decisions that may follow the other cells.** In the offset fixture all sixteen cells
+  evaluate within a few picoseconds, and each cell kicks the shared vref by an amount that
+  depends on its decision. With the flip moving by 300 to 600 ps/V of vref, a kick of
+  1 mV moves every other cell's flip by 0.3 to 0.6 ps. This is the likely cause of the
+  non-monotonic rows, since latch_memory, with one cell deciding, reads the same flip after
+  a 0 and after a 1 within 0.012 ps at typ. It was not traced further. In the core the
+  cells decide about 90 ps apart, so the earlier cells' kicks would move the later cells'
+  thresholds with the code.
+- **Supply current.** gj_latches alone drew 117.7 uA at 100 MHz (typ) against 90.4 uA for
+  the first cut, in a scratch deck of the array with 150 ps tap ramps. The 6 um tail and
+  the 4 um pair on ref_b and cut_b, and the reference's 1 uA, take 27 uA more, where
+  about 10 uA is free in the supply row.

@@ -28,7 +28,7 @@ cross-coupled pair engages, so the comparison is a race between input_m, which r
 the tail's turn-on, and input_p, which runs from cut_b's fall. The flip therefore depends
 on the strength of every device over the 100 to 170 ps that the race lasts, and not on
 a small input difference. It also lies far from zero and moves with the corner. The
-attempts are listed in the design failures, section "Latch cell against a reference".
+attempts are listed in Design failures, section "Latch cell against a reference".
 
 Mismatch budget
 ---------------
@@ -109,6 +109,9 @@ follower lets the reference's own noise reach input_m as it does in the core. Th
 T opens when ref_b falls through half the supply and closes when the outputs' common mode
 has risen by a tenth of the supply, both taken from a transient of the cell with its taps
 aligned. The rms noise voltage is divided by the mean slew of cut_b over the window.
+At typ the window is 59 ps, cut_b falls 0.37 V within it, and the comparator gives
+0.128 ps (0.108 ps for the first cut). The reference's low-frequency noise moves every
+threshold together, which a spot density does not capture, so it is left out.
 
 Offset measurement
 ------------------
@@ -127,7 +130,8 @@ supply and on the side their decisions give.
 The first row places the leads 6 ps apart around zero at the sources. With refinement,
 each cell is decided again at leads 1 ps apart around its first figure, and the second
 figure is kept. A cell that does not flip within its row is moved by the row's span and
-tried again at 6 ps steps. A cell whose decisions are not monotonic, or whose responses
+tried again, and a cell whose flip lies between two rows gets a row across the gap. A cell
+whose decisions are not monotonic, or whose responses
 give no flip, is decided again at 1 ps steps around the two edges on either side of its
 flip, and then at half that step. A cell still without a flip after five transients
 fails the run, with its number, the corner, the sample and the last reason. The
@@ -145,19 +149,49 @@ machine whose 8 cores carried a load of about 5.
    * - Figure
      - Value
      - Run
+   * - offset sigma within a sample
+     - 2.83 to 4.37 ps (3.79 ps rms) over the 8 of 12 samples that gave a figure, mean
+       offset -8.8 ps, DNL 0.69 to 1.77 LSB, INL 0.56 to 0.97 LSB
+     - `signoff sim signoff/gunjit.toml linearity --corner typ --samples 30 --schematic -j 2`
+       at commit 8a6fdc8, stopped after twelve samples for time
+   * - samples without a figure
+     - 5, 7, 9 and 11, each on a cell whose decisions at leads 1 ps apart were not
+       monotonic
+     - the same run
+   * - offset search per sample
+     - 35 to 44 s for one transient, 85 s for two (sample 1)
+     - the same run
+   * - sampler jitter
+     - 0.665 ps (comparator 0.128 ps, tap buffers 0.044 ps)
+     - `signoff sim signoff/gunjit.toml noise --corner typ` at commit 8a6fdc8, 40 s
+   * - supply current of gj_latches alone, 100 MHz
+     - 117.7 uA, against 90.4 uA for the first cut (+27 uA)
+     - a scratch deck of the array with 150 ps tap ramps high for 1.5 ns and leads of -70
+       to +80 ps, typ, at commit 8a6fdc8 and with the first cut's file of commit 6086e6a
    * - flip after a 1 and after a 0, typ
-     - -16.99 and -16.96 ps at the pins, memory 0.012 ps
+     - -18.90 and -18.84 ps at the pins, memory below the 0.024 ps resolution
      - `signoff sim signoff/gunjit.toml latch_memory --corner typ --schematic` at commit
-       200b10d, 4 ns period (2.5 ns of reset), 329 s
+       8a6fdc8, 291 s
    * - flip after a 1 and after a 0, slow_cold
+     - -65.13 and -65.07 ps at the pins, memory 0.024 ps (one step of the bisection)
+     - the same at slow_cold, 307 s
+   * - flip after a 1 and after a 0, typ, 4 ns period (2.5 ns of reset)
+     - -16.99 and -16.96 ps at the pins, memory 0.012 ps
+     - the bench at commit 200b10d, 329 s
+   * - flip after a 1 and after a 0, slow_cold, 4 ns period
      - -60.88 and -60.63 ps, memory 0.23 ps
-     - the same at slow_cold, 4 ns period, 358 s
+     - the same at slow_cold, 358 s
    * - flip after a 1 and after a 0, slow_cold, 10 ns period
      - -65.31 and -65.22 ps, memory 0.073 ps (0.012 ps resolution)
-     - the bench of commit 2f1ba0a run from a scratch configuration
+     - the bench's first version (60 ps far leads, a wider bracket), not committed, on the
+       cell of commit 2f1ba0a, from a scratch configuration
    * - flip after a 1 and after a 0, fast_hot, 10 ns period
      - -1.52 and -1.57 ps, memory 0.046 ps
      - the same at fast_hot
    * - q settled after the r tap, near the flip
-     - 0.57 ns (typ), 1.75 to 1.99 ns (slow_cold), 0.42 ns (fast_hot)
+     - 0.54 to 0.57 ns (typ), 1.59 to 1.99 ns (slow_cold), 0.42 ns (fast_hot)
      - the runs above
+
+Not run: the linearity run to its thirtieth sample, latch_memory at fast_hot on the last
+commit, the model bench (whose offsets come from the same fixture at every corner), and
+the macro's decode, power and leak rows on a core with this cell, which is not drawn.
