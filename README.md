@@ -155,6 +155,7 @@ ngspice's d_cosim (doc/system.rst).
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
+| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | not run in CI yet, about 5 a corner on a loaded machine |
 | noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 3.1, 3.0, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
