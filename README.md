@@ -149,7 +149,7 @@ ngspice's d_cosim (doc/system.rst).
 | lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.1, 2.8, 3.1 |
 | decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 10.1, 9.6, 10.0 |
 | wake | trim search, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.6, 6.0, 7.2 |
-| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 6 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
 | model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.4, 3.4, 3.5 |
 | leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 4.8 (fast_hot) |
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
