@@ -149,12 +149,13 @@ ngspice's d_cosim (doc/system.rst).
 | lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.1, 2.8, 3.1 |
 | decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 10.1, 9.6, 10.0 |
 | wake | trim search, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.6, 6.0, 7.2 |
-| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
+| linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 6 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
 | model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.4, 3.4, 3.5 |
 | leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 4.8 (fast_hot) |
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
+| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | not run in CI yet, about 5 a corner on a loaded machine |
 | noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 3.1, 3.0, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
