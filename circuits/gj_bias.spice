@@ -19,6 +19,7 @@
 .param wrn=0.25u lrn=0.5u                         $ nmos replica, 1/32 of a rising-path starver
 .param wrp=0.6u lrp=0.25u                         $ pmos replica, 1/40 of a rising-path starver
 .param wsn=0.25u wsp=0.5u                         $ cut switch width per leg finger
+.param wsl=0.75u lsl=0.2u                         $ pmos leg switch per finger, as wsp's at a quarter of the leakage
 .param wcas=1u lcas=0.2u                           $ cascode width per leg finger
 
 * POWER-DOWN AND TRIM INVERTERS
@@ -33,9 +34,9 @@ Xtrim2_p trim2_b trim2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * REFERENCE DIODE
 Xinput_na iref pd_b input_mid vssa sg13_lv_nmos w=3u l=0.13u
-Xinput_pa iref pd input_mid vdda sg13_lv_pmos w=3u l=0.13u
+Xinput_pa iref pd input_mid vdda sg13_lv_pmos w=3u l=0.2u       $ the nmos halves carry iref, the pmos ones are long against leakage
 Xinput_nb input_mid pd_b vgn vssa sg13_lv_nmos w=3u l=0.13u
-Xinput_pb input_mid pd vgn vdda sg13_lv_pmos w=3u l=0.13u
+Xinput_pb input_mid pd vgn vdda sg13_lv_pmos w=3u l=0.2u
 Xref vgn vgn ref_s vssa sg13_lv_nmos w={2*fingers*wfn} l={lfn} ng={2*fingers}
 Xsw_ref ref_s pd_b vssa vssa sg13_lv_nmos w={2*fingers*wsn} l=0.13u ng=4
 Xref_clamp vgn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -53,7 +54,7 @@ Xcas_d1 cas_1 vcp cas_s vdda sg13_lv_pmos w=1.9u l=1u ng=4
 Xcas_d2 cas_2 vcp cas_1 vdda sg13_lv_pmos w=1.9u l=1u ng=4
 Xcas_d3 cas_3 vcp cas_2 vdda sg13_lv_pmos w=1.9u l=1u ng=4
 Xcas_d4 vcp vcp cas_3 vdda sg13_lv_pmos w=1.9u l=1u ng=4
-Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+Xsw_cas cas_s pd vdda vdda sg13_lv_pmos w=0.9u l=0.2u           $ the resistance of 0.6u at 0.13u, off with the full supply across it
 Xcas_clamp vcp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * NMOS LEGS
@@ -75,11 +76,11 @@ Xgp_clamp vgp pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 * PMOS LEGS
 Xleg_ns ns_m vgp ns_s vdda sg13_lv_pmos w={fingers*wfp} l={lfp} ng={fingers}
 Xcas_ns vbn_s vcp ns_m vdda sg13_lv_pmos w={fingers*wcas} l={lcas} ng=4
-Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsp} l=0.13u ng=4
+Xsw_ns ns_s pd vdda vdda sg13_lv_pmos w={fingers*wsl} l={lsl} ng=4
 Xleg_nf nf_m vgp trim0_b trim1_b trim2_b nf_s vdda gj_bias_pleg
 + copies=1 fingers={fingers} base={base} wf={wfp} lf={lfp}
 Xcas_nf vbn_f vcp nf_m vdda sg13_lv_pmos w={(fingers+base+7)*wcas} l={lcas} ng=4
-Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsp} l=0.13u ng=4
+Xsw_nf nf_s pd vdda vdda sg13_lv_pmos w={(fingers+base+7)*wsl} l={lsl} ng=4
 
 * OUTPUT DIODES
 * The replica diodes have the length of the rising-path starvers, so the starver current
@@ -175,7 +176,7 @@ Xgate_gp_n vgp_boost gates vgp vssa sg13_lv_nmos w=10u l=0.13u
 Xgate_gp_p vgp_boost gates_b vgp vdda sg13_lv_pmos w=10u l=0.13u
 Xgate_gp_off vgp_boost gates vdda vdda sg13_lv_pmos w=1u l=0.13u
 Xgate_cas_n vcp_boost gates vcp vssa sg13_lv_nmos w=1u l=0.13u
-Xgate_cas_p vcp_boost gates_b vcp vdda sg13_lv_pmos w=1u l=0.13u
+Xgate_cas_p vcp_boost gates_b vcp vdda sg13_lv_pmos w=0.65u l=0.2u    $ the nmos half's gate area, at a quarter of the leakage
 Xgate_cas_off vcp_boost gates vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 Xgate_ns_n gate_ns gates vbn_s vssa sg13_lv_nmos w=1u l=0.13u
 Xgate_ns_p gate_ns gates_b vbn_s vdda sg13_lv_pmos w=1u l=0.13u
@@ -243,7 +244,7 @@ Xnand_pb boost_b done_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 Xnand_na boost_b pd_b nand_mid vssa sg13_lv_nmos w=0.3u l=0.13u
 Xnand_nb nand_mid done_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xboost_inv_n boost boost_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.13u
+Xboost_inv_p boost boost_b vdda vdda sg13_lv_pmos w=1u l=0.2u        $ off in power-down, a quarter of the leakage at 0.13u
 
 * GATE DELAY
 * The copies' gates let go a few ns after the pair switches open. The capacitor is a
@@ -255,7 +256,7 @@ Xgates_slow_n2 gates_slow_mid boost vssa vssa sg13_lv_nmos w=0.15u l=0.5u
 Xgates_slow_p gates_slow boost vdda vdda sg13_lv_pmos w=0.15u l=1u
 Xgates_cap vdda gates_slow vdda vdda sg13_lv_pmos w=2u l=2u
 Xgates_n gates gates_slow vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-Xgates_p gates gates_slow vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+Xgates_p gates gates_slow vdda vdda sg13_lv_pmos w=0.6u l=0.2u       $ off in power-down
 Xgates_b_n gates_b gates vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 Xgates_b_p gates_b gates vdda vdda sg13_lv_pmos w=1u l=0.13u
 
@@ -267,6 +268,36 @@ Xclamp_ns vbn_s pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xclamp_nf vbn_f pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xclamp_ps vbp_s pd rail_s vssa sg13_lv_nmos w=0.3u l=0.13u
 Xclamp_pf vbp_f pd rail_f vssa sg13_lv_nmos w=0.3u l=0.13u
+
+
+* SOURCE CLAMPS
+* In power-down each of these nodes sits between two cut devices whose far ends are at
+* the same rail, so no current defines it and junction leakage alone lifted the pmos
+* diodes' sources to 0.15 V (fast_hot). Each is held at that rail, where the clamp
+* carries nothing. The sources inside stacks that reach from vdda to vssa (the pmos legs,
+* the gp leg, the input switches, the timer and the boost latch among them) are left to
+* the two devices' leakage, which sets them. Clamped, each such stack would leak as one
+* device, several times as much.
+Xhold_ref_s ref_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_ps_s ps_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_pf_s pf_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_cas_leg_s cas_leg_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_dns_s dns_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_dnf_s dnf_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_dps_s dps_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_dpf_s dpf_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_pref_s pref_s pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xhold_bps_s bps_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_bpf_s bpf_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_bcas_leg_s bcas_leg_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_bdps_s bdps_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_bdpf_s bdpf_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_bns_s bns_s pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xhold_bnf_s bnf_s pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xhold_bpref_s bpref_s pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+Xhold_det_ps_s det_ps_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_det_psl_s det_psl_s pd vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+Xhold_det_nsl_s det_nsl_s pd_b vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 .ends
 
