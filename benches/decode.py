@@ -1,8 +1,12 @@
 """Stepped edge offsets through the whole macro at the best trim code, 100 MHz, decoded as firmware does.
 
-A second run near the top of the range holds the clock high for 35 % and then 65 % of the
-period. A short high time resets the last latches soonest after their ref edge, and a long
-one leaves the lines the shortest low pulse to pass.
+The trim search and the decoding share one transient. The search takes each code's LSB on
+the first edge after the bias has settled, and the leads are set from it. The LSB that the
+offsets are read in comes from the taps of the first decoded cycle, the third edge at the
+best code, as in the lsb bench. After the stepped offsets at equal high times, each pin in
+turn is held high for 35 % and then 65 % of the period against the other at 50 %, over the
+whole range. Each of these four cases runs as a block of consecutive cycles, so every
+cycle but a block's first follows one of its own high time.
 """
 
 import os
@@ -12,7 +16,8 @@ import numpy as np
 from gunjit import bench, measure
 
 STEPS = 18
-DUTY_OFFSETS_LSB = (15.7, 17.3)
+CODES = bench.TAPS + 1
+DUTY_CASES = ((0.35, 0.5), (0.65, 0.5), (0.5, 0.35), (0.5, 0.65))   # (cut, ref) high fractions
 
 
 def offsets_lsb():
@@ -20,51 +25,62 @@ def offsets_lsb():
     return 1.0 + 17.0 * (np.arange(STEPS) + 0.5) / STEPS
 
 
-def schedule():
-    """(high fraction, offset in LSB or None for a warm-up cycle) for every cycle of the run.
+def duty_offsets_lsb(case):
+    """Every fourth code's centre, from the case's own first code, so that the four cases
+    together meet every code once."""
+    return np.arange(case, CODES, len(DUTY_CASES)) + 1.5
 
-    Two warm-up edges let the lines' rails droop as they do under a running clock. Without
-    them the first threshold read more than 0.5 LSB low on the first edge. The 35 % cases
-    follow the stepped offsets directly, because their hazard is their own short high
-    time. A 65 % case needs a 65 % cycle before it, whose short low time is the hazard.
+
+def schedule(warm_up):
+    """(cut high, ref high, offset in LSB or None for an unmeasured cycle) for every cycle.
+
+    The last cycle carries the ref edge on which the one before it is captured.
     """
-    cycles = [(0.5, None)] * bench.MEASURED_EDGE + [(0.5, offset) for offset in offsets_lsb()]
-    cycles += [(0.35, offset) for offset in DUTY_OFFSETS_LSB]
-    cycles += [(0.65, None)] + [(0.65, offset) for offset in DUTY_OFFSETS_LSB]
-    return cycles
+    cycles = [(0.5, 0.5, None)] * warm_up + [(0.5, 0.5, offset) for offset in offsets_lsb()]
+    for case, (cut_high, ref_high) in enumerate(DUTY_CASES):
+        cycles += [(cut_high, ref_high, offset) for offset in duty_offsets_lsb(case)]
+    return cycles + [(0.5, 0.5, None)]
+
+
+def stop_time():
+    """Past the last capture of a run that follows a trim search of every burst."""
+    return bench.burst_edge(bench.BURSTS, 0) + len(schedule(bench.MEASURED_EDGE)) * bench.PERIOD + bench.READ_AFTER
 
 
 def main():
     corner = bench.Corner()
-    best, lsb = bench.trimmed(corner)
-
-    # one more edge, on which the last cycle is captured
-    cycles = schedule() + [(0.5, None)]
-    edges = [bench.edge_time(cycle) for cycle in range(len(cycles))]
-    leads = {f"lead{n}": f"{offset * lsb:.6e}" for n, (_, offset) in enumerate(cycles) if offset is not None}
-    deck = bench.macro_deck(corner, "decode", ["v(ref)"] + bench.q_saves(), edges,
-                            high=[f"{high}" for high, _ in cycles],
-                            parameters=leads)
+    deck = bench.macro_deck(corner, "decode", bench.tap_saves() + bench.q_saves(), edges=bench.burst_edges(0))
+    visited = []
     with bench.start(corner, "decode", deck) as session:
-        stop = edges[-1] + bench.READ_AFTER
-        bench.start_at_code(session, corner, best, stop, stop + bench.PERIOD)
-        columns = session.waveforms("codes.txt", ["v(ref)"] + bench.q_saves())
+        best, search_lsb, _ = bench.trim_search(session, corner, measured=0, visited=visited, stop=stop_time())
 
-    measured = [n for n, (_, offset) in enumerate(cycles) if offset is not None]
-    offsets = np.array([cycles[n][1] for n in measured]) * lsb
+        # DECODING AT THE BEST CODE
+        first, warm_up = bench.continue_at_best(session, corner, visited, best, measured=0)
+        cycles = schedule(warm_up)
+        edges = [first + cycle * bench.PERIOD for cycle in range(len(cycles))]
+        leads = np.array([0.0 if offset is None else offset * search_lsb[best] for _, _, offset in cycles])
+        bench.set_clocks(session, corner, visited, edges, leads, [cut for cut, _, _ in cycles],
+                         [ref for _, ref, _ in cycles], measured=0)
+        session.resume_paused(edges[-1] + bench.READ_AFTER)
+        columns = session.waveforms("codes.txt", bench.tap_saves() + bench.q_saves())
+
+    measured = [n for n, (_, _, offset) in enumerate(cycles) if offset is not None]
+    lsb = measure.lsb_fit(measure.thresholds(*bench.tap_delays(columns, corner, edges[measured[0]])))
+    offsets = leads[measured]
     codes = bench.read_codes(columns, corner, [edges[n] for n in measured])
     errors = measure.decode_errors(offsets, codes, lsb)
-    highs = np.array([cycles[n][0] for n in measured])
+    equal = np.array([cycles[n][0] == 0.5 and cycles[n][1] == 0.5 for n in measured])
 
     with open(os.path.join(corner.folder, "transfer.csv"), "w") as handle:
-        handle.write("high_fraction,offset_lsb,code,error_lsb\n")
-        for n, code, error in zip(measured, codes, errors):
-            high, offset = cycles[n]
-            handle.write(f"{high},{offset:.4f},{bench.code_text(code)},{error:.4f}\n")
+        handle.write("cut_high_fraction,ref_high_fraction,offset_lsb,code,error_lsb\n")
+        for n, offset, code, error in zip(measured, offsets, codes, errors):
+            cut_high, ref_high, _ = cycles[n]
+            handle.write(f"{cut_high},{ref_high},{offset / lsb:.4f},{bench.code_text(code)},{error:.4f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
-    bench.figure("max_error_lsb", measure.worst(errors[highs == 0.5]))
-    bench.figure("duty_max_error_lsb", measure.worst(errors[highs != 0.5]))
+    bench.figure("search_lsb_ps", search_lsb[best] * 1e12)
+    bench.figure("max_error_lsb", measure.worst(errors[equal]))
+    bench.figure("duty_max_error_lsb", measure.worst(errors[~equal]))
 
 
 if __name__ == "__main__":

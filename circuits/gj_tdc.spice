@@ -18,24 +18,50 @@ cw_pd pd vssa 20f
 .ends gj_tdc
 
 .subckt gj_inputs cut ref pd in_s in_f vdda vssa
-* Both gates are drawn alike and hold their line's input low in power-down. The gate
-* capacitor on in_f sets the zero of the converter. Without it the thresholds sat 0.28 to
-* 0.39 LSB above (i + 1) LSB, because S0 sees a gate's sharp edge where every later stage
-* sees a stage's, and the latches add about 0.1 LSB. A narrower ref pull-up gave the same
-* shift, but the gates then drew 11 nA more in power-down with the clocks running.
+* Both gates are drawn alike and hold their line's input low in power-down. Their drivers
+* give S0 an edge close to a stage's, so the converter's zero needs no trim of its own.
+* The gate capacitor that once loaded in_f (3.6 ps at typ) behind the sharper inverter
+* drive cost 4.8 ps behind the NOR and put the thresholds 0.5 LSB below (i + 1) LSB.
 xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.2u          $ off in power-down, a quarter of the leakage at 0.13u
 xcut_gate cut pd_b in_s vdda vssa gj_input_gate
 xref_gate ref pd_b in_f vdda vssa gj_input_gate
-xzero_load vssa in_f vssa vssa sg13_lv_nmos w=0.4u l=0.36u      ; delays ref into its line by about 3.6 ps at typ
 .ends gj_inputs
 
 .subckt gj_input_gate in enable out vdda vssa
-* The gate stays powered in power-down, so its off devices are kept narrow.
+* The gate turns each rising edge of its pin into a pulse of fixed length, so the line
+* carries the same edge pair whatever the pin's high time. The pulse ends when the chain's
+* late output rises, about 1.6 ns at typ, 1.9 ns at slow_cold and 1.45 ns at fast_hot, and
+* the chain is reset 0.2 to 0.4 ns after the pin falls. The line's input rises through the
+* driver's pmos stack, whose outer device has been on since that reset, so the rising edge
+* does not depend on when the pin last fell. A pin high for less than the pulse cuts the
+* pulse short.
+
+* GATE
 xnand_p1 mid in vdda vdda sg13_lv_pmos w=1u l=0.13u
 xnand_p2 mid enable vdda vdda sg13_lv_pmos w=1u l=0.13u
 xnand_n1 mid in stack vssa sg13_lv_nmos w=2u l=0.13u
 xnand_n2 stack enable vssa vssa sg13_lv_nmos w=2u l=0.13u
-xdrive_p out mid vdda vdda sg13_lv_pmos w=2u l=0.13u
+
+* PULSE CHAIN
+* Only the devices that delay the pulse's end are long, so the chain resets quickly.
+xdelay1_p delay1 mid vdda vdda sg13_lv_pmos w=0.15u l=0.8u            $ sets the pulse with delay2_n and delay3_p
+xdelay1_n delay1 mid vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xdelay2_p delay2 delay1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xdelay2_n1 delay2 delay1 delay2_mid vssa sg13_lv_nmos w=0.15u l=0.4u    $ two halves, since one 0.8u nmos leaked 6 nA at fast_hot
+xdelay2_n2 delay2_mid delay1 vssa vssa sg13_lv_nmos w=0.15u l=0.4u
+xdelay3_p late delay2 vdda vdda sg13_lv_pmos w=0.15u l=0.8u
+xdelay3_n late delay2 delay3_s vssa sg13_lv_nmos w=0.3u l=0.13u
+
+* LATE HELD HIGH IN POWER-DOWN
+* With late high both pmos of the driver are off, and their stack leaks 3 nA at fast_hot
+* where the single pull-up of the plain gate leaked 7.5 nA.
+xlate_p late enable vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xlate_n delay3_s enable vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+
+* LINE DRIVER
+xdrive_late_p drive_s late vdda vdda sg13_lv_pmos w=4u l=0.13u        $ twice the inner device, so the stack drives about as 1.3u
+xdrive_p out mid drive_s vdda sg13_lv_pmos w=2u l=0.13u
 xdrive_n out mid vssa vssa sg13_lv_nmos w=1u l=0.13u
+xdrive_late_n out late vssa vssa sg13_lv_nmos w=1u l=0.13u
 .ends gj_input_gate

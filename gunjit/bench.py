@@ -104,11 +104,14 @@ def clock_points(edges, leads, high="0.5", period=PERIOD):
 
 def clock_vector(edges, leads, vdd, high=0.5):
     """The numbers of a clock's PWL, as `alter` takes them: rising edges at `edges`, each
-    ahead by its lead in seconds."""
+    ahead by its lead in seconds, high for `high` of a period (one fraction, or one a cycle)."""
+    highs = high if isinstance(high, (list, tuple)) else [high] * len(edges)
+    if len(highs) != len(edges):
+        raise measure.MeasurementError(f"{len(highs)} high fractions for {len(edges)} edges")
     points = [(0.0, 0.0)]
-    for edge, lead in zip(edges, leads):
+    for edge, lead, fraction in zip(edges, leads, highs):
         rise = edge - lead
-        fall = rise + high * PERIOD
+        fall = rise + fraction * PERIOD
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return points
 
@@ -132,16 +135,18 @@ def schematics(corner, *names):
     return "\n".join(f'.include "{ROOT}/circuits/{name}.spice"' for name in names if name not in defined)
 
 
-def macro_deck(corner, title, saves, edges=None, high="0.5", parameters=None, release=RELEASE, logic=None):
+def macro_deck(corner, title, saves, edges=None, cut_high="0.5", ref_high="0.5", parameters=None, release=RELEASE,
+               logic=None):
     """A deck around gj_tdc in the benches' common fixture.
 
     The clocks rise at `edges` (the trim-search bursts by default), and cut leads ref by
-    the parameter lead<n> at edge n. `logic` holds deck lines that drive pd_source in
+    the parameter lead<n> at edge n. Each pin has its own high fraction, one for every
+    cycle or a list of one a cycle. `logic` holds deck lines that drive pd_source in
     place of the release source.
     """
     return _deck(corner, title, saves, f'{schematics(corner, "gj_bias", "gj_core", "gj_tdc")}\n'
                  f'.include "{ROOT}/benches/fixture.spice"',
-                 edges, high, parameters, release, logic)
+                 edges, cut_high, ref_high, parameters, release, logic)
 
 
 def lines_deck(corner, title, saves, edges=None):
@@ -164,10 +169,10 @@ def lines_deck(corner, title, saves, edges=None):
                  f"xload_r{i} r{i} vdda vssa vssa gj_fast_dummy_buffer", f"cw_r{i} r{i} vssa 13.7f"]
     body += [f"cw_{net} {net} vssa {load}" for net, load in
              (("vbn_s", "138f"), ("vbp_s", "116f"), ("vbn_f", "138f"), ("vbp_f", "116f"))]
-    return _deck(corner, title, saves, "\n".join(body), edges, "0.5", None, RELEASE)
+    return _deck(corner, title, saves, "\n".join(body), edges, "0.5", "0.5", None, RELEASE)
 
 
-def _deck(corner, title, saves, body, edges, high, parameters, release, logic=None):
+def _deck(corner, title, saves, body, edges, cut_high, ref_high, parameters, release, logic=None):
     edges = burst_edges() if edges is None else edges
     params = {"code0": 0, "code1": 0, "code2": 1}
     params.update({f"lead{n}": 0 for n in range(len(edges))})
@@ -180,8 +185,8 @@ def _deck(corner, title, saves, body, edges, high, parameters, release, logic=No
 {body}
 .param {" ".join(f"{k}={v}" for k, v in params.items())}
 
-vcut cut_source 0 {pwl(clock_points(edges, leads, high))}
-vref ref_source 0 {pwl(clock_points(edges, ["0"] * len(edges), high))}
+vcut cut_source 0 {pwl(clock_points(edges, leads, cut_high))}
+vref ref_source 0 {pwl(clock_points(edges, ["0"] * len(edges), ref_high))}
 {pd}
 
 .save {" ".join(saves)}
@@ -248,7 +253,7 @@ def tap_delays(columns, corner, edge, prefix="xdut.xcore."):
     return delays[0], delays[1]
 
 
-def read_bits(columns, corner, edge):
+def read_bits(columns, corner, edge, period=PERIOD):
     """The sixteen q of the cycle begun at `edge`, read across the next rising ref edge at the pin.
 
     The sequencer captures q on the rising clock edge that follows the cycle's own, so
@@ -259,8 +264,8 @@ def read_bits(columns, corner, edge):
     """
     time = columns["time"]
     half = corner.vdd / 2
-    rise = measure.crossing(time, columns["v(ref)"], half, after=edge - PERIOD / 4)
-    capture = measure.crossing(time, columns["v(ref)"], half, after=rise + PERIOD / 2)
+    rise = measure.crossing(time, columns["v(ref)"], half, after=edge - period / 4)
+    capture = measure.crossing(time, columns["v(ref)"], half, after=rise + period / 2)
     if time[-1] < capture + HOLD:
         raise measure.MeasurementError(f"the run ends before the capture at {capture:.3e} s")
     bits = []
@@ -271,11 +276,17 @@ def read_bits(columns, corner, edge):
     return bits
 
 
-def read_codes(columns, corner, edges):
-    """The code of each cycle, a (lowest, highest) pair where an output was undecided at its capture."""
+def read_codes(columns, corner, edges, periods=None):
+    """The code of each cycle, a (lowest, highest) pair where an output was undecided at its capture.
+
+    `periods` gives each cycle's own period where the clock changes speed.
+    """
+    periods = [PERIOD] * len(edges) if periods is None else list(periods)
+    if len(periods) != len(edges):
+        raise measure.MeasurementError(f"{len(periods)} periods for {len(edges)} cycles")
     codes = []
-    for edge in edges:
-        low, high = measure.code_range(read_bits(columns, corner, edge))
+    for edge, period in zip(edges, periods):
+        low, high = measure.code_range(read_bits(columns, corner, edge, period))
         codes.append(low if low == high else (low, high))
     return codes
 
@@ -330,6 +341,42 @@ def start_at_code(session, corner, code, stop, pause):
     session.start_paused(PRINT_STEP, f"{stop:.6e}", TMAX, TRIM_SET)
     set_code(session, corner, code)
     session.resume_paused(pause)
+
+
+def searched_edges(visited, measured=MEASURED_EDGE):
+    """The rising edges of the bursts that a trim search has run, in order."""
+    return [burst_edge(burst, measured) + cycle * PERIOD for burst in range(len(visited))
+            for cycle in range(measured + 1)]
+
+
+def continue_at_best(session, corner, visited, best, measured=MEASURED_EDGE):
+    """The first rising edge after a paused trim search, and how many warm-up edges it needs
+    so that the first cycle after them is the third edge of a burst.
+
+    Where the search ended at the best code, the clock runs on from its last burst, whose
+    edges count as warm-up. Otherwise the best code is set, and the clock starts again
+    after the bias's quiet, as in a burst.
+    """
+    if not visited:
+        raise measure.MeasurementError("the trim search visited no code")
+    if best == visited[-1]:
+        return searched_edges(visited, measured)[-1] + PERIOD, max(0, MEASURED_EDGE - measured - 1)
+    set_code(session, corner, best)
+    return burst_edge(len(visited), measured), MEASURED_EDGE
+
+
+def set_clocks(session, corner, visited, edges, leads, cut_high, ref_high, measured=MEASURED_EDGE):
+    """Replace both clocks of a paused trim search by its bursts followed by `edges`.
+
+    cut leads ref by `leads` (seconds), and each pin is high for its own fraction of each
+    new cycle. The bursts keep their zero leads and half periods.
+    """
+    history = searched_edges(visited, measured)
+    zeros, halves = [0.0] * len(history), [0.5] * len(history)
+    session.alter_pwl("vref", clock_vector(history + list(edges), zeros + [0.0] * len(edges), corner.vdd,
+                                           halves + list(ref_high)))
+    session.alter_pwl("vcut", clock_vector(history + list(edges), zeros + list(leads), corner.vdd,
+                                           halves + list(cut_high)))
 
 
 def trimmed(corner):

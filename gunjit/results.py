@@ -191,7 +191,8 @@ def core_netlist(folder):
 
 def read_transfer(path):
     """The decode bench's transfer.csv, codes as (lowest, highest)."""
-    return read_table(path, ["high_fraction", "offset_lsb", "code", "error_lsb"], {"code": code_ends})
+    return read_table(path, ["cut_high_fraction", "ref_high_fraction", "offset_lsb", "code", "error_lsb"],
+                      {"code": code_ends})
 
 
 def read_wake_codes(path):

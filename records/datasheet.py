@@ -41,13 +41,14 @@ def transfer(folder, output):
     for corner, path in found:
         table = results.read_transfer(path)
         corners.append(corner)
-        steady = [row for row in table if row["high_fraction"] == 0.5]
-        duty = [row for row in table if row["high_fraction"] != 0.5]
+        steady = [row for row in table if row["cut_high_fraction"] == 0.5 and row["ref_high_fraction"] == 0.5]
+        duty = [row for row in table if row not in steady]
         if not steady:
             raise MeasurementError(f"{path}: no offset at 50 % high time")
         for row in table:
             low, high = row["code"]
-            rows.append((corner, row["high_fraction"], f"{row['offset_lsb']:.4f}", low, high, f"{row['error_lsb']:.4f}"))
+            rows.append((corner, row["cut_high_fraction"], row["ref_high_fraction"], f"{row['offset_lsb']:.4f}", low, high,
+                         f"{row['error_lsb']:.4f}"))
         offsets = results.column(steady, "offset_lsb")
         low, high = np.array([row["code"] for row in steady]).T
         worst = measure.worst(results.column(steady, "error_lsb"))
@@ -55,7 +56,7 @@ def transfer(folder, output):
                              label=f"{corner}, worst {worst:.2f} LSB")
         if duty:
             axis.plot(results.column(duty, "offset_lsb"), [row["code"][1] for row in duty], "s",
-                      markerfacecolor="none", color=line[0].get_color(), label=f"{corner}, 35 % and 65 % high")
+                      markerfacecolor="none", color=line[0].get_color(), label=f"{corner}, one pin at 35 % or 65 % high")
     span = np.linspace(0, 19, 1901)
     axis.plot(span, [ideal_code(offset) for offset in span], color="black", linewidth=0.7, label="ideal")
     axis.set_xlabel("offset of cut ahead of ref (LSB)")
@@ -64,7 +65,7 @@ def transfer(folder, output):
     axis.legend(fontsize=7)
     comments = [results.provenance(folder),
                 f"{netlist} gj_core; corners: {', '.join(corners)}; an undecided output gives two codes"]
-    header = ["corner", "high_fraction", "offset_lsb", "code_low", "code_high", "error_lsb"]
+    header = ["corner", "cut_high_fraction", "ref_high_fraction", "offset_lsb", "code_low", "code_high", "error_lsb"]
     return write_csv(output, "datasheet_transfer", comments, header, rows), save(fig, output, "datasheet_transfer")
 
 

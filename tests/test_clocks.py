@@ -1,0 +1,126 @@
+import importlib.util
+import os
+import types
+
+import numpy as np
+import pytest
+
+from gunjit import bench, measure
+
+VDD = 1.2
+CORNER = types.SimpleNamespace(vdd=VDD)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def load_decode():
+    spec = importlib.util.spec_from_file_location("decode_bench", os.path.join(ROOT, "benches", "decode.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Paused:
+    """Records what a paused session is told."""
+
+    def __init__(self):
+        self.commands, self.sources = [], {}
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def alter_pwl(self, source, points):
+        self.sources[source] = points
+
+
+def rises_and_falls(points):
+    rises = [time for (time, value), (_, following) in zip(points, points[1:]) if value == 0 and following == VDD]
+    falls = [time for (time, value), (_, following) in zip(points, points[1:]) if value == VDD and following == 0]
+    return np.array(rises), np.array(falls)
+
+
+# CLOCKS
+
+def test_each_cycle_keeps_its_own_high_time():
+    points = bench.clock_vector([100e-9, 110e-9], [20e-12, 0.0], VDD, [0.35, 0.65])
+    rises, falls = rises_and_falls(points)
+    assert rises == pytest.approx([100e-9 - 20e-12, 110e-9], abs=1e-15)
+    assert falls - rises == pytest.approx([3.5e-9, 6.5e-9], abs=1e-15)
+
+
+def test_a_high_time_missing_for_a_cycle_fails():
+    with pytest.raises(measure.MeasurementError):
+        bench.clock_vector([100e-9, 110e-9], [0.0, 0.0], VDD, [0.35])
+
+
+def test_deck_gives_each_pin_its_own_high_time():
+    body = bench._deck(types.SimpleNamespace(header="h", netlist="n"), "t", ["v(q0)"], "", [100e-9], "0.35", "0.65",
+                       None, bench.RELEASE)
+    cut = next(line for line in body.splitlines() if line.startswith("vcut"))
+    ref = next(line for line in body.splitlines() if line.startswith("vref"))
+    assert "0.35*" in cut and "0.65*" not in cut
+    assert "0.65*" in ref and "0.35*" not in ref
+
+
+# AFTER A TRIM SEARCH
+
+def test_a_search_that_ended_at_the_best_code_runs_on_warm():
+    session = Paused()
+    first, warm_up = bench.continue_at_best(session, CORNER, [3, 2], 2)
+    assert warm_up == 0
+    assert first == pytest.approx(bench.burst_edge(1) + (bench.MEASURED_EDGE + 1) * bench.PERIOD)
+    assert not session.commands
+
+
+def test_a_first_edge_search_that_ended_at_the_best_code_needs_one_more_edge():
+    session = Paused()
+    first, warm_up = bench.continue_at_best(session, CORNER, [3, 2], 2, measured=0)
+    assert warm_up == bench.MEASURED_EDGE - 1
+    assert first == pytest.approx(bench.burst_edge(1, 0) + bench.PERIOD)
+    assert not session.commands
+
+
+def test_a_search_that_ended_elsewhere_sets_the_code_and_warms_up():
+    session = Paused()
+    first, warm_up = bench.continue_at_best(session, CORNER, [3, 4], 3, measured=0)
+    assert (first, warm_up) == (bench.burst_edge(2, 0), bench.MEASURED_EDGE)
+    assert "alter vtrim0 dc = 1.2" in session.commands and "alter vtrim1 dc = 1.2" in session.commands
+    assert "alter vtrim2 dc = 0.0" in session.commands
+
+
+def test_a_search_that_visited_nothing_fails():
+    with pytest.raises(measure.MeasurementError):
+        bench.continue_at_best(Paused(), CORNER, [], 3)
+
+
+def test_new_clocks_keep_the_bursts_and_give_each_pin_its_high_times():
+    session = Paused()
+    edges = [bench.burst_edge(2) + n * bench.PERIOD for n in range(2)]
+    bench.set_clocks(session, CORNER, [3, 4], edges, [30e-12, 50e-12], [0.35, 0.5], [0.5, 0.65])
+    cut_rises, cut_falls = rises_and_falls(session.sources["vcut"])
+    ref_rises, ref_falls = rises_and_falls(session.sources["vref"])
+    bursts = bench.burst_edges()[:2 * (bench.MEASURED_EDGE + 1)]
+    assert ref_rises == pytest.approx(bursts + edges, abs=1e-15)
+    assert ref_rises - cut_rises == pytest.approx([0.0] * len(bursts) + [30e-12, 50e-12], abs=1e-15)
+    assert (cut_falls - cut_rises)[-2:] == pytest.approx([3.5e-9, 5e-9], abs=1e-15)
+    assert (ref_falls - ref_rises)[-2:] == pytest.approx([5e-9, 6.5e-9], abs=1e-15)
+
+
+# DECODE SCHEDULE
+
+def test_duty_cases_together_meet_every_code_once():
+    decode = load_decode()
+    cycles = decode.schedule(2)
+    assert cycles[:2] == [(0.5, 0.5, None)] * 2 and cycles[-1] == (0.5, 0.5, None)
+    duty = [(cut, ref, offset) for cut, ref, offset in cycles if offset is not None and (cut, ref) != (0.5, 0.5)]
+    codes = sorted(int(offset - 1.5) for _, _, offset in duty)
+    assert codes == list(range(bench.TAPS + 1))
+    for case in decode.DUTY_CASES:
+        offsets = [offset for cut, ref, offset in duty if (cut, ref) == case]
+        assert min(offsets) < 5 and max(offsets) > 14
+
+
+def test_offsets_change_from_cycle_to_cycle():
+    cycles = load_decode().schedule(0)
+    offsets = [offset for _, _, offset in cycles if offset is not None]
+    assert len(offsets) == len(cycles) - 1 == 18 + bench.TAPS + 1
+    assert all(np.diff(offsets) != 0)
