@@ -7,7 +7,7 @@ RUN ?= build/signoff/gunjit/spec
 MODEL_RUN ?= $(RUN)/model/$(CORNER)
 RECORDS ?= doc
 
-.PHONY: test unit signoff transfer system crossings lsb decode wake power leak linearity noise sequencer layout \
+.PHONY: test unit signoff transfer transfer-schematic clocking system crossings lsb decode wake power leak linearity noise sequencer layout \
 	extracted layout-png model-mismatch model-rms-sweep model-cdf datasheet-plots clean
 
 test: unit signoff
@@ -35,6 +35,19 @@ signoff: extracted
 transfer: extracted
 	signoff sim signoff/gunjit.toml decode --corner $(CORNER)
 	@cat build/signoff/gunjit.sim.decode/spec/decode/$(CORNER)/transfer.csv
+
+# The same with the schematic core in place of the drawn one.
+transfer-schematic:
+	signoff sim signoff/gunjit.toml decode --corner $(CORNER) --schematic --out build/signoff/gunjit.sim.decode-schematic
+	@cat build/signoff/gunjit.sim.decode-schematic/spec/decode/$(CORNER)/transfer.csv
+
+# The clock rates and high times at which the macro decodes, at the three corners, two at a
+# time. Outside CI.
+clocking: extracted
+	signoff sim sweeps/clocking.toml clocking --corner typ,slow_cold,fast_hot -j 2
+	@for corner in typ slow_cold fast_hot; do \
+		echo "== $$corner"; cat build/signoff/clocking.sim.clocking/spec/clocking/$$corner/clocking.csv; \
+	done
 
 # The sequencer and the macro through d_cosim, which the wake bench runs, and its counts.
 system: extracted

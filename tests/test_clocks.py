@@ -124,3 +124,40 @@ def test_offsets_change_from_cycle_to_cycle():
     offsets = [offset for _, _, offset in cycles if offset is not None]
     assert len(offsets) == len(cycles) - 1 == 18 + bench.TAPS + 1
     assert all(np.diff(offsets) != 0)
+
+
+# CLOCKING SWEEP
+
+def load_clocking():
+    spec = importlib.util.spec_from_file_location("clocking_bench", os.path.join(ROOT, "benches", "clocking.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_clocking_blocks_keep_their_period_and_high_times():
+    clocking = load_clocking()
+    cycles = clocking.schedule()
+    at_200 = [cycle for cycle in cycles if abs(cycle[0] - 5e-9) < 1e-15]
+    assert len(at_200) == clocking.WARM_UP + len(clocking.OFFSETS_LSB)
+    assert all(cut == pytest.approx(2.5e-9) and ref == pytest.approx(2.5e-9) for _, cut, ref, _ in at_200)
+    short_cut = [cycle for cycle in cycles if cycle[1] == pytest.approx(1.5e-9) and cycle[0] == pytest.approx(10e-9)]
+    assert [offset for _, _, _, offset in short_cut] == [None] * clocking.WARM_UP + list(clocking.OFFSETS_LSB)
+    assert cycles[-1][3] is None
+
+
+def test_a_faster_clock_is_captured_on_its_own_next_edge():
+    # ref at 200 MHz: q decided 4 ns after the edge counts at the edge 5 ns later
+    time = np.arange(0, 130e-9, 10e-12)
+    edges = [100e-9, 105e-9, 110e-9]
+    ref = np.zeros_like(time)
+    for edge in edges:
+        ref = np.maximum(ref, VDD * (np.clip((time - edge) / 50e-12, 0, 1) - np.clip((time - edge - 2.5e-9) / 50e-12, 0, 1)))
+    columns = {"time": time, "v(ref)": ref}
+    for index, name in enumerate(bench.q_saves()):
+        change = 104e-9 if index < 3 else (106e-9 if index < 5 else None)
+        columns[name] = np.zeros_like(time) if change is None else VDD * np.clip((time - change) / 30e-12, 0, 1)
+    assert bench.read_codes(columns, CORNER, [100e-9], [5e-9]) == [3]
+    assert bench.read_codes(columns, CORNER, [100e-9]) == [5]
+    with pytest.raises(measure.MeasurementError):
+        bench.read_codes(columns, CORNER, [100e-9], [5e-9, 5e-9])
