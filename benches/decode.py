@@ -1,9 +1,9 @@
 """Stepped edge offsets through the whole macro at the best trim code, 100 MHz, decoded as firmware does.
 
 The trim search and the decoding share one transient. The search takes each code's LSB on
-the first edge after the bias has settled, and the leads are set from it. The LSB that the
-offsets are read in comes from the taps of the first decoded cycle, the third edge at the
-best code, as in the lsb bench. After the stepped offsets at equal high times, each pin in
+the first edge after the bias has settled, and the leads are set from it. The macro is then
+powered down, set to the best code and released, and the LSB that the offsets are read in
+comes from the taps of the first decoded cycle, the third edge after the settling. After the stepped offsets at equal high times, each pin in
 turn is held high for 35 % and then 65 % of the period against the other at 50 %, over the
 whole range. Each of these four cases runs as a block of consecutive cycles, so every
 cycle but a block's first follows one of its own high time.
@@ -44,7 +44,8 @@ def schedule(warm_up):
 
 def stop_time():
     """Past the last capture of a run that follows a trim search of every burst."""
-    return bench.burst_edge(bench.BURSTS, 0) + len(schedule(bench.MEASURED_EDGE)) * bench.PERIOD + bench.READ_AFTER
+    return bench.burst_edge(bench.BURSTS, 0) + bench.POWER_DOWN + bench.SETTLE + \
+        len(schedule(bench.MEASURED_EDGE)) * bench.PERIOD + bench.READ_AFTER
 
 
 def main():
@@ -55,7 +56,7 @@ def main():
         best, search_lsb, _ = bench.trim_search(session, corner, measured=0, visited=visited, stop=stop_time())
 
         # DECODING AT THE BEST CODE
-        first, warm_up = bench.continue_at_best(session, corner, visited, best, measured=0)
+        first, warm_up = bench.restart_at_code(session, corner, visited, best, measured=0)
         cycles = schedule(warm_up)
         edges = [first + cycle * bench.PERIOD for cycle in range(len(cycles))]
         leads = np.array([0.0 if offset is None else offset * search_lsb[best] for _, _, offset in cycles])

@@ -28,6 +28,7 @@ MEASURED_EDGE = 2      # edges 0 and 1 of a burst warm the rails up
 QUIET = 60e-9          # trim change to the next burst, for the bias to settle
 LINE_SPAN = 4.5e-9     # the longest pin to tap 16 delay, slow_cold included
 BURSTS = 5             # the most codes a trim search measures
+POWER_DOWN = 50e-9     # pd held between a trim search and a restart at its best code
 FIRST_CODE = 3         # best at typ, one step from the best at both extremes
 FIRST_EDGE = RELEASE + SETTLE
 SETUP = 0.1e-9         # q must be a logic level this long before the capturing edge
@@ -349,20 +350,23 @@ def searched_edges(visited, measured=MEASURED_EDGE):
             for cycle in range(measured + 1)]
 
 
-def continue_at_best(session, corner, visited, best, measured=MEASURED_EDGE):
-    """The first rising edge after a paused trim search, and how many warm-up edges it needs
-    so that the first cycle after them is the third edge of a burst.
+def restart_at_code(session, corner, visited, best, measured=MEASURED_EDGE):
+    """Power a paused trim search down, set `best` and release pd again, as firmware does
+    before it measures. Returns the first rising edge after the settling and the warm-up
+    edges it needs.
 
-    Where the search ended at the best code, the clock runs on from its last burst, whose
-    edges count as warm-up. Otherwise the best code is set, and the clock starts again
-    after the bias's quiet, as in a burst.
+    After the search's quiet of QUIET the bias is still moving. With the clock run on at a
+    new code the LSB rose by 2.3 % over the next 100 ns at typ and by 4 % at slow_cold.
     """
     if not visited:
         raise measure.MeasurementError("the trim search visited no code")
-    if best == visited[-1]:
-        return searched_edges(visited, measured)[-1] + PERIOD, max(0, MEASURED_EDGE - measured - 1)
+    down = searched_edges(visited, measured)[-1] + PERIOD
+    release = down + POWER_DOWN
+    session.alter_pwl("vpd", [(0.0, corner.vdd), (RELEASE, corner.vdd), (RELEASE + EDGE, 0.0), (down, 0.0),
+                              (down + EDGE, corner.vdd), (release, corner.vdd), (release + EDGE, 0.0)])
+    session.resume_paused(down + TRIM_SET)
     set_code(session, corner, best)
-    return burst_edge(len(visited), measured), MEASURED_EDGE
+    return release + SETTLE, MEASURED_EDGE
 
 
 def set_clocks(session, corner, visited, edges, leads, cut_high, ref_high, measured=MEASURED_EDGE):

@@ -23,7 +23,10 @@ class Paused:
     """Records what a paused session is told."""
 
     def __init__(self):
-        self.commands, self.sources = [], {}
+        self.commands, self.sources, self.pauses = [], {}, []
+
+    def resume_paused(self, pause):
+        self.pauses.append(pause)
 
     def command(self, text):
         self.commands.append(text)
@@ -63,33 +66,24 @@ def test_deck_gives_each_pin_its_own_high_time():
 
 # AFTER A TRIM SEARCH
 
-def test_a_search_that_ended_at_the_best_code_runs_on_warm():
+def test_a_restart_powers_down_sets_the_code_in_power_down_and_releases():
     session = Paused()
-    first, warm_up = bench.continue_at_best(session, CORNER, [3, 2], 2)
-    assert warm_up == 0
-    assert first == pytest.approx(bench.burst_edge(1) + (bench.MEASURED_EDGE + 1) * bench.PERIOD)
-    assert not session.commands
-
-
-def test_a_first_edge_search_that_ended_at_the_best_code_needs_one_more_edge():
-    session = Paused()
-    first, warm_up = bench.continue_at_best(session, CORNER, [3, 2], 2, measured=0)
-    assert warm_up == bench.MEASURED_EDGE - 1
-    assert first == pytest.approx(bench.burst_edge(1, 0) + bench.PERIOD)
-    assert not session.commands
-
-
-def test_a_search_that_ended_elsewhere_sets_the_code_and_warms_up():
-    session = Paused()
-    first, warm_up = bench.continue_at_best(session, CORNER, [3, 4], 3, measured=0)
-    assert (first, warm_up) == (bench.burst_edge(2, 0), bench.MEASURED_EDGE)
-    assert "alter vtrim0 dc = 1.2" in session.commands and "alter vtrim1 dc = 1.2" in session.commands
-    assert "alter vtrim2 dc = 0.0" in session.commands
+    first, warm_up = bench.restart_at_code(session, CORNER, [3, 4], 3, measured=0)
+    down = bench.burst_edge(1, 0) + bench.PERIOD
+    assert warm_up == bench.MEASURED_EDGE
+    assert first == pytest.approx(down + bench.POWER_DOWN + bench.SETTLE)
+    times, levels = zip(*session.sources["vpd"])
+    assert np.interp(down - 1e-9, times, levels) == 0.0
+    assert np.interp(down + bench.POWER_DOWN / 2, times, levels) == VDD
+    assert np.interp(down + bench.POWER_DOWN + 1e-9, times, levels) == 0.0
+    # the trim moves once pd is high again
+    assert session.pauses == [down + bench.TRIM_SET]
+    assert session.commands == ["alter vtrim0 dc = 1.2", "alter vtrim1 dc = 1.2", "alter vtrim2 dc = 0.0"]
 
 
 def test_a_search_that_visited_nothing_fails():
     with pytest.raises(measure.MeasurementError):
-        bench.continue_at_best(Paused(), CORNER, [], 3)
+        bench.restart_at_code(Paused(), CORNER, [], 3)
 
 
 def test_new_clocks_keep_the_bursts_and_give_each_pin_its_high_times():
