@@ -334,33 +334,38 @@ The drawn core (gj_core, both lines and the sixteen latch cells) measures 447.7 
 Operating range
 ---------------
 
-Every bench of the macro runs both clocks at 100 MHz, which is the highest clock
-characterised. The q of a cycle settles within 8.04 ns of its ref edge at slow_cold, so the
-capture on the next rising edge bounds the reference period at about 8.1 ns there. No
-bench has run faster than 100 MHz.
+Each input gate turns the rising edge of its pin into a pulse of fixed length (about
+1.6 ns at typ, 1.9 ns at slow_cold and 1.45 ns at fast_hot), so the lines carry the same
+edge pair whatever the pins' high times, and a pin's falling edge does not reach the
+lines. A pin must stay high for at least the pulse, or the pulse ends with it, and low for
+about 0.4 ns, for the gate to reset. The pulse widens along the slow_cold lines and leaves
+tap 16 about 7.5 ns after the pin edge there (5.2 ns at typ, 4.1 ns at fast_hot), so the
+highest clock is set where the pulse has left the lines before the next edge enters.
 
-The duty-cycle row drives cut and ref together at 35 % and at 65 % high time near the top
-of the range, where a short low time or an early falling edge would harm the last stages
-first, and decodes within 1 LSB at every corner. Both pins then have the same high time.
-A cut whose high time differs from ref's is not characterised. The review of the drawn
-core found that cut at 65 % against ref at 50 % leaves the previous falling edge in the
-slow line as the next rising edge enters at slow_cold, which moves the upper thresholds
-by about 6 LSB. Until the input gates shape each edge into a pulse of fixed width, cut and
-ref must be driven with equal high times, within 35 % to 65 %.
+The decode bench runs both clocks at 100 MHz over the whole range, with both pins at 50 %
+and with each pin at 35 % and at 65 % against the other at 50 %, at every corner. The clock
+sweep (``make clocking``, outside CI, commit 9f6cf9c) adds offsets of 2.5, 9.5 and 16.5 LSB
+at faster clocks and at other high times.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 40 20 20 20
 
    * - Condition
-     - Range at which decoding within 1 LSB was run
-   * - Clock of cut and ref
-     - 100 MHz
-   * - High time, cut and ref equal
-     - 35 % to 65 % (decode_duty, near the top of the range), 50 % over the whole range
-   * - High time, cut and ref different
-     - not characterised; not allowed
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Highest clock, both pins at 50 %
+     - 150 MHz (200 MHz decoded)
+     - 110 MHz (125 MHz decoded, 150 MHz failed)
+     - see below
+   * - High time of either pin at 100 MHz, the other at 50 %
+     - 35 % to 90 % (15 % failed)
+     - 35 % to 90 % (15 % failed)
+     - see below
    * - Lead of cut over ref
+     - 1 to 18 LSB
+     - 1 to 18 LSB
      - 1 to 18 LSB
 
 Plots
@@ -419,10 +424,9 @@ Open items
   figure, because the StrongARM cell's time offset has about 2.4 ps of sigma against a
   budget of 1.0 ps. The plots above show every sample that gave a figure. signoff/pending
   lists both rows with their best figures and the three recorded attempts.
-- The clocks must have equal high times (Operating range).
 - The bias generator and the input gates are not drawn, so only the core's area is
   known.
-- The macro with the schematic core finds no operating point at slow_cold. The macro
-  with the extracted core, which every row judges, finds it at every corner.
+- The rows above come from the clean-clone run before the input pulse gates. The README
+  gives the rows run since, one bench at a time.
 - At the crossing of fast process, 1.08 V and 85 C, the bias leaves 0.016 V above Vdsat on
   the fast nmos branch's cascode, against the project's own 0.05 V (doc/crossings.rst).

@@ -578,3 +578,51 @@ Benches
   value. The source now carries `ac 1`.
 - **`meas` has no derivative in `.control`.** The noise bench takes the slope from the 40 %
   and 60 % crossings.
+
+Input pulses and power-down clamps
+----------------------------------
+
+- **A long nmos in the pulse chain leaked 6 nA.** The first chain had one 0.15/0.9 um
+  nmos, off with the full supply across it in power-down, and the input gates then drew
+  33.5 nA in power-down at fast_hot (21 nA before), so pd_current read 204.2 nA against
+  200. That device is now two 0.4 um halves in series, the chain's last stage holds late
+  high in power-down, so the line driver's two pmos are off in series, and the gates' own
+  power-down inverter has a 0.2 um pmos. The gates draw 15.6 nA.
+- **The zero moved with the new driver.** The gate capacitor on in_f delayed ref by
+  3.6 ps behind the old inverter and by 4.8 ps behind the NOR's pmos stack (schematic
+  lines, typ), which put the thresholds 0.5 LSB below (i + 1) LSB. The decode read one
+  code high over the lower half of the range, 1.19 LSB of error at typ. The capacitor is
+  gone, and the same run decodes within 0.52 LSB.
+- **One transient cost more than two.** Running the old trim search (third edge of each
+  burst) and the decode with its duty cases in one session took 721 s of user time at typ
+  against 665 s for the two sessions before, because the duty cases add 13 cycles. The
+  decode's search now takes each code's LSB on the first edge after the bias has settled,
+  which brought the search from 146 s to 65 s.
+- **The bias was still moving after the search's quiet.** With the clock run on at the
+  best code 60 ns after the last trim change, the LSB rose by 2.3 % over the next 100 ns at
+  typ and by 4 % at slow_cold, so the leads set from the search no longer matched the LSB
+  that the codes were read in. The decode now powers the macro down after the search, sets
+  the best code in power-down and releases pd again, with the usual 200 ns of settling and
+  two warm-up edges, as firmware does before it measures. The run took 662 s at typ.
+  The trim searches of the other benches keep their 60 ns quiet between codes, so their
+  LSB per code still carries some of the code before (at slow_cold code 2 read 10.23 ps
+  coming from code 3 and 9.94 ps coming from code 1).
+- **Latch memory at slow_cold.** In the decode at slow_cold a latch that decided 1 on the
+  cycle before flipped up to 0.9 LSB early, and one that decided 0 about 0.45 LSB late, so
+  the stepped offsets, which rise from cycle to cycle, read one code low over most of the
+  range and the first cycle of each duty block, which follows an offset near the top, read
+  one code high. Both rows stay within 1 LSB (0.99 and 0.96 LSB). The latch cell is not
+  part of this work.
+- **Leg switches lengthened for little.** Lengthening the pmos legs' cut switches to 0.2 um
+  (at 1.5 times the width) saved 2.2 nA where a quarter of their 15 nA was hoped for,
+  because the leg above each switch sets the stack's current. The pmos that are off alone
+  across the supply (the boost and gates inverters, the pass gate to vcp_boost, the
+  cascode chain's switch and the input switches) gave the rest of the 13.9 nA saved in the
+  bias. The source clamps carry no current.
+- **The schematic core found no operating point at slow_cold.** Dynamic and true gmin
+  stepping and source stepping all failed, with every node at NaN, although the bias, the
+  lines with the gates, and the latches each found theirs alone, as did the lines and
+  latches together in a flat deck. The fault followed the ordering of the matrix, as the
+  earlier loss "found by chance as the input gates' sizes changed" did. With the bias's
+  floating sources clamped the same deck converged by dynamic gmin stepping in 6 s, and
+  so did the macro with either core at every corner.

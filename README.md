@@ -27,7 +27,8 @@ powers the macro down between measurements.
 ```
 
 The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 takes one
-LSB, and a gate capacitor on the fast line's input sets that zero. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
+LSB. Each input gate turns the rising edge of its pin into a pulse of fixed length (about
+1.6 ns at typ), so the lines carry the same edge pair whatever the pins' high times. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
 on the next rising edge of ref at the pin, one cycle later. Every q has settled by then
 at every corner (8.04 ns after the pin edge at slow_cold), and none moves with the next
 evaluation until 0.82 ns after that edge (fast_hot). The acquisition sequencer
@@ -92,10 +93,45 @@ splits into the bias (83 nA), the core (84 nA), the input gates (21 nA) and the 
 source (3 nA). Rows that are open stand in signoff/pending with their reasons, and
 doc/failures.rst gives the causes and the attempts.
 
-The macro with the schematic core (no tap wiring, so its stages are faster) was last run on
-commit eaeaf86: at typ its best code was 7, the top, and it decoded within 1.03 LSB, and at
-slow_cold it found no operating point. signoff judges the extracted core, as it does once a
+### Input pulses and power-down
+
+The table above predates the input pulse gates, the decode bench's duty cases and the
+bias's clamps. These rows were run since with `signoff sim signoff/gunjit.toml BENCH
+--corner CORNER`, one bench and corner at a time on a machine shared with other runs, on
+commit 9f6cf9c (decode, transfer-schematic, clocking) or on the same circuits before the
+last bench change (the others). They are not a clean-clone CI run.
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| lsb in the decode run (best code) | 8 to 12 ps | 10.44 ps (3) | 9.94 ps (2) | 9.97 ps (2) |
+| decode | at most 1 LSB | 0.59 LSB | 0.99 LSB | 0.50 LSB |
+| decode_duty, each pin at 35 % and 65 % against the other at 50 %, whole range | at most 1 LSB | 0.10 LSB | 0.96 LSB | 0.13 LSB |
+| decode with the schematic core (`make transfer-schematic`) | at most 1 LSB | 0.73 LSB, duty 0.55 LSB, code 7 | | |
+| pd_current | at most 200 nA | | | 170.1 nA |
+| supply_current | at most 0.6 mA | 0.552 mA | | |
+| bias_headroom | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V |
+| bias_ratio | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % |
+| wake | at most 150 ns | | 99.4 ns | |
+
+The power-down current splits into the bias (68.8 nA), the core (84.4 nA), the input gates
+(15.6 nA) and the reference source (1.4 nA), on commit 9f6cf9c. The decode bench took 662 s of user time at
+typ, against 665 s for the bench before it on the same machine. At slow_cold the latches
+keep part of their previous decision (doc/failures.rst), which leaves the decode rows with
+little margin there.
+
+The macro with the schematic core (no tap wiring, so its stages are faster) now finds its
+operating point at slow_cold as well: an `op` of the whole macro in power-down at code 4
+converged by dynamic gmin stepping with either core at each of the three corners. signoff judges the extracted core, as it does once a
 layout exists.
+
+The clock sweep (`make clocking`, outside CI) runs offsets of 2.5, 9.5 and 16.5 LSB at
+each clock rate and high time after a trim search at 100 MHz. At typ the macro decoded
+within 1 LSB at 110, 125, 150 and 200 MHz with both pins at 50 %, and at 100 MHz with
+either pin high for 90 %. With either pin high for 15 % (1.5 ns, shorter than the pulse)
+one offset read a code off, 1.0 LSB of error. At slow_cold it decoded within 0.56 LSB at
+110 and 125 MHz and at 90 % high, and failed at 150 MHz (1.56 LSB), 200 MHz and 15 % high.
+We state 150 MHz at typ and 110 MHz at slow_cold, the fastest clocks run at which the
+pulse has left the lines before the next edge enters (doc/datasheet.rst, Operating range).
 
 ## Blocks
 
@@ -105,7 +141,7 @@ layout exists.
 | gj_latches | circuits/gj_latches.spice | 16 cells of two tap buffers, a StrongARM comparator and a NAND SR latch |
 | gj_bias | circuits/gj_bias.spice | counted-finger mirrors from iref into replica diodes, pmos cascodes, 3-bit trim, wake-up boost, power-down |
 | gj_core | circuits/gj_core.spice, layout/gj_core.py | the two lines and the latches, drawn as one array of 18 units |
-| gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates |
+| gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates, each a NAND with pd, a pulse chain and a NOR driver |
 | gj_sequencer | rtl/gj_sequencer.sv | acquisition sequencer on the reference clock: wake, wait, count into sixteen saturating 15-bit counters, power down |
 
 The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
@@ -147,7 +183,7 @@ ngspice's d_cosim (doc/system.rst).
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
 | lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.1, 2.8, 3.1 |
-| decode | trim search, then two warm-up edges, 18 offsets from 1.5 to 17.5 LSB, one a code, and two offsets near the top at 35 % and (after a warm-up cycle) at 65 % high time, at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 10.1, 9.6, 10.0 |
+| decode | one transient: trim search on the first edge of each burst, two warm-up edges at the best code, 18 offsets from 1.5 to 17.5 LSB at 50 % high time, then 17 offsets at the code centres split over four blocks (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture; the LSB from the taps of the first decoded cycle | decode_typ, decode, decode_duty | 12.0 at typ outside CI (one core, loaded machine) |
 | wake | trim search, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.6, 6.0, 7.2 |
 | linearity | trim search on a fixture of the bias, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, 30 samples | dnl, inl, inl_stretch | 1.0 to 4.2 a sample, 39.7 in all |
 | model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.4, 3.4, 3.5 |
@@ -183,6 +219,8 @@ DNL on a nominal macro.
 ## Commands
 
     make transfer        # the macro's main job at typ: stepped offsets in, codes out
+    make transfer-schematic   # the same with the schematic core
+    make clocking        # clock rates and high times at which decoding holds, three corners
     make test            # the known-answer tests, then signoff run on every configuration
 
 `make sequencer` runs the sequencer's bench, its reset test and its flow (doc/sequencer.rst).
@@ -234,8 +272,7 @@ signoff/pending lists every row that is not met and every part of the specificat
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
 item is the latch cell's time offset (about 2.4 ps of sigma against a budget of 1.0 ps, so
 dnl reaches 1.61 LSB), with four mismatch samples in which the latch-offset fixture finds
-no flip. The clocks must be driven with equal high times until the input gates shape each
-edge into a pulse of fixed width, because a cut high time other than ref's moves the upper
-thresholds (doc/datasheet.rst, Operating range). The bias headroom at the crossing of fast
+no flip. The decode rows keep little margin at slow_cold, where the latches keep part of
+their previous decision. The bias headroom at the crossing of fast
 process, 1.08 V and 85 C, and the linearity run with the starvers' mismatch switched off,
 stay listed.
