@@ -358,11 +358,11 @@ at faster clocks and at other high times.
    * - Highest clock, both pins at 50 %
      - 150 MHz (200 MHz decoded)
      - 110 MHz (125 MHz decoded, 150 MHz failed)
-     - see below
+     - 200 MHz, the fastest run
    * - High time of either pin at 100 MHz, the other at 50 %
      - 35 % to 90 % (15 % failed)
      - 35 % to 90 % (15 % failed)
-     - see below
+     - 15 % to 90 %
    * - Lead of cut over ref
      - 1 to 18 LSB
      - 1 to 18 LSB

@@ -130,7 +130,8 @@ within 1 LSB at 110, 125, 150 and 200 MHz with both pins at 50 %, and at 100 MHz
 either pin high for 90 %. With either pin high for 15 % (1.5 ns, shorter than the pulse)
 one offset read a code off, 1.0 LSB of error. At slow_cold it decoded within 0.56 LSB at
 110 and 125 MHz and at 90 % high, and failed at 150 MHz (1.56 LSB), 200 MHz and 15 % high.
-We state 150 MHz at typ and 110 MHz at slow_cold, the fastest clocks run at which the
+At fast_hot every case decoded within 0.19 LSB, 200 MHz and 15 % high included.
+We state 150 MHz at typ, 110 MHz at slow_cold and 200 MHz at fast_hot, the fastest clocks run at which the
 pulse has left the lines before the next edge enters (doc/datasheet.rst, Operating range).
 
 ## Blocks
