@@ -106,12 +106,12 @@ last bench change (the others). They are not a clean-clone CI run.
 | lsb in the decode run (best code) | 8 to 12 ps | 10.44 ps (3) | 9.94 ps (2) | 9.97 ps (2) |
 | decode | at most 1 LSB | 0.59 LSB | 0.99 LSB | 0.50 LSB |
 | decode_duty, each pin at 35 % and 65 % against the other at 50 %, whole range | at most 1 LSB | 0.10 LSB | 0.96 LSB | 0.13 LSB |
-| decode with the schematic core (`make transfer-schematic`) | at most 1 LSB | 0.73 LSB, duty 0.55 LSB, code 7 | | |
+| decode with the schematic core (`make transfer-schematic`) | at most 1 LSB | 0.73 LSB, duty 0.55 LSB, code 7 | 1.41 LSB, duty 1.13 LSB, code 6 | |
 | pd_current | at most 200 nA | | | 170.1 nA |
 | supply_current | at most 0.6 mA | 0.552 mA | | |
 | bias_headroom | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V |
 | bias_ratio | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % |
-| wake | at most 150 ns | | 99.4 ns | |
+| wake (typ not run again) | at most 150 ns | | 99.4 ns | 79.4 ns |
 
 The power-down current splits into the bias (68.8 nA), the core (84.4 nA), the input gates
 (15.6 nA) and the reference source (1.4 nA), on commit 9f6cf9c. The decode bench took 662 s of user time at
@@ -121,7 +121,10 @@ little margin there.
 
 The macro with the schematic core (no tap wiring, so its stages are faster) now finds its
 operating point at slow_cold as well: an `op` of the whole macro in power-down at code 4
-converged by dynamic gmin stepping with either core at each of the three corners. signoff judges the extracted core, as it does once a
+converged by dynamic gmin stepping with either core at each of the three corners, and the
+schematic decode ran through at slow_cold. There it reads 1.41 LSB, because the schematic
+lines, without their tap wiring, put the zero about 0.45 LSB lower than the drawn ones do,
+on top of the latches' memory. signoff judges the extracted core, as it does once a
 layout exists.
 
 The clock sweep (`make clocking`, outside CI) runs offsets of 2.5, 9.5 and 16.5 LSB at
