@@ -28,7 +28,10 @@ def schedule(timing):
 
 def main():
     corner = bench.Corner()
-    best, lsb = bench.trimmed(corner)
+    # The search takes each code's LSB on the first edge of its burst, as the decode bench's
+    # does. Against the steady third edge that reads the LSB about 0.5 % apart, which moves
+    # the captures' 9.5 LSB by under 0.05 LSB, at half the search's time.
+    best, lsb = bench.trimmed(corner, measured=0)
 
     # DECK
     timing = system.Timing(START_EDGE, WAIT_CYCLES, CAPTURE_CYCLES)

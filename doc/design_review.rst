@@ -332,3 +332,85 @@ the README.
        in power-down is the fix in the circuit. It is not made, because each clamp moves
        the power-down current, which has about 9 nA of margin.
      - every macro bench at slow_cold
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed against the specification, with two short runs (the lines at
+slow_cold with unequal high times on the pins, and the latch array with decisions
+alternating). Its findings are rows 32 to 38, in its order. "The clean-clone run" is the
+CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The benches gave cut and ref the same high time. Cut at 65 % against ref at 50 %
+       left the previous falling edge in the slow line as the next rising edge entered at
+       slow_cold and moved taps 7 to 16 by about 6 LSB.
+     - serious
+     - Each input gate shapes its pin's rising edge into a pulse of fixed length (1.6 ns
+       at typ), so the lines carry the same edge pair whatever the pins' high times. The
+       duty row drives cut at 35 % and 65 % against ref at 50 % and the reverse, over every
+       code, at every corner, and the datasheet gives the highest clock and the high-time
+       range at each corner from the clock sweep (``make clocking``).
+     - decode and decode_duty at every corner
+   * - 33
+     - DNL reached 1.61 LSB, with a stage-step sigma of 2.04 ps and a latch offset sigma
+       of 2.43 ps within a sample, where 0.2 LSB of DNL sigma needs 1.4 and 1.0 ps.
+     - serious
+     - The stage pair's budget was measured device by device (doc/lines.rst), with the
+       starvers' mismatch switched off once (``make starver-share``: 2.06 against
+       2.14 ps, so the switches carry nearly all of it). Thirteen sizes of the stage
+       devices were run, and none reached 1.4 ps within the supply row. The stage keeps its
+       sizes and dnl stays open with its figure.
+     - linearity, 30 samples; signoff/pending
+   * - 34
+     - ref_b was both the comparator's clock and its in- input, so no integration gain
+       divided the latch pair's mismatch.
+     - serious
+     - A StrongARM clocked by the ref tap alone against a shared reference was designed
+       and simulated (doc/latch.rst, section "Against a fixed level"). Its offset sigma was
+       3.8 ps against 2.5 ps, its zero spread by 6 LSB over the corners and it drew 27 uA
+       more, so it is not drawn and the first cut stays. The memory bench decides one cell
+       at 100 MHz after a 1 and after a 0: 0.122 ps at typ (limit 0.1 ps) and 0.024 ps at
+       slow_cold.
+     - latch_memory at typ and slow_cold; signoff/pending
+   * - 35
+     - Four of the 30 linearity samples gave no figure.
+     - serious
+     - The offset search moves a row that did not flip by its own span, puts a row across
+       the gap where a flip lies between two rows, decides a non-monotonic cell again at
+       finer steps, and fails with the cell, the corner and the sample. Every one of the
+       30 samples now gives a figure.
+     - linearity, 30 samples
+   * - 36
+     - The schematic core found no operating point at slow_cold, and its decode at typ was
+       not recorded.
+     - minor
+     - Clamps on the bias's floating source nodes in power-down. Both cores now find
+       their operating point at every corner, and ``make transfer-schematic`` runs the
+       schematic decode at typ, which the datasheet records.
+     - decode with --schematic at typ (make target)
+   * - 37
+     - Power-down current was 191 nA at fast_hot (9 nA of margin), with nodes of the bias
+       floating between off devices.
+     - minor
+     - 20 clamps on source nodes whose neighbours sit at one rail, and longer PMOS where
+       the full supply lies across an off device: 170.1 nA. Nodes inside off stacks from
+       vdda to vssa are left to their leakage, since a clamp there would make the stack
+       leak as one device.
+     - leak at fast_hot
+   * - 38
+     - CI took 28.9 minutes and 195 core-minutes on one machine of this kind.
+     - serious
+     - Each bench's time is in the README. The decode's trim search and its decoding share
+       one transient, and the offset search decides every cell in one transient where it
+       can. The figures of the clean-clone run are in the README.
+     - the clean-clone run

@@ -3,42 +3,125 @@ Latch cell
 
 Each of the sixteen cells in gj_latches takes one cut tap (c) and one ref tap (r) and
 holds q high when the cut edge arrived first. Both taps drive identical inverting
-buffers, so both lines see the same tap load. The buffered ref tap (ref_b) drives only
-the tail and the resets of a PMOS-input StrongARM. The input pair compares the buffered
-cut tap (cut_b) against vref, a level shared by the sixteen cells. Two output inverters
-feed a NAND SR latch, which holds the decision from one evaluation to the next, and an
-output inverter drives q. All cells share one local rail behind two stacked 3 um
-headers, and q is clamped to vssa outside that rail in power-down.
+buffers. The buffered ref tap (ref_b) clocks a PMOS-input StrongARM and is also its
+in- input, and the buffered cut tap (cut_b) is its in+ input. cut_b carries a dummy
+load equal to the comparator's clock input (tail and both output resets), so both lines
+see the same tap load. Two output inverters feed a NAND SR latch, which holds the
+decision through precharge, and an output inverter drives q. All cells share one local
+rail behind two stacked 3 um headers, and q is clamped to vssa outside that rail in
+power-down.
 
-While ref_b is high, out_p and out_m are held at vssa and an NMOS shorts the inner nodes
-node_p and node_m, which clears the previous decision from them. When r rises, ref_b
-falls and turns the tail on. Until cut_b falls through vref the tail current flows
-through input_m, and after that through input_p, so the lead sets which inner node is
-ahead when the cross-coupled pair engages.
-
-vref comes from a 0.15u/4u PMOS source and a 2u/1u NMOS diode on the latch rail, with a
-10u/10u PMOS capacitor to the rail. It is about 0.29 V at typ (0.36 V at slow_cold, 0.22 V
-at fast_hot) and draws about 1 uA. The rail is switched off and clamped in power-down, so
-the reference draws nothing there. The lines' dummy tap buffers (gj_slow_dummy_buffer and
-gj_fast_dummy_buffer) have the tap buffers' input devices and an output load equal to the
-input pair.
-
-The cell does not meet its budget. The pair is steered fully to one side long before the
-cross-coupled pair engages, so the comparison is a race between input_m, which runs from
-the tail's turn-on, and input_p, which runs from cut_b's fall. The flip therefore depends
-on the strength of every device over the 100 to 170 ps that the race lasts, and not on
-a small input difference. It also lies far from zero and moves with the corner. The
-attempts are listed in Design failures, section "Latch cell against a reference".
+While ref_b is high, out_p and out_m are held at vssa. When r rises, ref_b falls and
+turns the tail on. The input that fell first has passed more charge by the time the
+latch pair regenerates, and that side wins. The input gates send each line a pulse of
+fixed length (about 1.6 ns at typ), so the comparator evaluates while its r tap is high
+and is reset for the rest of the period.
 
 Mismatch budget
 ---------------
 
 A device's share of the time offset is its sigma Vth times the shift that one millivolt
-at its gate gives the flip. The shifts were measured at typ with a scratch fixture of
-single cells, each with its c tap from a slow stage, its r tap from a fast stage and the
-drawn tap wire on both, with vref set to 0.2 V by a source and a 5 mV source in series
-with one gate. Each flip was bisected to 0.01 ps against an unchanged cell of the same
-run. The fixture is not kept in the repository.
+at its gate gives the flip. The shift was measured at typ for one device at a time, with
+a 5 mV gate offset in one cell of the first offset fixture (r from a slow stage, no tap
+wire), against an unchanged cell of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Size (W/L, um)
+     - sigma Vth (mV)
+     - Shift (ps/mV)
+     - Share (ps)
+   * - tap buffer NMOS (cut, ref)
+     - 3/0.2
+     - 5.0
+     - 0.10, 0.12
+     - 0.52, 0.60
+   * - input pair (in+, in-)
+     - 2/0.2
+     - 3.5
+     - 0.20, 0.17
+     - 0.71, 0.59
+   * - cross-coupled PMOS
+     - 1/0.13
+     - 6.1
+     - 0.17
+     - 1.03 each
+   * - cross-coupled NMOS
+     - 0.6/0.13
+     - 14.0
+     - 0.032
+     - 0.45 each
+   * - output resets
+     - 0.3/0.13
+     - 19.7
+     - 0.018
+     - 0.36 each
+   * - tap buffer PMOS, tail, output inverters
+     - 
+     - 
+     - below 0.01
+     - below 0.05
+   * - total (root sum of squares)
+     - 
+     - 
+     - 
+     - 2.07
+
+The input pair turns about 5 mV into 1 ps (0.19 ps/mV), and the tap ramp at the buffer
+threshold gives about 9 mV/ps. The kit also draws width, length and mobility mismatch
+(2 nm of length, 4 nm of width, 0.5 % and 0.33 % of mobility over the square root of the
+area in um2), which this table leaves out.
+
+Resizing
+--------
+
+Every device's mismatch current acts from the tail's turn-on until the pair locks, about
+100 ps later, while the lead adds only a charge of the on-current times the lead. A
+device's share is therefore about its sigma Vth times gm/I times that time. A wider device
+has a lower sigma Vth but runs at a higher gm/I, and a longer one locks later. The shifts
+confirm it:
+
+- a cross-coupled PMOS pair of 2/0.13 went from 0.15 to 0.22 ps/mV, and one of 0.5/0.13
+  stayed at 0.16 ps/mV, so its share hardly moved either way;
+- all matched devices at L = 0.25 to 0.3 um doubled every shift, to 3.6 ps in all;
+- a 6 um tail, a 0.6 um buffer PMOS, a 4/0.3 buffer NMOS and an NMOS equalizing node_p
+  and node_m in precharge brought the gate-offset total to 1.71 ps;
+- clocking the comparator from the first inverter of three-inverter buffers, so that the
+  reset has let go before the inputs move, cut the comparator's shares by 20 to 40 %, but
+  the added inverters gave back most of it (1.57 ps in all).
+
+The resized cell of the third line showed no gain in the mismatch run. By bisection,
+sample 1 gave a sigma of 1.97 ps for both cells. The offset measurement below gave 2.17 ps
+over eight samples of the resized cell and 1.67 ps over two of the first cut, but it reads
+the first cut 8 to 17 % low against bisection and the resized cell 5 to 11 % low, so it cannot
+rank them. The gate-offset budget leaves out the kit's width, length and mobility
+mismatch, which fall hardest on the narrow 0.13 um devices and on the weak buffer PMOS of
+the resized cell. The cell keeps its first-cut sizes.
+
+The 0.7 ps budget is out of reach of resizing. The two tap buffers alone give 0.8 ps at
+the tap ramps that the lines deliver, and the comparator adds about 1.9 ps. Reaching the
+budget needs a comparator that holds the input difference for the whole regeneration
+(a preamplifier ahead of the latch pair), a clock separate from the in- input, or steeper
+taps.
+
+Against a fixed level
+---------------------
+
+A cell clocked by the ref tap alone was designed and simulated, and is not drawn. ref_b
+drove only the tail, the output resets and an NMOS that shorted node_p and node_m in
+reset, and the input pair (4/0.2 um, two fingers, on a 6 um tail) compared cut_b against
+vref, a level shared by the sixteen cells from a PMOS source and an NMOS diode on the
+latch rail (0.29 V at typ). The lines' dummy tap buffers carried a load equal to the pair.
+
+The pair is steered fully to one side long before the cross-coupled pair engages, so the
+comparison is a race between input_m, which runs from the tail's turn-on, and input_p,
+which runs from cut_b's fall, and every device's mismatch counts over the 100 to 170 ps
+that the race lasts. The shifts below come from a scratch fixture of single cells, each
+with its c tap from a slow stage, its r tap from a fast stage and the drawn tap wire on
+both, with vref set to 0.2 V by a source and a 5 mV source in series with one gate, each
+flip bisected to 0.01 ps. That fixture is not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -74,27 +157,27 @@ run. The fixture is not kept in the repository.
      -
      - 4.3
 
-At slow_cold the same fixture gave 0.39 and 0.20 ps/mV for the pair, 0.23 ps/mV for the
-cross-coupled PMOS, 0.015 ps/mV for the cross-coupled NMOS and 0.24 and 0.30 ps/mV for the
-tap buffers, 3.0 ps in all. The reference itself is common to all cells, so its own
-mismatch moves every threshold together and adds nothing to DNL.
 
-The tap buffers' NMOS alone give 1.4 ps at typ with the drawn tap wire, against the
-0.5 ps each that the first fixture gave without it. A larger buffer gate would lower their
-share but load every stage of both lines, and the comparator's share makes that moot for
-this cell.
+At slow_cold the same fixture gave 3.0 ps in all. In a 30-sample run stopped after twelve
+samples for time, the offset search found an offset sigma of 2.83 to 4.37 ps within a sample
+(3.79 ps rms) in the eight that gave a figure, against about 2.5 ps for the first cut. The flip moved with
+vref by 300 to 600 ps/V and lay at -19 ps at typ, -65 ps at slow_cold and -1.5 ps at
+fast_hot, a spread of 6 LSB that the converter's zero cannot take up, and the array drew
+27 uA more at 100 MHz. The cut tap's own complement in place of vref locked the
+comparator between the rails near its flip. doc/failures.rst gives each attempt, in
+section "Latch cell against a reference". The first cut stays.
 
-Memory
+Budget
 ------
 
-The latch_memory bench decides cell 16 at 100 MHz, its c tap from slow stages and its r
-tap from fast stages, each with the tap wire, and the other cells idle on the shared
-rail. Every pulse is high for 1.5 ns. The sequence is a warm-up edge, a far positive lead,
-the lead after a 1, a far negative lead and the lead after a 0. Both leads are bisected
-at once from -120 to +80 ps at the sources, in 13 transients after one that checks the
-bracket, so each flip is known to 0.024 ps. The figure is the difference of the two
-source leads, since both edges pass through the same stages. q's settling time is read
-from the r tap on the last three edges of each order.
+The DNL budget of 0.2 LSB sigma asks for an offset sigma of 1.0 ps and a stage-step sigma
+of 1.4 ps. Over the 30 samples at typ the first cut gives 2.54 ps (1.65 to 3.45 ps within
+a sample) and the stage pair 2.29 ps (run below), so DNL reaches 1.35 LSB. The offset
+fixture with the drawn tap wire reads the two tap buffers' NMOS at 0.16 and 0.22 ps/mV
+(0.8 and 1.1 ps at 5 mV), which already exceeds the cell's 1.0 ps, and the comparator adds
+about 2 ps. Larger buffer gates load every stage of both lines, and steeper taps need more
+line current, for which the supply row leaves no room (doc/lines.rst). We keep dnl open
+with these figures.
 
 Noise
 -----
@@ -102,16 +185,15 @@ Noise
 The noise bench estimates the cell's jitter from .noise, because ngspice has no periodic
 noise analysis. The tap buffers are treated like the line stages, with the output noise
 at the threshold divided by the slope of a real edge at cut_b and ref_b. For the
-comparator we take the input pair's input-referred noise density with the tail on, cut_b
-held at vref by a follower of the reference, and both drains held at their level in the
-middle of the integration window, read at the window's noise bandwidth 1/(2T). The
-follower lets the reference's own noise reach input_m as it does in the core. The window
-T opens when ref_b falls through half the supply and closes when the outputs' common mode
-has risen by a tenth of the supply, both taken from a transient of the cell with its taps
-aligned. The rms noise voltage is divided by the mean slew of cut_b over the window.
-At typ the window is 59 ps, cut_b falls 0.37 V within it, and the comparator gives
-0.128 ps (0.108 ps for the first cut). The reference's low-frequency noise moves every
-threshold together, which a spot density does not capture, so it is left out.
+comparator we take the input pair's input-referred noise density with both gates low and
+both drains held at their level in the middle of the integration window, read at the
+window's noise bandwidth 1/(2T). The window T opens when ref_b falls through half the
+supply and closes when the outputs' common mode has risen by a tenth of the supply, both
+taken from a transient of the cell with its taps aligned. The rms noise voltage is divided
+by the mean slew of cut_b over the window (its fall within T, over T) and not by its slope
+at the threshold, because cut_b has settled well before the window closes and a lead only
+counts while the gates move. At typ this gives 0.108 ps, where the slope at the threshold
+would give 0.040 ps.
 
 Offset measurement
 ------------------
@@ -137,11 +219,22 @@ flip, and then at half that step. A cell still without a flip after five transie
 fails the run, with its number, the corner, the sample and the last reason. The
 linearity and model benches keep the first figure.
 
+Memory
+------
+
+The latch_memory bench decides cell 16 at 100 MHz, its c tap from slow stages and its r
+tap from fast stages, each with the tap wire, and the other cells idle on the shared
+rail. Every pulse is high for 1.5 ns. The sequence is a warm-up edge, a far positive lead,
+the lead after a 1, a far negative lead and the lead after a 0. Both leads are bisected
+at once from -120 to +80 ps at the sources, in 13 transients after one that checks the
+bracket, so each flip is known to 0.024 ps. The figure is the difference of the two
+source leads, since both edges pass through the same stages. q's settling time is read
+from the r tap on the last three edges of each order.
+
 Results
 -------
 
-All figures are schematic simulations. Times are wall-clock seconds of one core on a
-machine whose 8 cores carried a load of about 5.
+All figures are schematic simulations of the first-cut cell at typ unless named.
 
 .. list-table::
    :header-rows: 1
@@ -150,48 +243,28 @@ machine whose 8 cores carried a load of about 5.
      - Value
      - Run
    * - offset sigma within a sample
-     - 2.83 to 4.37 ps (3.79 ps rms) over the 8 of 12 samples that gave a figure, mean
-       offset -8.8 ps, DNL 0.69 to 1.77 LSB, INL 0.56 to 0.97 LSB
-     - `signoff sim signoff/gunjit.toml linearity --corner typ --samples 30 --schematic -j 2`
-       at commit 8a6fdc8, stopped after twelve samples for time
-   * - samples without a figure
-     - 5, 7, 9 and 11, each on a cell whose decisions at leads 1 ps apart were not
-       monotonic
+     - 2.54 ps rms over the 30 samples (1.65 to 3.45 ps), every sample with a figure
+     - `signoff sim signoff/gunjit.toml linearity --corner typ --samples 30 -j 3` at commit
+       0dc4a47
+   * - stage-step sigma within a sample (slow minus fast stage delay, 15 steps)
+     - 2.29 ps rms over the same 30 samples (1.48 to 2.96 ps)
      - the same run
-   * - offset search per sample
-     - 35 to 44 s for one transient, 85 s for two (sample 1)
+   * - DNL and INL after trim
+     - 0.46 to 1.35 LSB (16 samples above 0.8) and 0.42 to 1.01 LSB
      - the same run
-   * - sampler jitter
-     - 0.665 ps (comparator 0.128 ps, tap buffers 0.044 ps)
-     - `signoff sim signoff/gunjit.toml noise --corner typ` at commit 8a6fdc8, 40 s
-   * - supply current of gj_latches alone, 100 MHz
-     - 117.7 uA, against 90.4 uA for the first cut (+27 uA)
-     - a scratch deck of the array with 150 ps tap ramps high for 1.5 ns and leads of -70
-       to +80 ps, typ, at commit 8a6fdc8 and with the first cut's file of commit 6086e6a
    * - flip after a 1 and after a 0, typ
-     - -18.90 and -18.84 ps at the pins, memory below the 0.024 ps resolution
-     - `signoff sim signoff/gunjit.toml latch_memory --corner typ --schematic` at commit
-       8a6fdc8, 291 s
+     - 3.25 and 3.21 ps at the pins, memory 0.122 ps (0.024 ps resolution)
+     - `signoff sim signoff/gunjit.toml latch_memory --corner typ` at commit ab67d2b
    * - flip after a 1 and after a 0, slow_cold
-     - -65.13 and -65.07 ps at the pins, memory 0.024 ps (one step of the bisection)
-     - the same at slow_cold, 307 s
-   * - flip after a 1 and after a 0, typ, 4 ns period (2.5 ns of reset)
-     - -16.99 and -16.96 ps at the pins, memory 0.012 ps
-     - the bench at commit 200b10d, 329 s
-   * - flip after a 1 and after a 0, slow_cold, 4 ns period
-     - -60.88 and -60.63 ps, memory 0.23 ps
-     - the same at slow_cold, 358 s
-   * - flip after a 1 and after a 0, slow_cold, 10 ns period
-     - -65.31 and -65.22 ps, memory 0.073 ps (0.012 ps resolution)
-     - the bench's first version (60 ps far leads, a wider bracket), not committed, on the
-       cell of commit 2f1ba0a, from a scratch configuration
-   * - flip after a 1 and after a 0, fast_hot, 10 ns period
-     - -1.52 and -1.57 ps, memory 0.046 ps
-     - the same at fast_hot
+     - 4.90 and 5.20 ps at the pins, memory 0.024 ps (one step of the bisection)
+     - the same at slow_cold
    * - q settled after the r tap, near the flip
-     - 0.54 to 0.57 ns (typ), 1.59 to 1.99 ns (slow_cold), 0.42 ns (fast_hot)
-     - the runs above
+     - 0.66 ns (typ), 1.81 ns (slow_cold)
+     - the same two runs
+   * - memory with an NMOS equalizing node_p and node_m in reset, typ
+     - 0.146 ps
+     - the same bench on a copy with the equalizer and a matching dummy on cut_b, not kept
 
-Not run: the linearity run to its thirtieth sample, latch_memory at fast_hot on the last
-commit, the model bench (whose offsets come from the same fixture at every corner), and
-the macro's decode, power and leak rows on a core with this cell, which is not drawn.
+The memory row misses at typ by one step of its bisection and stands in signoff/pending.
+An equalizer of the inner nodes did not help, so the previous decision acts through the
+output inverters and the SR latch rather than through node_p and node_m.

@@ -383,10 +383,12 @@ def set_clocks(session, corner, visited, edges, leads, cut_high, ref_high, measu
                                            halves + list(cut_high)))
 
 
-def trimmed(corner):
-    """Best code and its LSB from a trim search on the macro in a session of its own."""
-    with start(corner, "trim", macro_deck(corner, "trim", tap_saves())) as session:
-        best, lsb_by_code, _ = trim_search(session, corner)
+def trimmed(corner, measured=MEASURED_EDGE):
+    """Best code and its LSB from a trim search on the macro in a session of its own, each
+    code's LSB taken on edge `measured` of its burst."""
+    deck = macro_deck(corner, "trim", tap_saves(), edges=burst_edges(measured))
+    with start(corner, "trim", deck) as session:
+        best, lsb_by_code, _ = trim_search(session, corner, measured=measured)
     return best, lsb_by_code[best]
 
 
