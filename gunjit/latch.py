@@ -37,36 +37,38 @@ def stop_time():
 def offset_deck(corner):
     """Every latch cell driven by its own pair of stages and decided at its own row of rising leads.
 
-    The cut tap is driven by a slow stage and the ref tap by a fast one, each fed from a 40 ps
-    source behind 500 ohm and loaded by the next stage, its latch and the drawn tap wire. Both
-    pulses are high for the input gates' fixed time. The stages run from a bias block of their
-    own at code 4. Unlike the macro's benches, the fixture starts from its operating point
-    awake. Released from power-down, its bias was still moving the stage delays by 150 ps an
-    edge 100 ns later, which no row of leads can follow. The fixture has no local rails, and
-    its operating point converges by gmin stepping. A first edge is decided and thrown away,
-    because the first decision after the operating point was wrong in some cells. Cell i is
-    decided at the source leads centre{i} + step{i} * LEADS, after a warm-up edge 10 ps below
-    the first of them. A warm-up edge on the flip itself left the simulator stuck on
-    "timestep too small" at slow_cold.
+    Each tap is driven by one slow stage and loaded by the next stage and its latch, with the
+    stage fed from a 40 ps source behind 500 ohm, and both pulses are high for half the
+    period. The stages run from a bias block of their own at code 4. Unlike the macro's
+    benches, the fixture starts from its operating point awake. Released from power-down,
+    its bias was still moving the stage delays by 150 ps an edge 100 ns later, which no row
+    of leads can follow. The fixture has no local rails, and its operating point converges
+    by gmin stepping. A first edge is decided and thrown away, because the first decision
+    after the operating point was wrong in some cells. Cell i is decided at the source leads
+    centre{i} + step{i} * LEADS, after a warm-up edge 10 ps below the first of them. A
+    warm-up edge on the flip itself left the simulator stuck on "timestep too small" at
+    slow_cold.
+
+    The r tap from a fast stage with the drawn tap wire on both taps read the macro's first
+    and last code transitions worse than this fixture (the model bench's rms error rose from
+    0.26 to 3.74 % at typ, and its last transition lay more than 8 ps from the prediction at
+    slow_cold), so the fixture keeps the slow stage on both taps.
     """
     lines = ["gunjit latch offsets", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             bench.schematics(corner, "gj_bias", "gj_slow_line", "gj_fast_line", "gj_latches"),
+             bench.schematics(corner, "gj_bias", "gj_slow_line", "gj_latches"),
              f'.include "{bench.ROOT}/benches/fixture_reference.spice"',
              ".param " + " ".join(f"centre{i}=0 step{i}={COARSE:.1e}" for i in range(1, bench.TAPS + 1)),
              "xbias iref vssa vssa vdda vssa vbn_s vbp_s vbn_f vbp_f vdda vdda vdda vssa gj_bias"]
-    high = f"{TAP_HIGH / PERIOD:.4f}"
     for i in range(1, bench.TAPS + 1):
         warm = f"(centre{i}+step{i}*({LEADS[0]:g})-{WARM_AWAY:.1e})"
         cut_leads = [warm] + [f"(centre{i}+step{i}*({lead:g}))" for lead in LEADS]
-        for side, line, leads in (("c", "slow", cut_leads), ("r", "fast", ["0"] * len(cut_leads))):
-            bias = "vbn_s vbp_s" if line == "slow" else "vbn_f vbp_f"
+        for side, leads in (("c", cut_leads), ("r", ["0"] * len(cut_leads))):
             source = bench.pwl(bench.clock_points(WARM_EDGE + PERIOD * np.arange(len(leads)), leads,
-                                                  high=high, period=PERIOD))
+                                                  period=PERIOD))
             lines += [f"v{side}{i} {side}_source{i} 0 {source}",
                       f"r{side}{i} {side}_source{i} {side}_in{i} 500",
-                      f"x{side}{i}_drive {side}_in{i} {side}{i} {bias} vssa vdda vssa vssa gj_{line}_stage",
-                      f"x{side}{i}_load {side}{i} {side}_end{i} {bias} vssa vdda vssa vssa gj_{line}_stage",
-                      f"cw_{side}{i} {side}{i} vssa {TAP_WIRE}"]
+                      f"x{side}{i}_drive {side}_in{i} {side}{i} vbn_s vbp_s vssa vdda vssa vssa gj_slow_stage",
+                      f"x{side}{i}_load {side}{i} {side}_end{i} vbn_s vbp_s vssa vdda vssa vssa gj_slow_stage"]
     taps = " ".join(f"c{i}" for i in range(1, 17)) + " " + " ".join(f"r{i}" for i in range(1, 17))
     q = " ".join(f"q{i}" for i in range(bench.TAPS))
     lines.append(f"xlatches {taps} vssa {q} vdda vssa gj_latches")
