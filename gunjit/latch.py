@@ -9,13 +9,13 @@ from gunjit import bench, measure
 WARM_EDGE = 0.2e-9
 PERIOD = 4e-9
 LEADS = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])               # steps of a row of leads of c over r
-COARSE = 6e-12                                              # step of the first row
+COARSE = 5e-12                                              # step of the first row
 FINE = 1e-12                                                # step of the row around a found flip
 WARM_AWAY = 10e-12                                          # keeps the warm-up edge off the flip
 PASSES = 5
 READOUTS = np.arange(20e-12, 1000e-12, 10e-12)              # after each r pin crossing
 LINEAR = 0.25                                               # of the supply, for out_p - out_m
-SETTLED = 2.8e-9                                            # q is read this long after the r pin crossing
+SETTLED = 1.5e-9                                            # q is read this long after the r pin crossing
 MAX_STEP = "200p"
 TAP_HIGH = 1.5e-9                                           # the input gates' pulse at typ
 TAP_WIRE = "13.7f"                                          # each drawn tap wire
