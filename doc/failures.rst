@@ -704,3 +704,30 @@ Input pulses and power-down clamps
   earlier loss "found by chance as the input gates' sizes changed" did. With the bias's
   floating sources clamped the same deck converged by dynamic gmin stepping in 6 s, and
   so did the macro with either core at every corner.
+
+Joining the pulse gates and the offset search
+---------------------------------------------
+
+- **The offset fixture with the r tap from a fast stage.** The fixture that drove each r
+  tap from a fast stage, with the drawn tap wire on both taps and 1.5 ns pulses, read the
+  macro's first and last code transitions worse than the first fixture. The model bench's
+  rms error rose from 0.26 to 3.74 % at typ, and at slow_cold, with the input pulse gates,
+  the last transition lay more than 8 ps from its prediction (commit 0dc4a47), with 2 ns
+  pulses as well. The first fixture with the pulse gates gave 2.44 % at slow_cold. The
+  fixture keeps slow stages on both taps and 2 ns of high time in 4 ns.
+- **The new offset search moved the first figure.** With the first row at 6 ps steps and
+  q read 2.8 ns after the ref tap, the model bench's first transition at slow_cold lay more
+  than 8 ps above its prediction (commit c1a43d8), and typ read 4.12 %. The first row is
+  back at 5 ps steps with q read at 1.5 ns. A cell that does not flip in its row, or whose
+  row is not monotonic, still gets the new search's further rows.
+- **A longer pulse.** The pulse chain's long devices at 1.5 times their length cut the
+  slow_cold decode error from 0.99 to 0.60 LSB, but the pulse then left the gate 3.27 ns
+  long at slow_cold and grew to 4.2 ns by tap 16, within 0.25 ns of a pin high for 35 % of
+  10 ns. The duty cases read 0.96 LSB either way. The chain keeps its lengths.
+- **An equalizer in the first-cut cell.** An NMOS that shorts node_p and node_m in reset,
+  with a matching dummy on cut_b, moved the memory bench at typ from 0.122 to 0.146 ps, so
+  it was not kept.
+- **The reference cell drawn.** layout/gj_core.py drew the reference cell's array (vref
+  on one track of the latch channel, its source and capacitors at the array's end, each
+  latch column as wide as its widest device), which was DRC and LVS clean at 31,736 um2.
+  The cell was not kept, so neither was the drawing.
