@@ -3,9 +3,9 @@
 The trim search and the decoding share one transient. The search takes each code's LSB on
 the first edge after the bias has settled, and the leads are set from it. The macro is then
 powered down, set to the best code and released, and the LSB that the offsets are read in
-comes from the taps of the first decoded cycle, the third edge after the settling. After the stepped offsets at equal high times, each pin in
-turn is held high for 35 % and then 65 % of the period against the other at 50 %, over the
-whole range. Each of these four cases runs as a block of consecutive cycles, so every
+comes from the taps of the first decoded cycle, the third edge after the settling. After the
+stepped offsets at equal high times, each pin in turn is held high for 35 % and then 65 %
+of the period against the other at 50 %, over the whole range. Each of these four cases runs as a block of consecutive cycles, so every
 cycle but a block's first follows one of its own high time.
 """
 
@@ -26,9 +26,10 @@ def offsets_lsb():
 
 
 def duty_offsets_lsb(case):
-    """Every fourth code's centre, from the case's own first code, so that the four cases
-    together meet every code once."""
-    return np.arange(case, CODES, len(DUTY_CASES)) + 1.5
+    """Three code centres for each case, near the bottom, the middle and the top of the range,
+    staggered so that the four cases together meet twelve of the seventeen codes. Every
+    fourth code, seventeen cycles in all, cost a quarter of the bench at each corner."""
+    return np.array([case, case + 6, CODES - 1 - case]) + 1.5
 
 
 def schedule(warm_up):

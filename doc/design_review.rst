@@ -394,9 +394,11 @@ CI run named in the README.
      - The schematic core found no operating point at slow_cold, and its decode at typ was
        not recorded.
      - minor
-     - Clamps on the bias's floating source nodes in power-down. Both cores now find
-       their operating point at every corner, and ``make transfer-schematic`` runs the
-       schematic decode at typ, which the datasheet records.
+     - Clamps on the bias's floating source nodes in power-down. An operating point of
+       the whole macro in power-down converged with either core at each of the three
+       corners (scratch decks, commit 9f6cf9c), and the schematic decode ran through at typ
+       and slow_cold. ``make transfer-schematic`` runs the schematic decode at typ, which
+       the datasheet records (0.73 LSB).
      - decode with --schematic at typ (make target)
    * - 37
      - Power-down current was 191 nA at fast_hot (9 nA of margin), with nodes of the bias
