@@ -153,16 +153,16 @@ Firmware never sees the true thresholds, so per-stage errors show in the result.
 LSB the method stays within 0.3 % from 5 to 40 ps rms on an ideal converter, where the
 moments of the code histogram with Sheppard's correction were 1.7 % off at 5 ps and 4 %
 low at 40 ps. On the model of the macro at typ (doc/model_rms_sweep.png, ten seeds a
-point) the mean recovered rms lies within 1.1 % of the input from 7.5 to 40 ps and reads
-3.1 % high at 5 ps, half an LSB.
+point) the mean recovered rms reads 3.6 % low at 20 ps and at most 9.1 % low (at 10 ps),
+and comes within 1.2 % from 30 ps up, because the macro's thresholds at typ are not
+uniform.
 
 Electrical characteristics
 --------------------------
 
 Every figure comes from one clean-clone CI run (``bash .ci/run`` in a fresh clone) of
-commit 62022b3 on 2026-12-22, which ran ``signoff run`` on signoff/gunjit.toml and
-signoff/gj_core.toml in 24.9 minutes. Later runs, of commits 1902485 and 18182e8, gave the
-same figures. The source column says what was simulated:
+commit 61395d3 on 2026-12-22, which ran ``signoff run`` on signoff/gunjit.toml and
+signoff/gj_core.toml in 28.1 minutes. The source column says what was simulated:
 
 - extracted: the macro with gj_core as extracted from the drawn layout (Magic's netlist,
   parallel fingers merged), the bias generator and the input gates as schematics, 40 ps
@@ -190,31 +190,32 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - Source
    * - LSB at the best trim code (code)
      - 8 to 12 ps
-     - 10.00 ps (3)
-     - 9.66 ps (2)
-     - 9.65 ps (2)
-     - 1.65 ps
+     - 10.38 ps (3)
+     - 9.95 ps (2)
+     - 9.98 ps (2)
+     - 1.62 ps
      - extracted; gj_core alone gives the same
    * - Decoding error of stepped offsets, 1.5 to 17.5 LSB, 50 % high
      - 1 LSB
-     - 0.69 LSB
-     - 0.75 LSB
-     - 0.53 LSB
-     - 0.25 LSB
+     - 0.59 LSB
+     - 0.99 LSB
+     - 0.50 LSB
+     - 0.01 LSB
      - extracted
-   * - Decoding error near the top, 35 % and 65 % high on both pins
+   * - Decoding error, each pin at 35 % and 65 % high against the other at 50 %, three
+       codes a case from the bottom to the top of the range
      - 1 LSB
-     - 0.2 LSB
-     - 0.2 LSB
-     - 0.8 LSB
-     - 0.2 LSB
+     - 0.10 LSB
+     - 0.96 LSB
+     - 0.13 LSB
+     - 0.04 LSB
      - extracted
    * - Wake-up, pd release to the first code within 1 LSB
      - 150 ns
      - 79.4 ns
-     - 109.5 ns
-     - 99.4 ns
-     - 40.5 ns
+     - 109.4 ns
+     - 79.4 ns
+     - 40.6 ns
      - extracted, pd from the sequencer
    * - Sequencer counts at 9.5 LSB against the expected ones
      - 0 errors
@@ -227,50 +228,50 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - 200 nA
      -
      -
-     - 191.2 nA
-     - 8.8 nA
+     - 170.1 nA
+     - 29.9 nA
      - extracted
    * - Analog-supply current at 100 MHz
      - 0.6 mA
-     - 0.558 mA
+     - 0.552 mA
      -
      -
-     - 0.042 mA
+     - 0.048 mA
      - extracted
    * - Largest DNL after trim, 30 mismatch samples
      - 0.8 LSB
-     - 0.42 to 1.61 LSB (26 samples)
+     - 0.51 to 1.30 LSB
      -
      -
-     - unmet, 4 samples no figure
+     - unmet, 16 of 30 samples above 0.8 LSB
      - schematic
    * - Largest best-fit INL after trim, 30 mismatch samples
      - 1.5 LSB (1 LSB stretch)
-     - 0.29 to 1.25 LSB (26 samples)
+     - 0.38 to 1.02 LSB
      -
      -
-     - 4 samples no figure
+     - 0.48 LSB (stretch missed by sample 24)
      - schematic
    * - Model's rms error on a 20 ps rms input
      - 10 %
-     - 0.26 %
-     - 3.85 %
-     - 1.82 %
-     - 6.15 %
+     - 4.09 %
+     - 2.44 %
+     - 0.85 %
+     - 5.91 %
      - model
    * - Model's LSB against the macro's
      - 1 ps
-     - 0.02 ps
-     - 0.24 ps
-     - 0.19 ps
-     - 0.76 ps
+     - 0.01 ps
+     - 0.14 ps
+     - 0.18 ps
+     - 0.82 ps
      - model and extracted
    * - Sampler-referred jitter (stretch, estimate from .noise)
      - 2 ps rms
      - 0.64 ps
      - 0.32 ps
-     - 0.99 ps
-     - 1.01 ps
+     - 1.00 ps
+     - 1.00 ps
      - schematic
    * - Bias headroom, smallest Vds - Vdsat at code 7
      - 0.05 V
@@ -285,6 +286,13 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - 2.38 %
      - 1.70 %
      - 2.2 %
+     - schematic
+   * - Shift of a latch cell's flip with its previous decision
+     - 0.1 ps
+     - 0.098 ps
+     - 0.024 ps
+     -
+     - 0.002 ps
      - schematic
    * - Best trim code, one to spare at each end
      - 1 to 6
@@ -315,17 +323,19 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      -
      - flow
 
-In the same run the power-down current splits into the bias (83 nA), the core (84 nA), the
-input gates (21 nA) and the reference source (3 nA). The model recovered 19.95, 20.77 and
-20.36 ps at typ, slow_cold and fast_hot, with the macro's first and last transitions at
-16.1 and 166.7 ps, 16.4 and 164.7 ps, and 17.8 and 165.6 ps. The sampler-jitter estimate
+In the same run the power-down current splits into the bias (68.8 nA), the core (84.4 nA),
+the input gates (15.6 nA) and the reference source (1.4 nA). The model recovered 19.18,
+19.51 and 19.83 ps at typ, slow_cold and fast_hot, with the macro's first and last
+transitions at 19.6 and 175.6 ps, 25.2 and 177.4 ps, and 19.5 and 170.9 ps. Over the 30
+mismatch samples the latch offset sigma within a sample is 2.52 ps rms and the stage-step
+sigma 2.29 ps rms. The sampler-jitter estimate
 sums one stage of each line (0.117 and 0.099 ps at typ) over the 17 stages of the path to
 the last latch, both tap buffers of the latch cell and its comparator's input-referred
 noise over its integration window.
 
 The four planted faults were caught in the same run: the fast branch's base leg left out
 (bias_ratio 14.0 to 14.3 %), the rising-path starver of slow stage 8 at half width
-(model_rms 18.6 to 31.7 %), a tap wire of the array left open (gj_core's LVS), and the
+(model_rms 34.0 to 36.0 %), a tap wire of the array left open (gj_core's LVS), and the
 sequencer's counter enable stuck (217 failures of the sequencer bench).
 
 The drawn core (gj_core, both lines and the sixteen latch cells) measures 447.7 by
@@ -372,7 +382,7 @@ Plots
 -----
 
 Each plot is made by a make target from the run above, and the CSV beside it names its
-input folder and the commit that made it (62022b3).
+input folder and the commit that made it (61395d3).
 
 .. list-table::
    :header-rows: 1
@@ -383,14 +393,14 @@ input folder and the commit that made it (62022b3).
      - Shows
    * - doc/datasheet_transfer.png
      - datasheet-plots
-     - code against lead at each corner, 50 % and 35 % / 65 % high
+     - code against lead at each corner, both pins at 50 % and each pin at 35 % and 65 %
    * - doc/datasheet_linearity.png
      - datasheet-plots
-     - DNL and best-fit INL of the 26 mismatch samples that gave a figure
+     - DNL and best-fit INL of the 30 mismatch samples
    * - doc/model_mismatch.png
      - model-mismatch
      - largest DNL and INL of 1000 converters drawn by the model from the spread within
-       those samples (step sigma 2.12 ps, latch offset sigma 2.51 ps): 49 % meet 0.8 LSB
+       those samples (step sigma 2.29 ps, latch offset sigma 2.52 ps): 46 % meet 0.8 LSB
        of DNL and every one meets 1.5 LSB of INL
    * - doc/datasheet_wake.png
      - datasheet-plots
@@ -420,13 +430,13 @@ input folder and the commit that made it (62022b3).
 Open items
 ----------
 
-- DNL and INL over the 30 mismatch samples miss their rows, and four samples give no
-  figure, because the StrongARM cell's time offset has about 2.4 ps of sigma against a
-  budget of 1.0 ps. The plots above show every sample that gave a figure. signoff/pending
-  lists both rows with their best figures and the three recorded attempts.
+- DNL over the 30 mismatch samples misses its row (0.51 to 1.30 LSB), because the latch
+  cell's time offset (2.5 ps of sigma) and the stage pair's step (2.3 ps) exceed their
+  budgets of 1.0 and 1.4 ps. signoff/pending lists the row with its figure and the
+  recorded attempts. INL is met.
+- The decode rows keep 0.01 LSB (50 %) and 0.04 LSB (duty cases) of margin at slow_cold,
+  where the macro's latches keep part of their previous decision.
 - The bias generator and the input gates are not drawn, so only the core's area is
   known.
-- The rows above come from the clean-clone run before the input pulse gates. The README
-  gives the rows run since, one bench at a time.
 - At the crossing of fast process, 1.08 V and 85 C, the bias leaves 0.016 V above Vdsat on
   the fast nmos branch's cascode, against the project's own 0.05 V (doc/crossings.rst).

@@ -319,8 +319,10 @@ the README.
        three corners, so decode read one code low at fast_hot and at 65 % high time at
        typ.
      - serious
-     - A 0.4u/0.36u gate capacitor on the fast line's input sets the zero. A narrower ref
-       pull-up did the same but raised the input gates' power-down current by 11 nA.
+     - A 0.4u/0.36u gate capacitor on the fast line's input set the zero. A narrower ref
+       pull-up did the same but raised the input gates' power-down current by 11 nA. The
+       pulse gates of row 32 drive S0 with an edge close to a stage's, so the capacitor was
+       taken out with them.
      - decode, decode_duty, leak
    * - 31
      - Nodes of the bias float between off devices in power-down, and at slow_cold the
@@ -379,9 +381,9 @@ CI run named in the README.
        and simulated (doc/latch.rst, section "Against a fixed level"). Its offset sigma was
        3.8 ps against 2.5 ps, its zero spread by 6 LSB over the corners and it drew 27 uA
        more, so it is not drawn and the first cut stays. The memory bench decides one cell
-       at 100 MHz after a 1 and after a 0: 0.122 ps at typ (limit 0.1 ps) and 0.024 ps at
-       slow_cold.
-     - latch_memory at typ and slow_cold; signoff/pending
+       at 100 MHz after a 1 and after a 0: 0.098 ps at typ and 0.024 ps at slow_cold,
+       against 0.1 ps.
+     - latch_memory at typ and slow_cold
    * - 35
      - Four of the 30 linearity samples gave no figure.
      - serious

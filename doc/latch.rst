@@ -171,8 +171,8 @@ Budget
 ------
 
 The DNL budget of 0.2 LSB sigma asks for an offset sigma of 1.0 ps and a stage-step sigma
-of 1.4 ps. Over the 30 samples at typ the first cut gives 2.54 ps (1.65 to 3.45 ps within
-a sample) and the stage pair 2.29 ps (run below), so DNL reaches 1.35 LSB. The offset
+of 1.4 ps. Over the 30 samples at typ the first cut gives 2.52 ps (1.48 to 3.52 ps within
+a sample) and the stage pair 2.29 ps (run below), so DNL reaches 1.30 LSB. The offset
 fixture with the drawn tap wire reads the two tap buffers' NMOS at 0.16 and 0.22 ps/mV
 (0.8 and 1.1 ps at 5 mV), which already exceeds the cell's 1.0 ps, and the comparator adds
 about 2 ps. Larger buffer gates load every stage of both lines, and steeper taps need more
@@ -199,17 +199,17 @@ Offset measurement
 ------------------
 
 gunjit/latch.py measures the offsets of all sixteen cells of one mismatch sample in one
-ngspice run. Each c tap is driven by a slow stage and each r tap by a fast stage, both
-loaded by the next stage, the latch and the 13.7 fF tap wire, with the stage fed from a
-40 ps source behind 500 ohm. Every pulse is high for 1.5 ns, 4 ns apart. The stages run
-from a bias block of their own at code 4. After a warm-up edge, which is thrown away,
-each cell is decided at five leads. At every edge the lead is read at the latch pins, q
-gives the decision 2.8 ns after the r pin crossing, and out_p - out_m is read every 10 ps
+ngspice run. Each tap is driven by a slow stage and loaded by the next stage and its
+latch, with the stage fed from a 40 ps source behind 500 ohm. Every pulse is high for
+2 ns, 4 ns apart. The stages run from a bias block of their own at code 4. After a warm-up
+edge, which is thrown away, each cell is decided at five leads. At every edge the lead is
+read at the latch pins, q gives the decision 1.5 ns after the r pin crossing, and
+out_p - out_m is read every 10 ps
 after the r pin crossing. The flip is the zero of the line through the two edges on
 either side of it, at the latest readout where both still lie within a quarter of the
 supply and on the side their decisions give.
 
-The first row places the leads 6 ps apart around zero at the sources. With refinement,
+The first row places the leads 5 ps apart around zero at the sources. With refinement,
 each cell is decided again at leads 1 ps apart around its first figure, and the second
 figure is kept. A cell that does not flip within its row is moved by the row's span and
 tried again, and a cell whose flip lies between two rows gets a row across the gap. A cell
@@ -217,7 +217,9 @@ whose decisions are not monotonic, or whose responses
 give no flip, is decided again at 1 ps steps around the two edges on either side of its
 flip, and then at half that step. A cell still without a flip after five transients
 fails the run, with its number, the corner, the sample and the last reason. The
-linearity and model benches keep the first figure.
+linearity and model benches keep the first figure. A fixture with the r tap from a fast
+stage and the drawn tap wire on both taps read the macro's transitions worse in the model
+bench (doc/failures.rst), so the slow stage drives both taps.
 
 Memory
 ------
@@ -243,28 +245,31 @@ All figures are schematic simulations of the first-cut cell at typ unless named.
      - Value
      - Run
    * - offset sigma within a sample
-     - 2.54 ps rms over the 30 samples (1.65 to 3.45 ps), every sample with a figure
-     - `signoff sim signoff/gunjit.toml linearity --corner typ --samples 30 -j 3` at commit
-       0dc4a47
+     - 2.52 ps rms over the 30 samples (1.48 to 3.52 ps), every sample with a figure
+     - the linearity row of the clean-clone run named in the README (commit 61395d3)
    * - stage-step sigma within a sample (slow minus fast stage delay, 15 steps)
      - 2.29 ps rms over the same 30 samples (1.48 to 2.96 ps)
      - the same run
    * - DNL and INL after trim
-     - 0.46 to 1.35 LSB (16 samples above 0.8) and 0.42 to 1.01 LSB
+     - 0.51 to 1.30 LSB (16 samples above 0.8) and 0.38 to 1.02 LSB
      - the same run
    * - flip after a 1 and after a 0, typ
-     - 3.25 and 3.21 ps at the pins, memory 0.122 ps (0.024 ps resolution)
-     - `signoff sim signoff/gunjit.toml latch_memory --corner typ` at commit ab67d2b
+     - 3.23 and 3.22 ps at the pins, memory 0.098 ps (0.024 ps resolution)
+     - the latch_memory row of the clean-clone run named in the README
    * - flip after a 1 and after a 0, slow_cold
-     - 4.90 and 5.20 ps at the pins, memory 0.024 ps (one step of the bisection)
-     - the same at slow_cold
+     - 4.93 and 5.07 ps at the pins, memory 0.024 ps (one step of the bisection)
+     - the same run
    * - q settled after the r tap, near the flip
-     - 0.66 ns (typ), 1.81 ns (slow_cold)
-     - the same two runs
+     - 0.58 ns (typ), 1.69 ns (slow_cold)
+     - the same run
+   * - flip after a 1 and after a 0, typ, before the bias's power-down clamps
+     - 3.25 and 3.21 ps, memory 0.122 ps
+     - `signoff sim signoff/gunjit.toml latch_memory --corner typ` at commit ab67d2b
    * - memory with an NMOS equalizing node_p and node_m in reset, typ
      - 0.146 ps
-     - the same bench on a copy with the equalizer and a matching dummy on cut_b, not kept
+     - the same bench on a copy of commit ab67d2b with the equalizer and a matching dummy
+       on cut_b, not kept
 
-The memory row misses at typ by one step of its bisection and stands in signoff/pending.
-An equalizer of the inner nodes did not help, so the previous decision acts through the
-output inverters and the SR latch rather than through node_p and node_m.
+The memory row is met at typ by one step of its bisection. An equalizer of the inner
+nodes did not lower it, so the previous decision acts through the output inverters and
+the SR latch rather than through node_p and node_m.
