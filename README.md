@@ -207,8 +207,11 @@ DNL on a nominal macro.
     make transfer-schematic   # the same with the schematic core
     make clocking        # clock rates and high times at which decoding holds, three corners
     make test            # the known-answer tests, then signoff run on every configuration
+    make stage-steps     # the stage pair's steps over 30 samples at typ, without latches
+    make starver-share   # the same with the starvers' mismatch switched off
 
-`make sequencer` runs the sequencer's bench, its reset test and its flow (doc/sequencer.rst).
+`make outside-share` and `make stage-sensitivity` give the rest of the stage pair's budget
+(doc/lines.rst). `make sequencer` runs the sequencer's bench, its reset test and its flow (doc/sequencer.rst).
 `make test` is what CI runs (`.ci/run`). `make lsb`, `make decode`, `make wake` and the
 other bench names run one bench at `CORNER=typ` (or slow_cold, fast_hot). `make layout`
 draws the core, `make layout-png` renders doc/layout.png from it, and `make crossings`
@@ -234,7 +237,7 @@ first line names the input folder and the commit. `RUN` is the spec folder of a 
 | model.csv | name,value | one row each of lsb_ps (the LSB that firmware uses), slow_stage_noise_ps, fast_stage_noise_ps and latch_noise_ps (rms of one stage or latch, estimates from .noise) |
 
 The records and plots in doc/ were made by these targets from the clean-clone run of commit
-62022b3, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
+61395d3, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
 no stages.csv. The records name such samples
 and leave them out, so the spread comes from the samples that ran.
 
