@@ -346,8 +346,7 @@ def start_at_code(session, corner, code, stop, pause):
 
 def searched_edges(visited, measured=MEASURED_EDGE):
     """The rising edges of the bursts that a trim search has run, in order."""
-    return [burst_edge(burst, measured) + cycle * PERIOD for burst in range(len(visited))
-            for cycle in range(measured + 1)]
+    return burst_edges(measured)[:len(visited) * (measured + 1)]
 
 
 def restart_at_code(session, corner, visited, best, measured=MEASURED_EDGE):

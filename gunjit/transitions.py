@@ -25,7 +25,7 @@ def bisect(session, corner, visited, best, centres):
     transitions from cycle to cycle moved them by -6.5 and +5.5 ps at slow_cold, because
     each latch keeps some of its previous decision.
     """
-    history = [bench.burst_edge(burst, 0) for burst in range(len(visited))]
+    history = bench.searched_edges(visited, 0)
     bench.set_code(session, corner, best)
     warm_up = bench.MEASURED_EDGE
     first = bench.burst_edge(len(visited), 0)
