@@ -71,22 +71,23 @@ def _metres(text):
     return float(match[1]) * scale
 
 
-def sigma_vth(model, width, length):
-    """Pelgrom's sigma of the threshold voltage, in V, for a device of total width and length in m."""
-    if model not in AVT:
-        raise MeasurementError(f"no matching constant for {model}")
+def _pelgrom(constants, what, model, width, length):
+    """A constant over the square root of the gate area in um2."""
+    if model not in constants:
+        raise MeasurementError(f"no {what} constant for {model}")
     if not (width > 0 and length > 0):
         raise MeasurementError(f"device area must be positive, got {width} x {length}")
-    return AVT[model] / math.sqrt(width * length * 1e12)
+    return constants[model] / math.sqrt(width * length * 1e12)
+
+
+def sigma_vth(model, width, length):
+    """Pelgrom's sigma of the threshold voltage, in V, for a device of total width and length in m."""
+    return _pelgrom(AVT, "matching", model, width, length)
 
 
 def sigma_mobility(model, width, length):
     """Sigma of the kit's mobility factor, as a fraction, for a device of total width and length in m."""
-    if model not in AMU:
-        raise MeasurementError(f"no mobility constant for {model}")
-    if not (width > 0 and length > 0):
-        raise MeasurementError(f"device area must be positive, got {width} x {length}")
-    return AMU[model] / math.sqrt(width * length * 1e12)
+    return _pelgrom(AMU, "mobility", model, width, length)
 
 
 # NETLIST COPIES
