@@ -3,10 +3,14 @@
 The trim search and the decoding share one transient. The search takes each code's LSB on
 the first edge after the bias has settled, and the leads are set from it. The macro is then
 powered down, set to the best code and released, and the LSB that the offsets are read in
-comes from the taps of the first decoded cycle, the third edge after the settling. After the
-stepped offsets at equal high times, each pin in turn is held high for 35 % and then 65 %
-of the period against the other at 50 %, over the whole range. Each of these four cases runs as a block of consecutive cycles, so every
-cycle but a block's first follows one of its own high time.
+comes from the taps of the first decoded cycle, the third edge after the settling.
+
+In use the offsets arrive in any order, and a latch near its threshold may follow the
+decision of the cycle before. The offsets at equal high times therefore run three times:
+upwards after two edges at zero lead, downwards after two edges above the range, and in a
+fixed shuffle. After them each pin in turn is held high for 35 % and then 65 % of the
+period against the other at 50 %. Each of these four cases runs as a block of consecutive
+cycles, so every cycle but a block's first follows one of its own high time.
 """
 
 import os
@@ -18,6 +22,8 @@ from gunjit import bench, measure
 STEPS = 18
 CODES = bench.TAPS + 1
 DUTY_CASES = ((0.35, 0.5), (0.65, 0.5), (0.5, 0.35), (0.5, 0.65))   # (cut, ref) high fractions
+ABOVE_RANGE = 18.6         # lead of the edges ahead of the downward steps, every latch at 1
+SHUFFLE = (11, 4, 15, 0, 9, 13, 2, 7, 17, 5, 1, 14, 8, 3, 16, 10, 6, 12)   # fixed order of the steps
 
 
 def offsets_lsb():
@@ -33,14 +39,18 @@ def duty_offsets_lsb(case):
 
 
 def schedule(warm_up):
-    """(cut high, ref high, offset in LSB or None for an unmeasured cycle) for every cycle.
+    """(cut high, ref high, lead in LSB, order) for every cycle, where the order names the
+    series of a measured offset and is None for a cycle that is not decoded.
 
     The last cycle carries the ref edge on which the one before it is captured.
     """
-    cycles = [(0.5, 0.5, None)] * warm_up + [(0.5, 0.5, offset) for offset in offsets_lsb()]
+    steps = offsets_lsb()
+    cycles = [(0.5, 0.5, 0.0, None)] * warm_up + [(0.5, 0.5, offset, "up") for offset in steps]
+    cycles += [(0.5, 0.5, ABOVE_RANGE, None)] * 2 + [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
+    cycles += [(0.5, 0.5, steps[n], "shuffled") for n in SHUFFLE]
     for case, (cut_high, ref_high) in enumerate(DUTY_CASES):
-        cycles += [(cut_high, ref_high, offset) for offset in duty_offsets_lsb(case)]
-    return cycles + [(0.5, 0.5, None)]
+        cycles += [(cut_high, ref_high, offset, "duty") for offset in duty_offsets_lsb(case)]
+    return cycles + [(0.5, 0.5, 0.0, None)]
 
 
 def stop_time():
@@ -60,28 +70,30 @@ def main():
         first, warm_up = bench.restart_at_code(session, corner, visited, best, measured=0)
         cycles = schedule(warm_up)
         edges = [first + cycle * bench.PERIOD for cycle in range(len(cycles))]
-        leads = np.array([0.0 if offset is None else offset * search_lsb[best] for _, _, offset in cycles])
-        bench.set_clocks(session, corner, visited, edges, leads, [cut for cut, _, _ in cycles],
-                         [ref for _, ref, _ in cycles], measured=0)
+        leads = np.array([offset * search_lsb[best] for _, _, offset, _ in cycles])
+        bench.set_clocks(session, corner, visited, edges, leads, [cut for cut, _, _, _ in cycles],
+                         [ref for _, ref, _, _ in cycles], measured=0)
         session.resume_paused(edges[-1] + bench.READ_AFTER)
         columns = session.waveforms("codes.txt", bench.tap_saves() + bench.q_saves())
 
-    measured = [n for n, (_, _, offset) in enumerate(cycles) if offset is not None]
+    measured = [n for n, (_, _, _, order) in enumerate(cycles) if order is not None]
     lsb = measure.lsb_fit(measure.thresholds(*bench.tap_delays(columns, corner, edges[measured[0]])))
     offsets = leads[measured]
     codes = bench.read_codes(columns, corner, [edges[n] for n in measured])
     errors = measure.decode_errors(offsets, codes, lsb)
-    equal = np.array([cycles[n][0] == 0.5 and cycles[n][1] == 0.5 for n in measured])
+    equal = np.array([cycles[n][3] != "duty" for n in measured])
 
     with open(os.path.join(corner.folder, "transfer.csv"), "w") as handle:
-        handle.write("cut_high_fraction,ref_high_fraction,offset_lsb,code,error_lsb\n")
+        handle.write("order,cut_high_fraction,ref_high_fraction,offset_lsb,code,error_lsb\n")
         for n, offset, code, error in zip(measured, offsets, codes, errors):
-            cut_high, ref_high, _ = cycles[n]
-            handle.write(f"{cut_high},{ref_high},{offset / lsb:.4f},{bench.code_text(code)},{error:.4f}\n")
+            cut_high, ref_high, _, order = cycles[n]
+            handle.write(f"{order},{cut_high},{ref_high},{offset / lsb:.4f},{bench.code_text(code)},{error:.4f}\n")
     bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
     bench.figure("search_lsb_ps", search_lsb[best] * 1e12)
     bench.figure("max_error_lsb", measure.worst(errors[equal]))
+    for order in ("up", "down", "shuffled"):
+        bench.figure(f"{order}_max_error_lsb", measure.worst(errors[[cycles[n][3] == order for n in measured]]))
     bench.figure("duty_max_error_lsb", measure.worst(errors[~equal]))
 
 

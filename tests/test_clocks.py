@@ -104,8 +104,9 @@ def test_new_clocks_keep_the_bursts_and_give_each_pin_its_high_times():
 def test_duty_cases_spread_over_the_range():
     decode = load_decode()
     cycles = decode.schedule(2)
-    assert cycles[:2] == [(0.5, 0.5, None)] * 2 and cycles[-1] == (0.5, 0.5, None)
-    duty = [(cut, ref, offset) for cut, ref, offset in cycles if offset is not None and (cut, ref) != (0.5, 0.5)]
+    assert cycles[:2] == [(0.5, 0.5, 0.0, None)] * 2 and cycles[-1] == (0.5, 0.5, 0.0, None)
+    duty = [(cut, ref, offset) for cut, ref, offset, order in cycles if order == "duty"]
+    assert all((cut, ref) != (0.5, 0.5) for cut, ref, _ in duty)
     codes = sorted(int(offset - 1.5) for _, _, offset in duty)
     assert codes == [0, 1, 2, 3, 6, 7, 8, 9, 13, 14, 15, 16]
     for case in decode.DUTY_CASES:
@@ -115,9 +116,20 @@ def test_duty_cases_spread_over_the_range():
 
 def test_offsets_change_from_cycle_to_cycle():
     cycles = load_decode().schedule(0)
-    offsets = [offset for _, _, offset in cycles if offset is not None]
-    assert len(offsets) == len(cycles) - 1 == 18 + 12
-    assert all(np.diff(offsets) != 0)
+    measured = [n for n, cycle in enumerate(cycles) if cycle[3] is not None]
+    assert measured[0] == 0 or cycles[measured[0] - 1][2] != cycles[measured[0]][2]
+    assert all(cycles[n - 1][2] != cycles[n][2] for n in measured[1:])
+
+
+def test_steps_run_both_ways_over_the_same_offsets():
+    decode = load_decode()
+    cycles = decode.schedule(2)
+    steps = {order: [offset for _, _, offset, name in cycles if name == order] for order in ("up", "down")}
+    assert np.all(np.diff(steps["up"]) > 0) and np.all(np.diff(steps["down"]) < 0)
+    assert steps["down"] == steps["up"][::-1] and len(steps["up"]) == decode.STEPS
+    first_down = next(n for n, cycle in enumerate(cycles) if cycle[3] == "down")
+    assert all(offset > 18 and order is None for _, _, offset, order in cycles[first_down - 2:first_down])
+    assert min(steps["up"]) > 1 and max(steps["up"]) < 18
 
 
 # CLOCKING SWEEP
