@@ -20,14 +20,17 @@ Xdummy_reset_m vssa cut_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * STRONGARM
 * Evaluates while ref_b is low. The inner nodes node_p and node_m are not reset, because
-* a reset there let the latch pair decide after the input edges had settled.
+* a reset there let the latch pair decide after the input edges had settled. The
+* cross-coupled pair must regenerate within the tap pulse at slow_cold, where Vtn + Vtp
+* leaves little overdrive at 1.08 V, against the drawn outputs' wiring. An undecided pair
+* leaves the SR latch at its previous state.
 Xtail tail ref_b rail rail sg13_lv_pmos w=2u l=0.13u
 Xinput_p node_p cut_b tail rail sg13_lv_pmos w=2u l=0.2u
 Xinput_m node_m ref_b tail rail sg13_lv_pmos w=2u l=0.2u
-Xcross_pp out_p out_m node_p rail sg13_lv_pmos w=1u l=0.13u
-Xcross_pm out_m out_p node_m rail sg13_lv_pmos w=1u l=0.13u
-Xcross_np out_p out_m vssa vssa sg13_lv_nmos w=0.6u l=0.13u
-Xcross_nm out_m out_p vssa vssa sg13_lv_nmos w=0.6u l=0.13u
+Xcross_pp out_p out_m node_p rail sg13_lv_pmos w=2u l=0.13u
+Xcross_pm out_m out_p node_m rail sg13_lv_pmos w=2u l=0.13u
+Xcross_np out_p out_m vssa vssa sg13_lv_nmos w=2u l=0.3u      ; Vth 0.36 V at slow_cold against 0.45 V at 0.13u
+Xcross_nm out_m out_p vssa vssa sg13_lv_nmos w=2u l=0.3u
 Xreset_p out_p ref_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xreset_m out_m ref_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 

@@ -44,10 +44,10 @@ LATCH_CELL = {
     "tail": ("pmos", "2u", "0.13u", 1),
     "input_p": ("pmos", "2u", "0.2u", 1),
     "input_m": ("pmos", "2u", "0.2u", 1),
-    "cross_pp": ("pmos", "1u", "0.13u", 1),
-    "cross_pm": ("pmos", "1u", "0.13u", 1),
-    "cross_np": ("nmos", "0.6u", "0.13u", 1),
-    "cross_nm": ("nmos", "0.6u", "0.13u", 1),
+    "cross_pp": ("pmos", "2u", "0.13u", 1),
+    "cross_pm": ("pmos", "2u", "0.13u", 1),
+    "cross_np": ("nmos", "2u", "0.3u", 1),
+    "cross_nm": ("nmos", "2u", "0.3u", 1),
     "reset_p": ("nmos", "0.3u", "0.13u", 1),
     "reset_m": ("nmos", "0.3u", "0.13u", 1),
     "set_n": ("nmos", "0.3u", "0.13u", 1),
@@ -693,6 +693,7 @@ def wire(board, rows, taps, pitch):
     # Fixed risers go first, then each strap takes the first place along it that stays clear.
     risers = []       # (x, low, high, net), whole board
     pads = []         # (x, y, net) of Metal2 under each pin via
+    vias = defaultdict(list)   # (half, channel, net): [x] of its pins' Via2 on the track
 
     def clear(x, low, high, net, pad=None):
         for other_x, other_low, other_high, other in risers:
@@ -738,7 +739,12 @@ def wire(board, rows, taps, pitch):
             area.via("Via3", x, goal, "Metal3", "Metal4", net)
             strip_use[half, name, net].append(x)
         else:
-            area.rect("Via2", x - 0.095, goal - 0.095, x + 0.095, goal + 0.095)
+            # A riser of the same net that reaches the track within less than a via's pitch
+            # already overlaps this one in Metal3, and a second cut there would merge with
+            # its own into an oversized Via2.
+            if not any(abs(other - x) < 0.25 for other in vias[half, name, net]):
+                area.rect("Via2", x - 0.095, goal - 0.095, x + 0.095, goal + 0.095)
+                vias[half, name, net].append(x)
             spans[half, name, net].append(x)
 
     order = sorted(pins, key=lambda pin: len(pin[3]))
