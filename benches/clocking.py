@@ -1,7 +1,8 @@
 """The clock rates and high times at which the macro still decodes, after a trim search at 100 MHz.
 
 Each block runs one warm-up cycle at its own clock, then offsets near the bottom, the
-middle and the top of the range. The leads are set from the trim search's LSB, and are
+middle and the top of the range stepped upwards and back down, so that the bottom and the
+middle are decided after a lower and after a higher code. The leads are set from the trim search's LSB, and are
 read in the LSB taken from the taps of the third edge after the restart at the best code,
 a cycle at 100 MHz ahead of the blocks.
 """
@@ -12,7 +13,7 @@ import numpy as np
 
 from gunjit import bench, measure
 
-OFFSETS_LSB = (2.5, 9.5, 16.5)
+OFFSETS_LSB = (2.5, 9.5, 16.5, 9.5, 2.5)
 WARM_UP = 1
 # (clock in MHz, cut high fraction, ref high fraction)
 BLOCKS = ((110, 0.5, 0.5), (125, 0.5, 0.5), (150, 0.5, 0.5), (200, 0.5, 0.5),
