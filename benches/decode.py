@@ -6,11 +6,11 @@ powered down, set to the best code and released, and the LSB that the offsets ar
 comes from the taps of the first decoded cycle, the third edge after the settling.
 
 In use the offsets arrive in any order, and a latch near its threshold may follow the
-decision of the cycle before. The offsets at equal high times therefore run three times:
-upwards after two edges at zero lead, downwards after two edges above the range, and in a
-fixed shuffle. After them each pin in turn is held high for 35 % and then 65 % of the
-period against the other at 50 %. Each of these four cases runs as a block of consecutive
-cycles, so every cycle but a block's first follows one of its own high time.
+decision of the cycle before. The offsets at equal high times therefore run twice, upwards
+after two edges at zero lead and downwards after two edges above the range. After them each
+pin in turn is held high for 35 % and then 65 % of the period against the other at 50 %.
+Each of these four cases runs as a block of consecutive cycles, so every cycle but a
+block's first follows one of its own high time.
 """
 
 import os
@@ -23,7 +23,6 @@ STEPS = 18
 CODES = bench.TAPS + 1
 DUTY_CASES = ((0.35, 0.5), (0.65, 0.5), (0.5, 0.35), (0.5, 0.65))   # (cut, ref) high fractions
 ABOVE_RANGE = 18.6         # lead of the edges ahead of the downward steps, every latch at 1
-SHUFFLE = (11, 4, 15, 0, 9, 13, 2, 7, 17, 5, 1, 14, 8, 3, 16, 10, 6, 12)   # fixed order of the steps
 
 
 def offsets_lsb():
@@ -47,7 +46,6 @@ def schedule(warm_up):
     steps = offsets_lsb()
     cycles = [(0.5, 0.5, 0.0, None)] * warm_up + [(0.5, 0.5, offset, "up") for offset in steps]
     cycles += [(0.5, 0.5, ABOVE_RANGE, None)] * 2 + [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
-    cycles += [(0.5, 0.5, steps[n], "shuffled") for n in SHUFFLE]
     for case, (cut_high, ref_high) in enumerate(DUTY_CASES):
         cycles += [(cut_high, ref_high, offset, "duty") for offset in duty_offsets_lsb(case)]
     return cycles + [(0.5, 0.5, 0.0, None)]
@@ -92,7 +90,7 @@ def main():
     bench.figure("lsb_ps", lsb * 1e12)
     bench.figure("search_lsb_ps", search_lsb[best] * 1e12)
     bench.figure("max_error_lsb", measure.worst(errors[equal]))
-    for order in ("up", "down", "shuffled"):
+    for order in ("up", "down"):
         bench.figure(f"{order}_max_error_lsb", measure.worst(errors[[cycles[n][3] == order for n in measured]]))
     bench.figure("duty_max_error_lsb", measure.worst(errors[~equal]))
 

@@ -69,6 +69,16 @@ def code_ends(text):
     return low, high
 
 
+ORDERS = ("up", "down", "duty")
+
+
+def order_name(text):
+    """The series of a decoded offset: stepped up, stepped down, or one pin off 50 % high."""
+    if text not in ORDERS:
+        raise ValueError(f"not one of {', '.join(ORDERS)}")
+    return text
+
+
 def column(rows, name):
     return np.array([row[name] for row in rows])
 
@@ -191,8 +201,8 @@ def core_netlist(folder):
 
 def read_transfer(path):
     """The decode bench's transfer.csv, codes as (lowest, highest)."""
-    return read_table(path, ["cut_high_fraction", "ref_high_fraction", "offset_lsb", "code", "error_lsb"],
-                      {"code": code_ends})
+    return read_table(path, ["order", "cut_high_fraction", "ref_high_fraction", "offset_lsb", "code", "error_lsb"],
+                      {"code": code_ends, "order": order_name})
 
 
 def read_wake_codes(path):

@@ -41,22 +41,29 @@ def transfer(folder, output):
     for corner, path in found:
         table = results.read_transfer(path)
         corners.append(corner)
-        steady = [row for row in table if row["cut_high_fraction"] == 0.5 and row["ref_high_fraction"] == 0.5]
-        duty = [row for row in table if row not in steady]
+        steady = [row for row in table if row["order"] != "duty"]
+        duty = [row for row in table if row["order"] == "duty"]
         if not steady:
             raise MeasurementError(f"{path}: no offset at 50 % high time")
         for row in table:
             low, high = row["code"]
-            rows.append((corner, row["cut_high_fraction"], row["ref_high_fraction"], f"{row['offset_lsb']:.4f}", low, high,
-                         f"{row['error_lsb']:.4f}"))
-        offsets = results.column(steady, "offset_lsb")
-        low, high = np.array([row["code"] for row in steady]).T
+            rows.append((corner, row["order"], row["cut_high_fraction"], row["ref_high_fraction"],
+                         f"{row['offset_lsb']:.4f}", low, high, f"{row['error_lsb']:.4f}"))
         worst = measure.worst(results.column(steady, "error_lsb"))
-        line = axis.errorbar(offsets, (low + high) / 2, yerr=(high - low) / 2, fmt="o", markersize=4, capsize=2,
-                             label=f"{corner}, worst {worst:.2f} LSB")
+        color = None
+        for order, marker in (("up", "o"), ("down", "v")):
+            series = [row for row in steady if row["order"] == order]
+            if not series:
+                continue
+            low, high = np.array([row["code"] for row in series]).T
+            label = f"{corner}, stepped {order}" + (f", worst of both {worst:.2f} LSB" if color is None else "")
+            line = axis.errorbar(results.column(series, "offset_lsb"), (low + high) / 2, yerr=(high - low) / 2,
+                                 fmt=marker, markersize=4, capsize=2, color=color, label=label,
+                                 markerfacecolor=None if order == "up" else "none")
+            color = line[0].get_color()
         if duty:
             axis.plot(results.column(duty, "offset_lsb"), [row["code"][1] for row in duty], "s",
-                      markerfacecolor="none", color=line[0].get_color(), label=f"{corner}, one pin at 35 % or 65 % high")
+                      markerfacecolor="none", color=color, label=f"{corner}, one pin at 35 % or 65 % high")
     span = np.linspace(0, 19, 1901)
     axis.plot(span, [ideal_code(offset) for offset in span], color="black", linewidth=0.7, label="ideal")
     axis.set_xlabel("offset of cut ahead of ref (LSB)")
@@ -65,7 +72,8 @@ def transfer(folder, output):
     axis.legend(fontsize=7)
     comments = [results.provenance(folder),
                 f"{netlist} gj_core; corners: {', '.join(corners)}; an undecided output gives two codes"]
-    header = ["corner", "cut_high_fraction", "ref_high_fraction", "offset_lsb", "code_low", "code_high", "error_lsb"]
+    header = ["corner", "order", "cut_high_fraction", "ref_high_fraction", "offset_lsb", "code_low", "code_high",
+              "error_lsb"]
     return write_csv(output, "datasheet_transfer", comments, header, rows), save(fig, output, "datasheet_transfer")
 
 

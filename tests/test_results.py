@@ -108,6 +108,9 @@ def test_codes_read_with_undecided_outputs():
             results.code_ends(text)
     with pytest.raises(MeasurementError, match="code"):
         results.read_transfer(case("transfer_bad_code.csv"))
+    assert [row["order"] for row in rows].count("down") == 2
+    with pytest.raises(MeasurementError, match="order"):
+        results.read_transfer(case("transfer_bad_order.csv"))
 
 
 def test_leak_log_gives_every_block():
