@@ -7,7 +7,7 @@ comes from the taps of the first decoded cycle, the third edge after the settlin
 
 In use the offsets arrive in any order, and a latch near its threshold may follow the
 decision of the cycle before. The offsets at equal high times therefore run twice, upwards
-after two edges at zero lead and downwards after two edges above the range. After them each
+after two edges at zero lead and downwards after an edge above the range. After them each
 pin in turn is held high for 35 % and then 65 % of the period against the other at 50 %.
 Each of these four cases runs as a block of consecutive cycles, so every cycle but a
 block's first follows one of its own high time.
@@ -22,7 +22,7 @@ from gunjit import bench, measure
 STEPS = 18
 CODES = bench.TAPS + 1
 DUTY_CASES = ((0.35, 0.5), (0.65, 0.5), (0.5, 0.35), (0.5, 0.65))   # (cut, ref) high fractions
-ABOVE_RANGE = 18.6         # lead of the edges ahead of the downward steps, every latch at 1
+ABOVE_RANGE = 18.6         # lead of the edge ahead of the downward steps, every latch at 1
 
 
 def offsets_lsb():
@@ -45,7 +45,7 @@ def schedule(warm_up):
     """
     steps = offsets_lsb()
     cycles = [(0.5, 0.5, 0.0, None)] * warm_up + [(0.5, 0.5, offset, "up") for offset in steps]
-    cycles += [(0.5, 0.5, ABOVE_RANGE, None)] * 2 + [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
+    cycles += [(0.5, 0.5, ABOVE_RANGE, None)] + [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
     for case, (cut_high, ref_high) in enumerate(DUTY_CASES):
         cycles += [(cut_high, ref_high, offset, "duty") for offset in duty_offsets_lsb(case)]
     return cycles + [(0.5, 0.5, 0.0, None)]

@@ -73,6 +73,14 @@ def offset_deck(corner):
     q = " ".join(f"q{i}" for i in range(bench.TAPS))
     lines.append(f"xlatches {taps} vssa {q} vdda vssa gj_latches")
     lines += [f"xflop{i} q{i} vdda vssa flop_input" for i in range(bench.TAPS)]
+
+    # OPERATING POINT
+    # In reset each comparator's tail and inner nodes hang between off devices, and every SR
+    # latch may hold either bit. Without a starting guess there, gmin and source stepping both
+    # failed in one mismatch sample at typ once the cross-coupled pair was widened.
+    lines.append(".nodeset " + " ".join(f"v({cell}.{node})={corner.vdd:g}" for cell in cells()
+                                        for node in ("tail", "node_p", "node_m", "hold_b")))
+    lines.append(".nodeset " + " ".join(f"v({cell}.hold)=0" for cell in cells()))
     lines += [".save " + " ".join(saves()), ".end", ""]
     return "\n".join(lines)
 

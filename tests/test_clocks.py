@@ -128,7 +128,7 @@ def test_steps_run_both_ways_over_the_same_offsets():
     assert np.all(np.diff(steps["up"]) > 0) and np.all(np.diff(steps["down"]) < 0)
     assert steps["down"] == steps["up"][::-1] and len(steps["up"]) == decode.STEPS
     first_down = next(n for n, cycle in enumerate(cycles) if cycle[3] == "down")
-    assert all(offset > 18 and order is None for _, _, offset, order in cycles[first_down - 2:first_down])
+    assert cycles[first_down - 1][2] > 18 and cycles[first_down - 1][3] is None
     assert min(steps["up"]) > 1 and max(steps["up"]) < 18
 
 
