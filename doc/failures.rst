@@ -685,12 +685,6 @@ Input pulses and power-down clamps
   The trim searches of the other benches keep their 60 ns quiet between codes, so their
   LSB per code still carries some of the code before (at slow_cold code 2 read 10.23 ps
   coming from code 3 and 9.94 ps coming from code 1).
-- **Latch memory at slow_cold.** In the decode at slow_cold a latch that decided 1 on the
-  cycle before flipped up to 0.9 LSB early, and one that decided 0 about 0.45 LSB late, so
-  the stepped offsets, which rise from cycle to cycle, read one code low over most of the
-  range and the first cycle of each duty block, which follows an offset near the top, read
-  one code high. Both rows stay within 1 LSB (0.99 and 0.96 LSB). The latch cell is not
-  part of this work.
 - **Leg switches lengthened for little.** Lengthening the pmos legs' cut switches to 0.2 um
   (at 1.5 times the width) saved 2.2 nA where a quarter of their 15 nA was hoped for,
   because the leg above each switch sets the stack's current. The pmos that are off alone
@@ -731,3 +725,58 @@ Joining the pulse gates and the offset search
   on one track of the latch channel, its source and capacitors at the array's end, each
   latch column as wide as its widest device), which was DRC and LVS clean at 31,736 um2.
   The cell was not kept, so neither was the drawing.
+
+
+Latch decisions at slow_cold
+----------------------------
+
+These come from the decode bench on the extracted core, from a scratch deck of the macro
+at slow_cold and code 2 that saved every cell's out_p and out_m over a fixed sequence of
+leads, and from a scratch fixture of one schematic cell with the extracted wiring
+capacitors of cell 5 added, whose taps were 180 ps ramps and whose decisions alternated
+with far leads of either sign. Neither scratch deck is kept in the repository.
+
+- **Latch memory at slow_cold.** A latch that had decided 1 on the cycle before flipped at
+  least 0.75 LSB early, and one that had decided 0 about 0.45 LSB late, so the decode read
+  0.99 LSB with its offsets stepped upwards, 1.125 LSB stepped downwards after two edges
+  above the range and 1.153 LSB in a fixed shuffle (commit 2a18575). The comparator did
+  not finish. After ref_b fell, out_p and out_m rose together to about 0.5 V and parted
+  by only 0.1 to 0.4 V in the 2.2 ns of the tap pulse, even at a lead of 0.7 LSB, because
+  the 0.6u/0.13u cross-coupled nmos (Vth 0.45 V there) and the 1u pmos had almost no
+  overdrive, against about 15 fF of drawn wiring on each output, 5.4 fF of it between
+  out_p and out_m. When the pulse ended undecided, the SR latch kept the previous bit.
+  The single-cell fixture with the drawn capacitors decided nothing within the pulse even
+  at 5 ps, and without the out_p to out_m capacitor it decided most leads in 1.0 to 2.3 ns. The
+  cross-coupled nmos are now 2u/0.3u (Vth 0.36 V there, from the kit's reverse
+  short-channel effect) and the pmos 2u/0.13u. In the macro the cells near their flip
+  decide in 0.9 to 1.8 ns at slow_cold, and the decode read 0.74, 0.58 and 0.74 LSB in the
+  three orders at slow_cold, 0.70 LSB in each at typ and 0.54 LSB at fast_hot (commit
+  cf3cc4c). 2u/0.3u nmos with 1u pmos, 1u/0.3u nmos, 1u/0.5u nmos and 2u/0.3u pmos were
+  slower in the fixture. 3u/0.3u nmos with 4u/0.2u pmos decided about 0.4 ns sooner there
+  and was not tried in the macro, because its gates load every output against the supply
+  row.
+- **A smaller shift of the other sign remains at slow_cold.** On the mended core the
+  upward steps read one code higher than the downward ones at the six offsets from 11.0
+  to 16.8 LSB at slow_cold (latches 10 to 16), and at 11.1 LSB at typ, so a latch now
+  flips more readily against its previous bit. The single-cell fixture shows about 1.5 ps
+  of it at slow_cold and 0.5 ps at typ. With the capacitors between hold or hold_b and the
+  outputs left out, no lead from -3 to +1 ps read differently after a 1 and after a 0
+  there, and the flip itself moved beyond +1 ps. Both decode orders stay within 0.74 LSB.
+  Not fixed.
+- **Outputs kept a lane apart.** Bridges of out_p and out_m that kept a free lane between
+  them brought their coupling from 5.4 to 2.8 fF, but moved out_p next to cut_b and ref_b
+  (1.9 and 2.3 fF), and the fixture with those capacitors decided 0 at every lead up to
+  +5 ps at typ and at slow_cold. Not kept.
+- **SR nodes kept a lane from the outputs.** Risers of hold and hold_b moved one lane
+  further from the out_m bridge took their coupling from 0.59 and 0.67 fF to 0.35 and
+  0.44 fF, and the fixture's shift of the other sign grew from about 1.5 to 2 ps at
+  slow_cold and from 0.5 to 1 ps at typ. Not kept.
+- **An oversized Via2.** With the wider devices the pmos and nmos straps of each output
+  reached the same track 0.17 um apart, and their two cuts merged into one 0.36 um wide
+  (V2.a, 32 places). A riser that already overlaps another of its net in Metal3 now takes
+  no second cut.
+- **The shuffled order cost too much.** The decode with the two stepped series, the
+  shuffle and the duty cases took 20.3 minutes at typ (71 cycles), against about 11 minutes
+  before. The shuffle read the same worst error as one of the stepped series at every
+  corner, so the bench keeps the two stepped series.
+
