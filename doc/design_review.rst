@@ -295,10 +295,10 @@ the README.
        4.90 ns). decode read 1.58 LSB and wake never settled.
      - serious
      - q is captured on the rising ref edge that follows the cycle's own, one cycle later.
-       The last q settles 8.04, 4.37 and 2.97 ns after the pin edge at slow_cold, typ and
-       fast_hot, and the first q of the next evaluation moves 2.20, 1.25 and 0.82 ns after
-       it, so the sequencer's flip-flops get a whole period of setup and 0.82 ns of hold
-       at fast_hot. Every q must hold its level from 0.1 ns before to 0.1 ns after that
+       In the clean-clone run the last q settles 6.60, 4.42 and 3.26 ns after the pin edge
+       at slow_cold, typ and fast_hot, and the first q of the next evaluation moves 2.19,
+       1.34 and 0.96 ns after it, so the sequencer's flip-flops get a whole period of setup
+       and 0.96 ns of hold at fast_hot. Every q must hold its level from 0.1 ns before to 0.1 ns after that
        edge, or it counts both ways. Spacing or shielding the two output lanes in the
        layout would shorten the time constant (0.22 to 0.35 ns without their coupling),
        but the last latch would still miss the falling edge by tap 16's delay.
@@ -340,8 +340,8 @@ Review of the drawn core
 
 The drawn core was reviewed against the specification, with two short runs (the lines at
 slow_cold with unequal high times on the pins, and the latch array with decisions
-alternating). Its findings are rows 32 to 38, in its order. "The clean-clone run" is the
-CI run named in the README.
+alternating). Its findings are rows 32 to 38, in its order, and row 39 came up later in
+the decode. "The clean-clone run" is the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +380,8 @@ CI run named in the README.
      - A StrongARM clocked by the ref tap alone against a shared reference was designed
        and simulated (doc/latch.rst, section "Against a fixed level"). Its offset sigma was
        3.8 ps against 2.5 ps, its zero spread by 6 LSB over the corners and it drew 27 uA
-       more, so it is not drawn and the first cut stays. The memory bench decides one cell
-       at 100 MHz after a 1 and after a 0: 0.098 ps at typ and 0.024 ps at slow_cold,
+       more, so it is not drawn and the first-cut topology stays. The memory bench decides
+       one cell at 100 MHz after a 1 and after a 0: 0 ps at typ and 0.024 ps at slow_cold,
        against 0.1 ps.
      - latch_memory at typ and slow_cold
    * - 35
@@ -400,7 +400,7 @@ CI run named in the README.
        the whole macro in power-down converged with either core at each of the three
        corners (scratch decks, commit 9f6cf9c), and the schematic decode ran through at typ
        and slow_cold. ``make transfer-schematic`` runs the schematic decode at typ, which
-       the datasheet records (0.73 LSB).
+       the README records (0.69 LSB).
      - decode with --schematic at typ (make target)
    * - 37
      - Power-down current was 191 nA at fast_hot (9 nA of margin), with nodes of the bias
@@ -418,3 +418,9 @@ CI run named in the README.
        one transient, and the offset search decides every cell in one transient where it
        can. The figures of the clean-clone run are in the README.
      - the clean-clone run
+   * - 39
+     - At slow_cold the comparator did not decide within the tap pulse, so latches kept their
+       previous bit and downward steps decoded 1.13 LSB off.
+     - serious
+     - Cross-coupled nmos 2u/0.3u and pmos 2u/0.13u, and the decode steps both ways.
+     - decode at every corner

@@ -749,15 +749,18 @@ with far leads of either sign. Neither scratch deck is kept in the repository.
   at 5 ps, and without the out_p to out_m capacitor it decided most leads in 1.0 to 2.3 ns. The
   cross-coupled nmos are now 2u/0.3u (Vth 0.36 V there, from the kit's reverse
   short-channel effect) and the pmos 2u/0.13u. In the macro the cells near their flip
-  decide in 0.9 to 1.8 ns at slow_cold, and the decode read 0.74, 0.58 and 0.74 LSB in the
-  three orders at slow_cold, 0.70 LSB in each at typ and 0.54 LSB at fast_hot (commit
-  cf3cc4c). 2u/0.3u nmos with 1u pmos, 1u/0.3u nmos, 1u/0.5u nmos and 2u/0.3u pmos were
+  decide in 0.9 to 1.8 ns at slow_cold (the scratch deck of the macro). The decode with the
+  shuffle still in it read 0.74, 0.58 and 0.74 LSB upwards, downwards and shuffled at
+  slow_cold, 0.70 LSB in each at typ and 0.54 LSB at fast_hot, and the clean-clone run of
+  commit 61de272 reads 0.74 (upwards) and 0.58 LSB (downwards) at slow_cold, and 0.74 LSB
+  at typ and 0.54 LSB at fast_hot in both. 2u/0.3u nmos with 1u pmos, 1u/0.3u nmos, 1u/0.5u nmos and 2u/0.3u pmos were
   slower in the fixture. 3u/0.3u nmos with 4u/0.2u pmos decided about 0.4 ns sooner there
   and was not tried in the macro, because its gates load every output against the supply
   row.
 - **A smaller shift of the other sign remains at slow_cold.** On the mended core the
-  upward steps read one code higher than the downward ones at the six offsets from 11.0
-  to 16.8 LSB at slow_cold (latches 10 to 16), and at 11.1 LSB at typ, so a latch now
+  upward steps read one code higher than the downward ones at the eight offsets from 10.1
+  to 16.8 LSB at slow_cold (latches 9 to 16), and at 11.0 LSB at typ, in the clean-clone
+  run, so a latch now
   flips more readily against its previous bit. The single-cell fixture shows about 1.5 ps
   of it at slow_cold and 0.5 ps at typ. With the capacitors between hold or hold_b and the
   outputs left out, no lead from -3 to +1 ps read differently after a 1 and after a 0

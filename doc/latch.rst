@@ -17,13 +17,23 @@ latch pair regenerates, and that side wins. The input gates send each line a pul
 fixed length (about 1.6 ns at typ), so the comparator evaluates while its r tap is high
 and is reset for the rest of the period.
 
+The pair must decide within that pulse at slow_cold, where Vtn + Vtp leaves little
+overdrive at 1.08 V and each drawn output carries about 15 fF of wiring. A pair that has
+not decided when the pulse ends leaves the SR latch at its previous bit. The cross-coupled
+nmos are 2u/0.3u, whose threshold there is 0.36 V against 0.45 V at 0.13 um (the kit's
+reverse short-channel effect), and the cross-coupled pmos 2u/0.13u. In the macro a cell
+near its flip then decides in 0.9 to 1.8 ns at slow_cold, where the first-cut pair
+(0.6u/0.13u nmos, 1u/0.13u pmos) often had not decided after 2 ns.
+
 Mismatch budget
 ---------------
 
 A device's share of the time offset is its sigma Vth times the shift that one millivolt
 at its gate gives the flip. The shift was measured at typ for one device at a time, with
 a 5 mV gate offset in one cell of the first offset fixture (r from a slow stage, no tap
-wire), against an unchanged cell of the same run.
+wire), against an unchanged cell of the same run. The table is of the first-cut cell. The
+widened cross-coupled pair was not measured this way, and its share comes only with the
+offset sigma of the mismatch run below.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +108,8 @@ over eight samples of the resized cell and 1.67 ps over two of the first cut, bu
 the first cut 8 to 17 % low against bisection and the resized cell 5 to 11 % low, so it cannot
 rank them. The gate-offset budget leaves out the kit's width, length and mobility
 mismatch, which fall hardest on the narrow 0.13 um devices and on the weak buffer PMOS of
-the resized cell. The cell keeps its first-cut sizes.
+the resized cell. The cell keeps its first-cut sizes, but for the cross-coupled pair, which
+is widened for its decisions at slow_cold (above).
 
 The 0.7 ps budget is out of reach of resizing. The two tap buffers alone give 0.8 ps at
 the tap ramps that the lines deliver, and the comparator adds about 1.9 ps. Reaching the
@@ -165,14 +176,15 @@ vref by 300 to 600 ps/V and lay at -19 ps at typ, -65 ps at slow_cold and -1.5 p
 fast_hot, a spread of 6 LSB that the converter's zero cannot take up, and the array drew
 27 uA more at 100 MHz. The cut tap's own complement in place of vref locked the
 comparator between the rails near its flip. doc/failures.rst gives each attempt, in
-section "Latch cell against a reference". The first cut stays.
+section "Latch cell against a reference". The first-cut topology stays.
 
 Budget
 ------
 
 The DNL budget of 0.2 LSB sigma asks for an offset sigma of 1.0 ps and a stage-step sigma
-of 1.4 ps. Over the 30 samples at typ the first cut gives 2.52 ps (1.48 to 3.52 ps within
-a sample) and the stage pair 2.29 ps (run below), so DNL reaches 1.30 LSB. The offset
+of 1.4 ps. Over the 30 samples at typ the cell gives 2.76 ps (1.55 to 3.89 ps within a
+sample), where the first cut with its narrower cross-coupled pair gave 2.52 ps, and the
+stage pair 2.29 ps (run below), so DNL reaches 1.36 LSB. The offset
 fixture with the drawn tap wire reads the two tap buffers' NMOS at 0.16 and 0.22 ps/mV
 (0.8 and 1.1 ps at 5 mV), which already exceeds the cell's 1.0 ps, and the comparator adds
 about 2 ps. Larger buffer gates load every stage of both lines, and steeper taps need more
@@ -224,19 +236,23 @@ bench (doc/failures.rst), so the slow stage drives both taps.
 Memory
 ------
 
-The latch_memory bench decides cell 16 at 100 MHz, its c tap from slow stages and its r
-tap from fast stages, each with the tap wire, and the other cells idle on the shared
-rail. Every pulse is high for 1.5 ns. The sequence is a warm-up edge, a far positive lead,
-the lead after a 1, a far negative lead and the lead after a 0. Both leads are bisected
-at once from -120 to +80 ps at the sources, in 13 transients after one that checks the
-bracket, so each flip is known to 0.024 ps. The figure is the difference of the two
-source leads, since both edges pass through the same stages. q's settling time is read
-from the r tap on the last three edges of each order.
+A cell that has not decided when the tap pulse ends leaves its SR latch at the previous
+bit, so the macro's memory shows near a flip when the comparator is slow. The decode bench
+therefore steps its offsets upwards after two edges at zero lead, so that the latch at
+each flip last decided 0, and downwards after an edge above the range, so that it last
+decided 1 (README, Results). The latch_memory bench decides cell 16 at 100 MHz, its c tap
+from slow stages and its r tap from fast stages, each with the tap wire, and the other
+cells idle on the shared rail. Every pulse is high for 1.5 ns. The sequence is a warm-up
+edge, a far positive lead, the lead after a 1, a far negative lead and the lead after a
+0. Both leads are bisected at once from -120 to +80 ps at the sources, in 13 transients
+after one that checks the bracket, so each flip is known to 0.024 ps. The figure is the
+difference of the two source leads, since both edges pass through the same stages. q's
+settling time is read from the r tap on the last three edges of each order.
 
 Results
 -------
 
-All figures are schematic simulations of the first-cut cell at typ unless named.
+All figures are schematic simulations of the cell at typ unless named.
 
 .. list-table::
    :header-rows: 1
@@ -245,31 +261,32 @@ All figures are schematic simulations of the first-cut cell at typ unless named.
      - Value
      - Run
    * - offset sigma within a sample
-     - 2.52 ps rms over the 30 samples (1.48 to 3.52 ps), every sample with a figure
-     - the linearity row of the clean-clone run named in the README (commit 61395d3)
+     - 2.76 ps rms over the 30 samples (1.55 to 3.89 ps), every sample with a figure
+     - the linearity row of the clean-clone run named in the README (commit 61de272)
    * - stage-step sigma within a sample (slow minus fast stage delay, 15 steps)
      - 2.29 ps rms over the same 30 samples (1.48 to 2.96 ps)
      - the same run
    * - DNL and INL after trim
-     - 0.51 to 1.30 LSB (16 samples above 0.8) and 0.38 to 1.02 LSB
+     - 0.54 to 1.36 LSB (18 samples above 0.8) and 0.36 to 1.09 LSB
      - the same run
    * - flip after a 1 and after a 0, typ
-     - 3.23 and 3.22 ps at the pins, memory 0.098 ps (0.024 ps resolution)
-     - the latch_memory row of the clean-clone run named in the README
+     - 3.09 and 3.20 ps at the pins, memory 0 ps (0.024 ps resolution)
+     - the latch_memory row of the same run
    * - flip after a 1 and after a 0, slow_cold
-     - 4.93 and 5.07 ps at the pins, memory 0.024 ps (one step of the bisection)
+     - 4.77 and 4.90 ps at the pins, memory 0.024 ps (one step of the bisection)
      - the same run
    * - q settled after the r tap, near the flip
-     - 0.58 ns (typ), 1.69 ns (slow_cold)
+     - 0.73 ns (typ), 1.30 ns (slow_cold)
      - the same run
-   * - flip after a 1 and after a 0, typ, before the bias's power-down clamps
-     - 3.25 and 3.21 ps, memory 0.122 ps
-     - `signoff sim signoff/gunjit.toml latch_memory --corner typ` at commit ab67d2b
-   * - memory with an NMOS equalizing node_p and node_m in reset, typ
-     - 0.146 ps
-     - the same bench on a copy of commit ab67d2b with the equalizer and a matching dummy
-       on cut_b, not kept
+   * - decode in the macro, offsets stepped up and down, extracted
+     - 0.74 and 0.74 LSB at typ, 0.74 and 0.58 LSB at slow_cold, 0.54 and 0.54 LSB at
+       fast_hot
+     - the decode row of the same run
+   * - decode in the macro with the first-cut pair, slow_cold, extracted
+     - 0.99 LSB up, 1.13 LSB down, 1.15 LSB in a fixed shuffle
+     - `signoff sim signoff/gunjit.toml decode --corner slow_cold` at commit 2a18575
 
-The memory row is met at typ by one step of its bisection. An equalizer of the inner
-nodes did not lower it, so the previous decision acts through the output inverters and
-the SR latch rather than through node_p and node_m.
+The one-cell bench shows no memory at either corner, because a lone cell on the shared
+rail decides well within the pulse there. In the macro at slow_cold the upper latches
+still flip more readily against their previous bit (doc/failures.rst), by less than the
+decode rows allow.

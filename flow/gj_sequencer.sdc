@@ -3,8 +3,8 @@
 create_clock -name clk -period 10.0 [get_ports clk]
 
 # MACRO OUTPUTS
-# q of the evaluation begun at one ref edge has settled 8.04 ns after it (slow_cold) and
-# holds until 0.82 ns after the next (fast_hot).
+# q of the evaluation begun at one ref edge settles within 8.04 ns of it (6.60 ns measured at
+# slow_cold) and holds until 0.82 ns after the next (0.96 ns measured at fast_hot).
 set_input_delay -clock clk -max 8.04 [get_ports {q[*]}]
 set_input_delay -clock clk -min 0.82 [get_ports {q[*]}]
 

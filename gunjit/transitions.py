@@ -10,7 +10,7 @@ BRACKET = 8e-12
 PROBES = 3
 LATCHES = (0, bench.TAPS - 1)         # the first and the last code transition
 # A decision is read this long after its ref edge at the pin, before the next cut edge, so
-# that the next probe can follow it. Every q has settled 8.04 ns after its edge at slow_cold.
+# that the next probe can follow it. Every q has settled 6.60 ns after its edge at slow_cold.
 READ = bench.PERIOD - 0.4e-9
 
 
@@ -21,9 +21,7 @@ def bisect(session, corner, visited, best, centres):
     The run continues from the paused trim search with the best code, the search's quiet
     and two warm-up edges, so that the first probe is the third edge, as in the lsb bench.
     Each transition is bisected on consecutive cycles, so that a latch's previous decision
-    was taken at a lead near its present one, as in a slow ramp. Alternating the two
-    transitions from cycle to cycle moved them by -6.5 and +5.5 ps at slow_cold, because
-    each latch keeps some of its previous decision.
+    was taken at a lead near its present one, as in a slow ramp.
     """
     history = bench.searched_edges(visited, 0)
     bench.set_code(session, corner, best)

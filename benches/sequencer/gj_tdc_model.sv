@@ -13,7 +13,7 @@ module gj_tdc_model #(
 
     localparam int  LSB_PS    = 10;
     localparam real HOLD_NS   = 0.82;   // fast_hot, after the edge
-    localparam real SETTLE_NS = 8.04;   // slow_cold, after the edge
+    localparam real SETTLE_NS = 8.04;   // the flow's bound, after the edge
     localparam real WAKE_NS   = 150.0;
 
     int unsigned state = SEED;

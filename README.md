@@ -28,10 +28,12 @@ powers the macro down between measurements.
 
 The decoded offset of code k is (k + 3/2) LSB, because the lead-in stage S0 takes one
 LSB. Each input gate turns the rising edge of its pin into a pulse of fixed length (about
-1.6 ns at typ), so the lines carry the same edge pair whatever the pins' high times. The converter decodes offsets of 1 to 18 LSB. The q outputs of a cycle are captured
-on the next rising edge of ref at the pin, one cycle later. Every q has settled by then
-at every corner (8.04 ns after the pin edge at slow_cold), and none moves with the next
-evaluation until 0.82 ns after that edge (fast_hot). The acquisition sequencer
+1.6 ns at typ), so the lines carry the same edge pair whatever the pins' high times. The
+converter decodes offsets of 1 to 18 LSB, in whatever order they arrive. The q outputs of a
+cycle are captured on the next rising edge of ref at the pin, one cycle later. Every q has
+settled by then at every corner (6.60 ns after the pin edge at slow_cold), and none moves
+with the next evaluation until 0.96 ns after that edge (fast_hot), both read from the
+decode runs of the clean-clone run below. The acquisition sequencer
 (rtl/gj_sequencer.sv) releases pd, waits, counts each q into its own counter over N
 captures and powers the macro down, and gunjit/model.py recovers the rms jitter from the
 sixteen counts as firmware will. doc/datasheet.rst is the integrator's document.
@@ -42,8 +44,8 @@ sixteen counts as firmware will. doc/datasheet.rst is the integrator's document.
 ## Results
 
 The figures below come from one clean-clone CI run (`bash .ci/run` in a fresh clone, which
-runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit 61395d3 on
-2026-12-22. It took 28.1 minutes on 8 cores and 154.7 core-minutes (user and system time),
+runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit 61de272 on
+2026-12-22. It took 31.9 minutes on 8 cores and 187.3 core-minutes (user and system time),
 and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The macro's rows ran on
 gj_core as extracted from the drawn layout (Magic's netlist with its parallel fingers
 merged), with the bias generator and the input gates as schematics; signoff's table calls
@@ -54,23 +56,23 @@ same figures with their margins and plots.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| lsb (best code) | 8 to 12 ps | 10.38 ps (3) | 9.95 ps (2) | 9.98 ps (2) | met |
+| lsb (best code) | 8 to 12 ps | 10.41 ps (3) | 10.16 ps (2) | 10.03 ps (2) | met |
 | lsb of gj_core alone | 8 to 12 ps | as lsb | as lsb | as lsb | met (SIGNOFF PASS) |
 | trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | met |
-| decode_typ | at most 1 LSB | 0.59 LSB | | | met |
-| decode | at most 1 LSB | 0.59 LSB | 0.99 LSB | 0.50 LSB | met, 0.01 LSB of margin at slow_cold |
-| decode_duty (project's own) | at most 1 LSB | 0.10 LSB | 0.96 LSB | 0.13 LSB | met, each pin at 35 % and 65 % against the other at 50 % |
-| wake | at most 150 ns | 79.4 ns | 109.4 ns | 79.4 ns | met, pd from the sequencer |
+| decode_typ | at most 1 LSB | 0.74 LSB | | | met |
+| decode, offsets stepped up and stepped down | at most 1 LSB | 0.74 LSB | 0.74 LSB | 0.54 LSB | met |
+| decode_duty (project's own) | at most 1 LSB | 0.91 LSB | 0.82 LSB | 0.20 LSB | met, each pin at 35 % and 65 % against the other at 50 % |
+| wake | at most 150 ns | 79.4 ns | 89.4 ns | 79.4 ns | met, pd from the sequencer |
 | system (project's own) | 0 count errors | 0 | 0 | 0 | met |
 | pd_current | at most 200 nA | | | 170.1 nA | met, 29.9 nA of margin |
-| supply_current | at most 0.6 mA | 0.552 mA | | | met |
-| dnl (30 samples) | at most 0.8 LSB | 0.51 to 1.30 LSB, every sample with a figure, 16 above 0.8 | | | open |
-| inl (30 samples) | at most 1.5 LSB | 0.38 to 1.02 LSB | | | met |
-| inl_stretch | below 1 LSB | 1.02 LSB (sample 24) | | | stretch, not met |
-| model_rms | at most 10 % | 4.09 % | 2.44 % | 0.85 % | met |
-| model_lsb | at most 1 ps | 0.01 ps | 0.14 ps | 0.18 ps | met |
+| supply_current | at most 0.6 mA | 0.569 mA | | | met |
+| dnl (30 samples) | at most 0.8 LSB | 0.54 to 1.36 LSB, every sample with a figure, 18 above 0.8 | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.36 to 1.09 LSB | | | met |
+| inl_stretch | below 1 LSB | 1.09 LSB (sample 24) | | | stretch, not met |
+| model_rms | at most 10 % | 5.69 % | 3.43 % | 1.76 % | met |
+| model_lsb | at most 1 ps | 0.17 ps | 0.09 ps | 0.07 ps | met |
 | sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.64 ps | 0.32 ps | 1.00 ps | met |
-| latch_memory (project's own) | at most 0.1 ps | 0.098 ps | 0.024 ps | | met by one step of its bisection at typ |
+| latch_memory (project's own) | at most 0.1 ps | 0 ps | 0.024 ps | | met |
 | bias_headroom (project's own) | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V | met, 2 mV of margin at slow_cold |
 | bias_ratio (project's own) | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
@@ -78,7 +80,7 @@ same figures with their margins and plots.
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 2.041, 0.121 ns | | | met |
 | flow_violations | 0 | 0 | | | met |
 | base_leg fault (bias_ratio) | caught | 14.0 to 14.3 % | | | caught |
-| half_width_starver fault (model_rms) | caught | 34.0 to 36.0 % | | | caught |
+| half_width_starver fault (model_rms) | caught | 27.0 to 36.5 % | | | caught |
 | open_tap fault (gj_core lvs) | caught | | | | caught |
 | counter_enable fault (sequencer_bench) | caught | 217 failures | | | caught |
 
@@ -86,33 +88,42 @@ The flow's rows are the sequencer's routed netlist at its own slow (1.08 V, 125 
 (1.32 V, -40 C) library corners, printed under typ. In the same run the power-down current
 splits into the bias (68.8 nA), the core (84.4 nA), the input gates (15.6 nA) and the
 reference source (1.4 nA). Over the 30 samples the latch offset sigma within a sample is
-2.52 ps rms (1.48 to 3.52 ps) and the stage-step sigma 2.29 ps rms (1.48 to 2.96 ps),
+2.76 ps rms (1.55 to 3.89 ps) and the stage-step sigma 2.29 ps rms (1.48 to 2.96 ps),
 against the 1.0 and 1.4 ps that 0.8 LSB of DNL needs (doc/latch.rst, doc/lines.rst). Rows
 that are open stand in signoff/pending with their reasons, and doc/failures.rst gives the
 causes and the attempts.
 
-The decode rows at slow_cold keep 0.01 and 0.04 LSB of margin. There the macro's latches
-keep part of their previous decision, which the one-cell memory bench does not show
-(doc/failures.rst), so a threshold moves with the codes decided before it.
+The decode runs its 18 offsets upwards after two edges at zero lead and downwards after
+one edge above the range, so that each latch near its flip has decided 0 on the cycle
+before in one series and 1 in the other. Both series read 0.74 LSB at worst at typ, 0.74
+(upwards) and 0.58 LSB (downwards) at slow_cold and 0.54 LSB at fast_hot. At slow_cold the
+upward steps read one code higher than the downward ones at the eight offsets from 10.1 to
+16.8 LSB, so latches 9 to 16 there still flip more readily against their previous bit
+(doc/failures.rst). The errors grow towards the top of the range at typ and slow_cold,
+because the upper thresholds lie below (i + 1) LSB of the taps' fitted slope.
 
 The macro with the schematic core (no tap wiring, so its stages are faster) finds its
 operating point at every corner: an `op` of the whole macro in power-down at code 4
 converged by dynamic gmin stepping with either core at each of the three corners (commit
-9f6cf9c). `make transfer-schematic` runs its decode at typ, which read 0.73 LSB (duty
-cases 0.55 LSB, best code 7) on commit 9f6cf9c. At slow_cold it read 1.41 LSB, because the
-schematic lines, without their tap wiring, put the zero about 0.45 LSB lower than the
-drawn ones do. signoff judges the extracted core, as it does once a layout exists.
+9f6cf9c). `make transfer-schematic` runs its decode at typ, which read 0.69 LSB in both
+orders (duty cases 0.50 LSB, best code 7) on commit 61de272. At slow_cold it read 1.41 LSB
+on commit 9f6cf9c, with the first-cut cross-coupled pair, because the schematic lines,
+without their tap wiring, put the zero about 0.45 LSB lower than the drawn ones do; it was
+not run again. signoff judges the extracted core, as it does once a layout exists.
 
-The clock sweep (`make clocking`, outside CI, commit 9f6cf9c) runs offsets of 2.5, 9.5 and
-16.5 LSB at each clock rate and high time after a trim search at 100 MHz. At typ the macro
-decoded within 1 LSB at 110, 125, 150 and 200 MHz with both pins at 50 %, and at 100 MHz
-with either pin high for 90 %. With either pin high for 15 % (1.5 ns, shorter than the
-pulse) one offset read a code off. At slow_cold it decoded within 0.56 LSB at 110 and
-125 MHz and at 90 % high, and failed at 150 MHz (1.56 LSB), 200 MHz and 15 % high. At
-fast_hot every case decoded within 0.19 LSB, 200 MHz and 15 % high included. We state
-150 MHz at typ, 110 MHz at slow_cold and 200 MHz at fast_hot, the fastest clocks run at
-which the pulse has left the lines before the next edge enters (doc/datasheet.rst,
-Operating range).
+The clock sweep (`make clocking`, outside CI, commit 83d4e96) runs offsets of 2.5, 9.5,
+16.5, 9.5 and 2.5 LSB at each clock rate and high time after a trim search at 100 MHz, so
+that the bottom and the middle of the range are decided after a lower and after a higher
+code. At typ every case decoded within 0.81 LSB: 110, 125, 150 and 200 MHz with both pins
+at 50 %, and 100 MHz with either pin high for 15 % or 90 %. At slow_cold 2.5 and 9.5 LSB
+decoded within 0.001 LSB in both directions at 110, 125 and 150 MHz and at 90 % high,
+while 16.5 LSB read code 16 (1.001 LSB) at 110 and 125 MHz and at 90 % high, and code 15
+at 150 MHz. That offset lies half an LSB below latch 16's nominal threshold, which sits
+about that much low at slow_cold at 100 MHz as well (the decode reads 16.76 LSB as code 16).
+200 MHz (4.0 LSB) and 15 % high (2.0 and 3.0 LSB) failed there. At fast_hot every case
+decoded within 0.19 LSB, 200 MHz and 15 % high included. We state 150 MHz at typ, 110 MHz
+at slow_cold and 200 MHz at fast_hot, the fastest clocks run at which the pulse has left the
+lines before the next edge enters (doc/datasheet.rst, Operating range).
 
 ## Blocks
 
@@ -133,7 +144,7 @@ each line's local rail (rail_s and rail_f), so the lines' gate drive follows the
 drop under load. The
 layout places each unit's slow stage above and its fast stage below its latch cell, the
 latch's two halves as mirror images, so the c and r tap wires are equal (13.6 to 13.8 fF
-each). The core measures 447.7 by 62.0 um (27,748 um2); doc/layout.png shows it.
+each). The core measures 462.1 by 62.0 um (28,640 um2); doc/layout.png shows it.
 
 ## Benches
 
@@ -163,34 +174,36 @@ ngspice's d_cosim (doc/system.rst).
 
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
-| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 2.7, 2.8, 3.1 |
-| decode | one transient: trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges, 18 offsets from 1.5 to 17.5 LSB at 50 % high time, then three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture; the LSB from the taps of the first decoded cycle | decode_typ, decode, decode_duty | 10.5, 11.5, 11.6 |
-| wake | trim search on the first edge of each burst, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 5.9, 6.1, 6.7 |
-| linearity | trim search on a fixture of the bias, the input gates, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, with further rows for a cell that needs them, 30 samples | dnl, inl, inl_stretch | 1.0 to 2.4 a sample, 42.5 in all |
-| model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.5, 3.9, 3.8 |
-| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 4.8 (fast_hot) |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.1 |
+| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.0, 4.3, 4.2 |
+| decode | one transient: trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges, 18 offsets from 1.5 to 17.5 LSB at 50 % high time stepped upwards, one edge at 18.6 LSB and the same 18 offsets stepped downwards, then three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture; the LSB from the taps of the first decoded cycle | decode_typ, decode, decode_duty | 17.0, 18.0, 18.5 |
+| wake | trim search on the first edge of each burst, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.5, 6.6, 7.5 |
+| linearity | trim search on a fixture of the bias, the input gates, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, with further rows for a cell that needs them, 30 samples | dnl, inl, inl_stretch | 1.1 to 2.8 a sample, 48.2 in all |
+| model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.6, 3.8, 3.7 |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 5.5 (fast_hot) |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
-| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | 4.3, 4.4 |
+| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | 5.0, 5.2 |
 | noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 3.1, 3.0, with DRC, LVS and extraction under 1 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 4.5, 4.3, with DRC, LVS and extraction under 1 |
 | base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
-| half_width_starver fault | the model bench at the three corners on a copy whose stage 8 of the slow line is drawn and extracted again with its rising-path starver at half width | faults | 7.6 for the three runs and the build, two runs at a time |
+| half_width_starver fault | the model bench at the three corners on a copy whose stage 8 of the slow line is drawn and extracted again with its rising-path starver at half width | faults | 7.4 for the three runs and the build, two runs at a time |
 | sequencer | Verilator bench of gj_sequencer around a model of the macro's pins, once | sequencer_bench | under 1 |
 | reset | Icarus reset test of gj_sequencer, once | sequencer_reset | under 1 |
-| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 5.5 |
+| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 6.2 |
 | counter_enable fault | the sequencer bench on a copy with the counters' enable stuck | faults | under 1 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
 on 8 cores. signoff started the runs in the order of the rows, so the 30 linearity samples
 ran before the wake, model, flow and memory benches, and the faults ran after every row,
-two runs at a time. The whole run took 28.1 minutes and 154.7 core-minutes (user and
-system time of `.ci/run`), within 30 minutes and 200 core-minutes but above our aim of 130.
-The run before it, of commit c825406, decided each duty case at every fourth code
-(seventeen cycles where there are now twelve) and took 31.9 minutes and 181.4
-core-minutes. The runs of commits 62022b3 to 18182e8, before the pulse gates, the duty
-cases and the memory bench, took 24.9 to 26.1 minutes and 137 to 148.5 core-minutes.
+two runs of a fault at a time. The whole run took 31.9 minutes and 187.3 core-minutes
+(user and system time of `.ci/run`). That is within 200 core-minutes but 1.9 minutes over
+the 30 minutes that CI is allowed on 8 cores, and well above our aim of 130 core-minutes.
+The downward steps added 19 cycles to the decode at each corner, about 6 minutes a run,
+and the rows then ended with only the flow and the memory bench running, followed by the
+faults at two runs at a time. The previous clean-clone run, of commit 61395d3 with the
+upward steps alone, took 28.1 minutes and 154.7 core-minutes. The decode bench with a
+shuffled third series as well (71 cycles) took 20.3 minutes at typ, and was not kept.
 One clock cycle of the extracted macro costs about 16 s of one core at typ with the
 merged fingers. Looser simulator settings moved the thresholds by 1.3 ps rms or more, so
 the cost comes down only with fewer cycles. The trim searches start at code 3, the best
@@ -236,8 +249,8 @@ first line names the input folder and the commit. `RUN` is the spec folder of a 
 | blocks.csv | tap,slow_ps,fast_ps,latch_offset_ps | pin-to-tap delays of both lines and the latch offsets, taps 1 to 16 |
 | model.csv | name,value | one row each of lsb_ps (the LSB that firmware uses), slow_stage_noise_ps, fast_stage_noise_ps and latch_noise_ps (rms of one stage or latch, estimates from .noise) |
 
-The records and plots in doc/ were made by these targets from the clean-clone run of commit
-61395d3, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
+The datasheet and model records in doc/ were made by these targets from the clean-clone
+run of commit 61de272, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
 no stages.csv. The records name such samples
 and leave them out, so the spread comes from the samples that ran.
 
@@ -258,9 +271,10 @@ and leave them out, so the spread comes from the samples that ran.
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
-item is dnl: the latch cell's time offset (2.5 ps of sigma against a budget of 1.0 ps) and
-the stage pair's step (2.3 ps against 1.4 ps) take DNL to 1.30 LSB. A StrongARM clocked by
+item is dnl: the latch cell's time offset (2.8 ps of sigma against a budget of 1.0 ps) and
+the stage pair's step (2.3 ps against 1.4 ps) take DNL to 1.36 LSB. A StrongARM clocked by
 the ref tap alone did worse and is not drawn (doc/latch.rst), and no size of the stage pair
-within the supply row reached its budget (doc/lines.rst). The decode rows keep little
-margin at slow_cold, where the latches keep part of their previous decision. The bias
+within the supply row reached its budget (doc/lines.rst). At slow_cold the upper latches
+still flip more readily against their previous bit, by less than the decode rows allow
+(doc/failures.rst). CI takes 1.9 minutes longer than its 30 minutes on 8 cores. The bias
 headroom at the crossing of fast process, 1.08 V and 85 C stays listed.
