@@ -2,9 +2,9 @@
 
 Each block runs one warm-up cycle at its own clock, then offsets near the bottom, the
 middle and the top of the range stepped upwards and back down, so that the bottom and the
-middle are decided after a lower and after a higher code. The leads are set from the trim search's LSB, and are
-read in the LSB taken from the taps of the third edge after the restart at the best code,
-a cycle at 100 MHz ahead of the blocks.
+middle are decided after a lower and after a higher code. The leads are set from the trim
+search's LSB, and are read in the LSB taken from the taps of the third edge after the
+restart at the best code, a cycle at 100 MHz ahead of the blocks.
 """
 
 import os

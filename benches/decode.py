@@ -79,7 +79,8 @@ def main():
     offsets = leads[measured]
     codes = bench.read_codes(columns, corner, [edges[n] for n in measured])
     errors = measure.decode_errors(offsets, codes, lsb)
-    equal = np.array([cycles[n][3] != "duty" for n in measured])
+    orders = np.array([cycles[n][3] for n in measured])
+    equal = orders != "duty"
 
     with open(os.path.join(corner.folder, "transfer.csv"), "w") as handle:
         handle.write("order,cut_high_fraction,ref_high_fraction,offset_lsb,code,error_lsb\n")
@@ -91,7 +92,7 @@ def main():
     bench.figure("search_lsb_ps", search_lsb[best] * 1e12)
     bench.figure("max_error_lsb", measure.worst(errors[equal]))
     for order in ("up", "down"):
-        bench.figure(f"{order}_max_error_lsb", measure.worst(errors[[cycles[n][3] == order for n in measured]]))
+        bench.figure(f"{order}_max_error_lsb", measure.worst(errors[orders == order]))
     bench.figure("duty_max_error_lsb", measure.worst(errors[~equal]))
 
 
