@@ -64,10 +64,11 @@ Transfer
 
 Latch i (1 to 16) reads 1 when cut leads ref at the pins by more than T_i = (i + 1) LSB,
 because the lead-in stage S0 takes one LSB. Code k, the number of ones, stands for a lead
-of (k + 3/2) LSB, so the converter decodes leads of 1 to 18 LSB and saturates at 0 and 16
-outside them. A bubble is counted where it lies. Firmware places the mean cut edge near
-9.5 LSB with a coarse delay outside the macro, so a jitter of 20 ps rms spans the range at
-about 4 sigma each side.
+of (k + 3/2) LSB, so the converter decodes leads of 1 to 18 LSB, and reads 0 below 1 LSB,
+and 16 from 18 LSB up to a lead of about the input pulse (Operating range). A longer lead
+reads 0, as a lag does. A bubble is counted where it lies. Firmware places the mean cut
+edge near 9.5 LSB with a coarse delay outside the macro, so a jitter of 20 ps rms spans
+the range at about 4 sigma each side.
 
 The q of a cycle is read on the next rising edge of ref at the pin. In the decode runs of
 the run named below, every q had settled 6.60 ns after its own ref edge at slow_cold, and

@@ -424,3 +424,9 @@ the decode. "The clean-clone run" is the CI run named in the README.
      - serious
      - Cross-coupled nmos 2u/0.3u and pmos 2u/0.13u, and the decode steps both ways.
      - decode at every corner
+   * - 40
+     - The Transfer section said leads above 18 LSB read 16; a lead longer than the input
+       pulse reads 0.
+     - minor
+     - The sentence bounds code 16 by the input pulse (Operating range).
+     - no row covers leads outside the range
