@@ -11,7 +11,7 @@
 * lower, which leaves the fast nmos branch's pmos leg and cascode their 50 mV at
 * slow_cold.
 .param fingers=32                                 $ slow leg, reference and pmos legs
-.param base=6                                     $ base leg of the fast branch, k0 = base/fingers, centred for the drawn core
+.param base=5                                     $ base leg of the fast branch, k0 = base/fingers, centred for the drawn core
 .param half=16                                    $ leg that feeds the pmos reference
 .param boost=3                                    $ boost copies per finger during wake-up
 .param wfn=0.3u lfn=1.5u                          $ nmos finger
@@ -259,6 +259,14 @@ Xgates_n gates gates_slow vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 Xgates_p gates gates_slow vdda vdda sg13_lv_pmos w=0.6u l=0.2u       $ off in power-down
 Xgates_b_n gates_b gates vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 Xgates_b_p gates_b gates vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* RAIL DECOUPLING
+* Each line's rail is fed through its rail switches alone. The falling edge of the input
+* pulse enters S0 while the rising edge is still in the line, and the rail's dip then
+* slowed the stage that the rising edge had reached, by about 2.5 ps at tap 9 at
+* slow_cold.
+Xdecap_s vssa rail_s vssa vssa sg13_lv_nmos w=40u l=10u ng=4     $ 5 pF
+Xdecap_f vssa rail_f vssa vssa sg13_lv_nmos w=40u l=10u ng=4
 
 * OUTPUT CLAMPS
 * The vbp nets are clamped to their lines' rails, which float down in power-down, so the

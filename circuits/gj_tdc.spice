@@ -18,14 +18,16 @@ cw_pd pd vssa 20f
 .ends gj_tdc
 
 .subckt gj_inputs cut ref pd in_s in_f vdda vssa
-* Both gates are drawn alike and hold their line's input low in power-down. Their drivers
-* give S0 an edge close to a stage's, so the converter's zero needs no trim of its own.
-* The gate capacitor that once loaded in_f (3.6 ps at typ) behind the sharper inverter
-* drive cost 4.8 ps behind the NOR and put the thresholds 0.5 LSB below (i + 1) LSB.
+* Both gates are built alike and hold their line's input low in power-down. S0 takes the
+* gate's sharp edge where every later stage takes a stage's slower one, so without help
+* the lead-in falls short of one LSB, by about 0.25 LSB at slow_cold. The gate capacitor
+* on in_s delays the cut edge by about 2 ps at slow_cold and 0.7 ps at fast_hot, where
+* the shortfall is smallest.
 xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.2u          $ off in power-down, a quarter of the leakage at 0.13u
 xcut_gate cut pd_b in_s vdda vssa gj_input_gate
 xref_gate ref pd_b in_f vdda vssa gj_input_gate
+xzero vssa in_s vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends gj_inputs
 
 .subckt gj_input_gate in enable out vdda vssa

@@ -282,7 +282,7 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - 0.056 V
      - 2 mV
      - schematic
-   * - Fast-to-slow current ratio against 45/32 at code 7
+   * - Fast-to-slow current ratio against 44/32 at code 7
      - 4.6 %
      - 2.06 %
      - 2.38 %

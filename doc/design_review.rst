@@ -203,8 +203,8 @@ the README.
      - serious
      - The replica diodes have the rising-path starvers' length, which made the LSB per
        unit of (r - 1)/r nearly the same at every corner (37, 32.6 and 31.6 ps on the
-       schematic). The fast branch carries (32 + 6 + code)/32 of the slow one, a base leg
-       of 6 fingers centred for the drawn core's wiring and one finger a code. The
+       schematic). The fast branch carries (32 + 5 + code)/32 of the slow one, a base leg
+       of 5 fingers centred for the drawn core with its decoupled rails, and one finger a code. The
        project's row trim_spare holds the best code within 1 to 6.
      - lsb, trim_spare at every corner
    * - 20
@@ -430,3 +430,10 @@ the decode. "The clean-clone run" is the CI run named in the README.
      - minor
      - The sentence bounds code 16 by the input pulse (Operating range).
      - no row covers leads outside the range
+   * - 41
+     - At slow_cold latch 16 flipped below 16.5 LSB after a 0, and the decode's leads
+       missed that band.
+     - serious
+     - Decoupled line rails, base leg of 5 fingers, a gate capacitor on in_s, and decode
+       leads just below 15.5 and 16.5 LSB.
+     - decode at every corner

@@ -167,8 +167,8 @@ Cascoded generator:
 - **Trim centred on the schematic, not on the drawn core.** The trim was first centred
   with a base leg of 10 fingers against 32 on lines that carried 2 fF a tap. The drawn
   core's taps carry about 13.7 fF, which slowed a stage at slow_cold from 189 to about
-  262 ps, and the first-cut bias then gave 12.98 ps at code 0 there. The base leg is now 6
-  fingers.
+  262 ps, and the first-cut bias then gave 12.98 ps at code 0 there. The base leg was
+  then set to 6 fingers.
 
 Layout
 ------
@@ -783,3 +783,45 @@ with far leads of either sign. Neither scratch deck is kept in the repository.
   before. The shuffle read the same worst error as one of the stepped series at every
   corner, so the bench keeps the two stepped series.
 
+
+Top codes at slow_cold
+----------------------
+
+These come from the decode bench on the extracted core (``signoff sim`` at one corner),
+from its ladders.csv, which holds the tap thresholds of every decoded cycle, and from a
+scratch deck of the macro at a fixed code.
+
+- **Leads just under 16.5 LSB read code 16.** The decode set its leads in the trim
+  search's LSB, about 1 % above the LSB that the codes are read in, so its top offsets
+  landed at 16.76 and 17.71 LSB and missed the band where latch 16 flipped after a 0. The
+  upward part now goes on after an edge at 14.5 LSB through leads 0.03 LSB apart just
+  below 15.5 and 16.5 LSB, set in the LSB of the first decoded cycle. On commit 98c96fa
+  with these leads it read 1.06 LSB at slow_cold (16.44 LSB read code 16), and 0.74 and
+  0.54 LSB at typ and fast_hot. With the print step, the largest step and trtol halved it
+  read 1.15 LSB at slow_cold (15.35, 15.41, 16.35 and 16.41 LSB each read one code high),
+  so the band does not rest on the time step.
+- **Where the thresholds sat.** The line parts lay 0.2 to 0.45 LSB under (i + 1) LSB at
+  slow_cold, with taps 9 to 12 about 0.3 LSB above their neighbours, 0.1 to 0.37 LSB under
+  at typ, and at fast_hot within 0.17 LSB up to tap 10 and 0.35 LSB above from tap 11. The
+  scratch deck put latch 16's flip at about 2.3 ps of cut lag after a 0 and 2.1 ps of
+  cut lead after a 1 at slow_cold, and within 0.4 ps of zero after either at typ. The
+  single-cell fixture with cell 16's drawn capacitors showed no such shift (0.0 ps at
+  slow_cold, 0.2 ps at typ), so it comes from outside the cell's own wiring. It was not
+  traced further.
+- **Rail dip at the end of the input pulse.** The raised taps lie where the rising edge is
+  when the input pulse ends and its falling edge enters S0 (tap 8 to 9 at slow_cold, 9 to
+  10 at typ, 10 to 11 at fast_hot). In the scratch deck 50 pF on each line's rail took the
+  step out, and 5 pF narrowed the spread of the slow_cold thresholds about (i + 1) LSB
+  from 0.50 to 0.28 LSB. The bias generator now carries 5 pF of MOS capacitor on each
+  rail. The decoupled rails raised the LSB by about 6 % at a fixed code, so the base leg
+  is 5 fingers where it was 6, and the best codes are 3, 2 and 3.
+- **Control voltages kicked by the edges.** At fast_hot the taps from 11 up stayed about
+  0.35 LSB high with the rails decoupled. 2 pF on each control voltage took the step out
+  in the scratch deck, but with it the bias settled too slowly: wake-up took 159 ns at
+  slow_cold and at fast_hot, and the LSB moved between the trim search and the decode, which
+  then read 1.35 LSB at slow_cold. Not kept.
+- **The lead-in short of one LSB.** S0 takes the input gate's sharp edge, where every later
+  stage takes a stage's slower one, and the shortfall is largest at slow_cold. A gate
+  capacitor of 0.35u/0.13u on in_s put the slow_cold thresholds 0.1 to 0.5 LSB above
+  (i + 1) LSB and those of fast_hot from tap 11 up 0.45 to 0.5 LSB above, where leads of
+  15.35 to 16.38 LSB then read one code low (0.91 LSB). The capacitor is now 0.15u/0.13u.

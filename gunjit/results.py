@@ -69,11 +69,12 @@ def code_ends(text):
     return low, high
 
 
-ORDERS = ("up", "down", "duty")
+ORDERS = ("up", "down", "duty", "band")
 
 
 def order_name(text):
-    """The series of a decoded offset: stepped up, stepped down, or one pin off 50 % high."""
+    """The series of a decoded offset: stepped up, stepped down, one pin off 50 % high, or
+    stepped up just below the lower ends of the top codes."""
     if text not in ORDERS:
         raise ValueError(f"not one of {', '.join(ORDERS)}")
     return text

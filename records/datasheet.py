@@ -51,12 +51,13 @@ def transfer(folder, output):
                          f"{row['offset_lsb']:.4f}", low, high, f"{row['error_lsb']:.4f}"))
         worst = measure.worst(results.column(steady, "error_lsb"))
         color = None
-        for order, marker in (("up", "o"), ("down", "v")):
+        for order, marker in (("up", "o"), ("down", "v"), ("band", "x")):
             series = [row for row in steady if row["order"] == order]
             if not series:
                 continue
             low, high = np.array([row["code"] for row in series]).T
-            label = f"{corner}, stepped {order}" + (f", worst of both {worst:.2f} LSB" if color is None else "")
+            name = "just below codes 15 and 16" if order == "band" else f"stepped {order}"
+            label = f"{corner}, {name}" + (f", worst at 50 % high {worst:.2f} LSB" if color is None else "")
             line = axis.errorbar(results.column(series, "offset_lsb"), (low + high) / 2, yerr=(high - low) / 2,
                                  fmt=marker, markersize=4, capsize=2, color=color, label=label,
                                  markerfacecolor=None if order == "up" else "none")

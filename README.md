@@ -136,7 +136,7 @@ lines before the next edge enters (doc/datasheet.rst, Operating range).
 | gj_tdc | circuits/gj_tdc.spice | the macro, with the input gates, each a NAND with pd, a pulse chain and a NOR driver |
 | gj_sequencer | rtl/gj_sequencer.sv | acquisition sequencer on the reference clock: wake, wait, count into sixteen saturating 15-bit counters, power down |
 
-The fast branch carries (32 + 6 + code)/32 of the slow branch's current, so one trim code
+The fast branch carries (32 + 5 + code)/32 of the slow branch's current, so one trim code
 moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
 against the slow leg's 32, so every leg carries half of iref per 32 fingers, and the
 replica diodes are scaled to match. The PMOS replica diodes hang from
@@ -175,14 +175,14 @@ ngspice's d_cosim (doc/system.rst).
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
 | lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.0, 4.3, 4.2 |
-| decode | one transient: trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges, 18 offsets from 1.5 to 17.5 LSB at 50 % high time stepped upwards, one edge at 18.6 LSB and the same 18 offsets stepped downwards, then three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture; the LSB from the taps of the first decoded cycle | decode_typ, decode, decode_duty | 17.0, 18.0, 18.5 |
+| decode | two transients side by side, each a trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges and an offset of 1.5 LSB whose taps give the LSB; the first goes on with 18 offsets from 1.5 to 17.5 LSB at 50 % high time stepped upwards, one edge at 14.5 LSB and ten offsets 0.03 LSB apart just below 15.5 and 16.5 LSB (set in the LSB of the first decoded cycle), the second with one edge at 18.6 LSB, the same 18 offsets stepped downwards and three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 17.0, 18.0, 18.5 |
 | wake | trim search on the first edge of each burst, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.5, 6.6, 7.5 |
 | linearity | trim search on a fixture of the bias, the input gates, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, with further rows for a cell that needs them, 30 samples | dnl, inl, inl_stretch | 1.1 to 2.8 a sample, 48.2 in all |
 | model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.6, 3.8, 3.7 |
 | leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 5.5 (fast_hot) |
 | power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
-| ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 45/32 | bias_ratio | under 1 |
+| ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 44/32 | bias_ratio | under 1 |
 | latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | 5.0, 5.2 |
 | noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
 | lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 4.5, 4.3, with DRC, LVS and extraction under 1 |
