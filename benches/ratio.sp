@@ -6,7 +6,7 @@ gunjit bias ratio at code 7
 
 .control
 set num_threads=1
-tran 1n 400n
+tran 1n 400n 0 0.3n
 let last = length(time) - 1
 
 * REPLICA CURRENTS

@@ -197,20 +197,21 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - 1.59 ps
      - extracted; gj_core alone gives the same
    * - Decoding error of stepped offsets, 1.5 to 17.5 LSB, 50 % high, offsets taken in
-       either order (stepped up after zero lead, and down after a lead above the range)
+       either order (stepped up after zero lead, and down after a lead above the range),
+       and leads 0.03 LSB apart just below 15.5 and 16.5 LSB after lower leads
      - 1 LSB
+     - 0.63 LSB
      - 0.74 LSB
-     - 0.74 LSB
-     - 0.54 LSB
-     - 0.26 LSB
+     - 0.91 LSB (leads just below 15.5 and 16.5 LSB read one code low)
+     - 0.09 LSB
      - extracted
    * - Decoding error, each pin at 35 % and 65 % high against the other at 50 %, three
        codes a case from the bottom to the top of the range
      - 1 LSB
-     - 0.91 LSB
-     - 0.82 LSB
-     - 0.20 LSB
-     - 0.09 LSB
+     - 0.07 LSB
+     - 0.19 LSB
+     - 0.05 LSB
+     - 0.81 LSB
      - extracted
    * - Wake-up, pd release to the first code within 1 LSB
      - 150 ns
@@ -382,13 +383,16 @@ lower and after a higher code.
      - 1 to 18 LSB
      - 1 to 18 LSB
 
-At typ every case of the sweep decoded within 0.81 LSB, and at fast_hot within 0.19 LSB.
-At slow_cold 2.5 and 9.5 LSB decoded within 0.001 LSB in both directions up to 150 MHz and
-at 90 % high, while 16.5 LSB read code 16 (1.001 LSB) at 110 and 125 MHz and at 90 % high,
-and code 15 at 150 MHz. That offset lies half an LSB below latch 16's nominal threshold,
-which sits about that much low at slow_cold at 100 MHz as well, so the reading does not
-come from the clock. The stated clocks are those at which the pulse has left the lines
-before the next edge enters.
+The sweep ran on commit 83d4e96, before the line rails were decoupled and the lead-in
+raised, and has not been run on the present circuit. There every case decoded within
+0.81 LSB at typ and within 0.19 LSB at fast_hot. At slow_cold 2.5 and 9.5 LSB decoded
+within 0.001 LSB in both directions up to 150 MHz and at 90 % high, while 16.5 LSB read
+code 16 (1.001 LSB) at 110 and 125 MHz and at 90 % high, as leads just below 16.5 LSB did
+at 100 MHz on that circuit. On the present circuit the decode's leads 0.03 LSB apart just
+below 15.5 and 16.5 LSB read the right codes at typ and slow_cold (0.15 LSB at worst).
+At fast_hot leads of 15.35 to 15.41 and 16.35 to 16.38 LSB read one code low (0.91 LSB),
+because the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB there. The stated
+clocks are those at which the pulse has left the lines before the next edge enters.
 
 Plots
 -----
@@ -446,9 +450,14 @@ Open items
   cell's time offset (2.8 ps of sigma) and the stage pair's step (2.3 ps) exceed their
   budgets of 1.0 and 1.4 ps. signoff/pending lists the row with its figure and the
   recorded attempts. INL is met.
-- At slow_cold latches 9 to 16 still flip more readily against their previous bit, so
-  the upward steps read one code higher than the downward ones at eight offsets. Both
-  orders decode within 0.74 LSB.
+- At slow_cold the upper latches still flip more readily against their previous bit (latch
+  16 at about 2.3 ps of cut lag after a 0 and 2.1 ps of cut lead after a 1, a scratch deck
+  before the rails were decoupled). Both orders and the leads just below 15.5 and 16.5 LSB
+  decode within 0.74 LSB there.
+- At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just
+  below 15.5 and 16.5 LSB read one code low (0.91 LSB, the clean-clone run of commit
+  98fd0b7). The other figures of this sheet come from the run of commit 61de272 and have
+  not been run again on the present circuit.
 - The bias generator and the input gates are not drawn, so only the core's area is
   known.
 - At the crossing of fast process, 1.08 V and 85 C, the bias leaves 0.016 V above Vdsat on

@@ -825,3 +825,14 @@ scratch deck of the macro at a fixed code.
   capacitor of 0.35u/0.13u on in_s put the slow_cold thresholds 0.1 to 0.5 LSB above
   (i + 1) LSB and those of fast_hot from tap 11 up 0.45 to 0.5 LSB above, where leads of
   15.35 to 16.38 LSB then read one code low (0.91 LSB). The capacitor is now 0.15u/0.13u.
+  With it the decode reads 0.63, 0.74 and 0.91 LSB at typ, slow_cold and fast_hot (the
+  band 0.15, 0.15 and 0.91 LSB), in the clean-clone run of commit 98fd0b7. The slow_cold
+  thresholds lie 0.23 LSB below to 0.33 LSB above (i + 1) LSB, typ's within 0.22 LSB, and
+  fast_hot's from tap 11 up still 0.35 to 0.50 LSB above. Not fixed at fast_hot.
+- **The bias benches stopped on the decoupled rails.** In the same run the headroom and
+  ratio decks at slow_cold stopped on "timestep too small" 6 ns after the release, with
+  their 1 ns largest step, and printed what they held then (-0.056 V and 31.5 %). Both now
+  take 0.3 ns, as the macro's benches do, and read 0.052 V and 2.2 % there.
+- **CI slowed by the split decode.** Running the decode's two parts as two processes
+  a corner put eleven runs on eight cores, and the clean-clone run of commit 98fd0b7 took
+  far longer than 30 minutes. Not mended.

@@ -54,6 +54,21 @@ the line and latch fixtures of the schematics, at typ over 30 fixed-seed samples
 model's rows on gunjit/model.py against the extracted macro. doc/datasheet.rst gives the
 same figures with their margins and plots.
 
+The circuit has changed since that run: each line's rail carries 5 pF in the bias
+generator, the fast branch's base leg is 5 fingers, in_s carries a 0.15u/0.13u gate
+capacitor, and the decode adds leads just below 15.5 and 16.5 LSB. The decode paragraph
+below and the datasheet's decoding rows come from the clean-clone run of commit 98fd0b7
+(decode 0.63, 0.74 and 0.91 LSB at typ, slow_cold and fast_hot, decode_duty 0.07, 0.19 and
+0.05 LSB, lsb 9.95 ps (3), 9.54 ps (2) and 10.34 ps (3), wake 79.4 and 99.4 ns at typ and
+slow_cold, dnl 0.31 to 1.64 LSB with 22 samples above 0.8, inl 0.39 to 1.16 LSB). In that
+run bias_headroom and bias_ratio gave no valid figure at slow_cold, because their
+transients stopped on "timestep too small" 6 ns after the release with the decoupled rails
+(shown as -0.056 V and 31.5 %), and it took far longer than 30 minutes, because the
+decode's two processes a corner ran beside eight other runs. Both benches now take a
+largest step of 0.3 ns and give 0.052 V and 2.2 % at slow_cold (`signoff sim`). The rest of
+the table has not been run again, and the whole configuration has not had a clean-clone
+run since.
+
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | lsb (best code) | 8 to 12 ps | 10.41 ps (3) | 10.16 ps (2) | 10.03 ps (2) | met |
@@ -95,12 +110,17 @@ causes and the attempts.
 
 The decode runs its 18 offsets upwards after two edges at zero lead and downwards after
 one edge above the range, so that each latch near its flip has decided 0 on the cycle
-before in one series and 1 in the other. Both series read 0.74 LSB at worst at typ, 0.74
-(upwards) and 0.58 LSB (downwards) at slow_cold and 0.54 LSB at fast_hot. At slow_cold the
-upward steps read one code higher than the downward ones at the eight offsets from 10.1 to
-16.8 LSB, so latches 9 to 16 there still flip more readily against their previous bit
-(doc/failures.rst). The errors grow towards the top of the range at typ and slow_cold,
-because the upper thresholds lie below (i + 1) LSB of the taps' fitted slope.
+before in one series and 1 in the other. After the upward steps and an edge at 14.5 LSB it
+steps through ten leads 0.03 LSB apart just below 15.5 and 16.5 LSB, set in the LSB that
+the codes are read in, where a top latch that flips early after a 0 reads one code high.
+The stepped series read 0.63 (upwards) and 0.57 LSB (downwards) at typ, 0.74 and 0.58 LSB
+at slow_cold and 0.60 LSB at fast_hot, and the band 0.15 LSB at typ and slow_cold, so no
+lead there reads one code high. At fast_hot the band reads one code low at 15.35 to 15.41
+and 16.35 to 16.38 LSB (0.91 LSB), because the taps from 11 up sit 0.35 to 0.50 LSB above
+(i + 1) LSB there, against 0.02 to 0.18 LSB below them (ladders.csv of the decode). At
+slow_cold latch 16 flips at about 2.3 ps of cut lag after a 0 and 2.1 ps of cut lead after
+a 1 (a scratch deck of the macro, before the rails were decoupled), so the upper latches
+there still flip more readily against their previous bit (doc/failures.rst).
 
 The macro with the schematic core (no tap wiring, so its stages are faster) finds its
 operating point at every corner: an `op` of the whole macro in power-down at code 4
@@ -111,19 +131,19 @@ on commit 9f6cf9c, with the first-cut cross-coupled pair, because the schematic 
 without their tap wiring, put the zero about 0.45 LSB lower than the drawn ones do; it was
 not run again. signoff judges the extracted core, as it does once a layout exists.
 
-The clock sweep (`make clocking`, outside CI, commit 83d4e96) runs offsets of 2.5, 9.5,
-16.5, 9.5 and 2.5 LSB at each clock rate and high time after a trim search at 100 MHz, so
-that the bottom and the middle of the range are decided after a lower and after a higher
-code. At typ every case decoded within 0.81 LSB: 110, 125, 150 and 200 MHz with both pins
-at 50 %, and 100 MHz with either pin high for 15 % or 90 %. At slow_cold 2.5 and 9.5 LSB
-decoded within 0.001 LSB in both directions at 110, 125 and 150 MHz and at 90 % high,
-while 16.5 LSB read code 16 (1.001 LSB) at 110 and 125 MHz and at 90 % high, and code 15
-at 150 MHz. That offset lies half an LSB below latch 16's nominal threshold, which sits
-about that much low at slow_cold at 100 MHz as well (the decode reads 16.76 LSB as code 16).
-200 MHz (4.0 LSB) and 15 % high (2.0 and 3.0 LSB) failed there. At fast_hot every case
-decoded within 0.19 LSB, 200 MHz and 15 % high included. We state 150 MHz at typ, 110 MHz
-at slow_cold and 200 MHz at fast_hot, the fastest clocks run at which the pulse has left the
-lines before the next edge enters (doc/datasheet.rst, Operating range).
+The clock sweep (`make clocking`, outside CI) ran on commit 83d4e96, before the line
+rails were decoupled and the lead-in raised, and has not been run on the present circuit.
+It runs offsets of 2.5, 9.5, 16.5, 9.5 and 2.5 LSB at each clock rate and high time after a
+trim search at 100 MHz, so that the bottom and the middle of the range are decided after a
+lower and after a higher code. There every case decoded within 0.81 LSB at typ: 110, 125,
+150 and 200 MHz with both pins at 50 %, and 100 MHz with either pin high for 15 % or 90 %.
+At slow_cold 2.5 and 9.5 LSB decoded within 0.001 LSB in both directions at 110, 125 and
+150 MHz and at 90 % high, while 16.5 LSB read code 16 (1.001 LSB) at 110 and 125 MHz and at
+90 % high, as leads just below 16.5 LSB did at 100 MHz on that circuit. 200 MHz (4.0 LSB)
+and 15 % high (2.0 and 3.0 LSB) failed there. At fast_hot every case decoded within
+0.19 LSB, 200 MHz and 15 % high included. We state 150 MHz at typ, 110 MHz at slow_cold and
+200 MHz at fast_hot, the fastest clocks run at which the pulse has left the lines before
+the next edge enters (doc/datasheet.rst, Operating range).
 
 ## Blocks
 
@@ -276,5 +296,5 @@ the stage pair's step (2.3 ps against 1.4 ps) take DNL to 1.36 LSB. A StrongARM 
 the ref tap alone did worse and is not drawn (doc/latch.rst), and no size of the stage pair
 within the supply row reached its budget (doc/lines.rst). At slow_cold the upper latches
 still flip more readily against their previous bit, by less than the decode rows allow
-(doc/failures.rst). CI takes 1.9 minutes longer than its 30 minutes on 8 cores. The bias
+(doc/failures.rst). At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just below 15.5 and 16.5 LSB read one code low there (0.91 LSB); decoupling the control voltages took that out in a scratch deck but slowed the wake-up to 159 ns (doc/failures.rst). CI took far longer than its 30 minutes on 8 cores in the last clean-clone run, with the decode split into two processes a corner, and the present commit has not had a clean-clone run. The bias
 headroom at the crossing of fast process, 1.08 V and 85 C stays listed.
