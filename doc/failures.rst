@@ -836,3 +836,8 @@ scratch deck of the macro at a fixed code.
 - **CI slowed by the split decode.** Running the decode's two parts as two processes
   a corner put eleven runs on eight cores, and the clean-clone run of commit 98fd0b7 took
   far longer than 30 minutes. Not mended.
+- **Two faults failed in the same run.** The base-leg fault failed because bias_ratio
+  already failed at slow_cold without it. The half-width starver fault's model bench at
+  typ stopped with "latch 16: every probe read 1, so its transition lies more than 8 ps
+  from the model's 167.92 ps", so the fault no longer moved model_rms at every corner. It
+  took 61.4 minutes and 365 core-minutes in all. Not mended.

@@ -296,5 +296,5 @@ the stage pair's step (2.3 ps against 1.4 ps) take DNL to 1.36 LSB. A StrongARM 
 the ref tap alone did worse and is not drawn (doc/latch.rst), and no size of the stage pair
 within the supply row reached its budget (doc/lines.rst). At slow_cold the upper latches
 still flip more readily against their previous bit, by less than the decode rows allow
-(doc/failures.rst). At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just below 15.5 and 16.5 LSB read one code low there (0.91 LSB); decoupling the control voltages took that out in a scratch deck but slowed the wake-up to 159 ns (doc/failures.rst). CI took far longer than its 30 minutes on 8 cores in the last clean-clone run, with the decode split into two processes a corner, and the present commit has not had a clean-clone run. The bias
+(doc/failures.rst). At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just below 15.5 and 16.5 LSB read one code low there (0.91 LSB); decoupling the control voltages took that out in a scratch deck but slowed the wake-up to 159 ns (doc/failures.rst). CI took far longer than its 30 minutes on 8 cores in the last clean-clone run, with the decode split into two processes a corner, and the present commit has not had a clean-clone run. In that run (commit 98fd0b7, 61.4 minutes, 365 core-minutes) the half-width starver fault's model bench stopped at typ on latch 16's bisection, so the fault did not catch (doc/failures.rst). The bias
 headroom at the crossing of fast process, 1.08 V and 85 C stays listed.
