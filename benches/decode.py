@@ -13,9 +13,10 @@ the other at 50 %. Each of these four cases runs as a block of consecutive cycle
 cycle but a block's first follows one of its own high time.
 
 The top latches flip lowest after a cycle that left them at 0. After the upward steps and
-an edge at 14.5 LSB the leads therefore step upwards again through the 0.15 LSB below the lower ends of codes 15
-and 16, where a flip that comes too early reads one code high. These leads are set in the
-LSB that the codes are read in, once the first decoded cycle has passed the taps.
+an edge at 14.5 LSB the leads therefore step upwards again through the 0.15 LSB below the
+lower ends of codes 15 and 16, where a flip that comes too early reads one code high. These
+leads are set in the LSB that the codes are read in, once the first decoded cycle has
+passed the taps.
 
 The upward and the downward part run as two processes side by side. Both take the same
 trim search and the same first decoded cycle, so the second reads its codes in the LSB
@@ -104,7 +105,8 @@ class Part:
             self.edges = [first + cycle * bench.PERIOD for cycle in range(len(self.cycles))]
             self.first = warm_up
             highs = [cut for cut, _, _, _ in self.cycles], [ref for _, ref, _, _ in self.cycles]
-            self.leads = np.array([offset * self.search_lsb[self.best] for _, _, offset, _ in self.cycles])
+            offsets = np.array([offset for _, _, offset, _ in self.cycles])
+            self.leads = offsets * self.search_lsb[self.best]
             bench.set_clocks(session, corner, visited, self.edges, self.leads, *highs, measured=0)
 
             # LSB OF THE FIRST DECODED CYCLE
@@ -114,7 +116,7 @@ class Part:
                                                                             self.edges[self.first])))
             band = np.array([order == "band" for _, _, _, order in self.cycles])
             if band.any():
-                self.leads[band] = [offset * self.lsb for _, _, offset, order in self.cycles if order == "band"]
+                self.leads[band] = offsets[band] * self.lsb
                 bench.set_clocks(session, corner, visited, self.edges, self.leads, *highs, measured=0)
             session.resume_paused(self.edges[-1] + bench.READ_AFTER)
             self.columns = session.waveforms("codes.txt", bench.tap_saves() + bench.q_saves())
