@@ -21,7 +21,7 @@ cw_pd pd vssa 20f
 * Both gates are built alike and hold their line's input low in power-down. S0 takes the
 * gate's sharp edge where every later stage takes a stage's slower one, so without help
 * the lead-in falls short of one LSB, by about 0.25 LSB at slow_cold. The gate capacitor
-* on in_s delays the cut edge by about 2 ps at slow_cold and 0.7 ps at fast_hot, where
+* on in_s delays the cut edge by about 2 ps at slow_cold and 0.8 ps at fast_hot, where
 * the shortfall is smallest.
 xpd_n pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xpd_p pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.2u          $ off in power-down, a quarter of the leakage at 0.13u
