@@ -73,9 +73,32 @@ def test_each_latch_answers_for_its_own_transition():
         run(macro, [19.0e-12, 170.0e-12])
 
 
-def test_a_transition_outside_the_bracket_is_refused():
-    macro = Macro({"v(q0)": 16.3e-12, "v(q15)": 185.0e-12})
-    with pytest.raises(measure.MeasurementError, match="latch 16: every probe read 0"):
+@pytest.mark.parametrize("threshold", [185.0e-12, 151.0e-12, 137.0e-12])
+def test_a_transition_outside_the_first_bracket_is_followed(threshold):
+    # 15 ps above, 19 ps and 33 ps below the model's figure: one and two window moves
+    macro = Macro({"v(q0)": 16.3e-12, "v(q15)": threshold})
+    (first, last), _ = run(macro, [19.0e-12, 170.0e-12])
+    resolution = transitions.BRACKET / 2 ** (transitions.PROBES - 1) / 2
+    assert abs(first - 16.3e-12) <= resolution
+    assert abs(last - threshold) <= resolution
+    assert macro.time < transitions.stop_time()
+
+
+def test_the_probes_follow_each_other_on_consecutive_edges():
+    macro = Macro({"v(q0)": 16.3e-12, "v(q15)": 137.0e-12})
+    pauses = []
+    resume = macro.resume_paused
+    macro.resume_paused = lambda pause: (pauses.append(pause), resume(pause))
+    run(macro, [19.0e-12, 170.0e-12])
+    assert np.allclose(np.diff(pauses), bench.PERIOD)
+    assert len(pauses) == transitions.PROBES * 4      # one window for latch 1, three for latch 16
+
+
+@pytest.mark.parametrize("threshold", [205.0e-12, 135.0e-12])
+def test_a_transition_beyond_the_last_window_is_refused(threshold):
+    assert transitions.REACH == pytest.approx(34e-12)
+    macro = Macro({"v(q0)": 16.3e-12, "v(q15)": threshold})
+    with pytest.raises(measure.MeasurementError, match="latch 16: every probe read"):
         run(macro, [19.0e-12, 170.0e-12])
 
 
