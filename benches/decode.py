@@ -1,9 +1,9 @@
 """Stepped edge offsets through the whole macro at the best trim code, 100 MHz, decoded as firmware does.
 
-Each ngspice process runs a trim search, which takes each code's LSB on the first edge
-after the bias has settled, and the leads are set from it. The macro is then powered down,
-set to the best code and released, and the LSB that the offsets are read in comes from the
-taps of the first decoded cycle, the third edge after the settling.
+The run begins with a trim search, which takes each code's LSB on the first edge after
+the bias has settled, and the leads are set from it. The macro is then powered down, set
+to the best code and released, and the LSB that the codes are read in comes from the taps
+of the first decoded cycle, the third edge after the settling.
 
 In use the offsets arrive in any order, and a latch near its threshold may follow the
 decision of the cycle before. The offsets at equal high times therefore run twice, upwards
@@ -12,20 +12,13 @@ downward steps each pin in turn is held high for 35 % and then 65 % of the perio
 the other at 50 %. Each of these four cases runs as a block of consecutive cycles, so every
 cycle but a block's first follows one of its own high time.
 
-The top latches flip lowest after a cycle that left them at 0. After the upward steps and
-an edge at 14.5 LSB the leads therefore step upwards again through the 0.15 LSB below the
-lower ends of codes 15 and 16, where a flip that comes too early reads one code high. These
-leads are set in the LSB that the codes are read in, once the first decoded cycle has
-passed the taps.
-
-The upward and the downward part run as two processes side by side. Both take the same
-trim search and the same first decoded cycle, so the second reads its codes in the LSB
-of the first.
+The top latches flip lowest after a cycle that left them at 0. The upward steps therefore
+pass, on their way, through the 0.15 LSB below the lower ends of codes 15 and 16, where a
+flip that comes too early reads one code high. These leads are set in the LSB that the
+codes are read in, once the first decoded cycle has passed the taps.
 """
 
-import copy
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -37,8 +30,6 @@ DUTY_CASES = ((0.35, 0.5), (0.65, 0.5), (0.5, 0.35), (0.5, 0.65))   # (cut, ref)
 ABOVE_RANGE = 18.6         # lead of the edge ahead of the downward steps, every latch at 1
 BAND_CODES = (15, 16)
 BAND = 0.03 * np.arange(-5, 0)  # 0.15 to 0.03 LSB below a code's lower end
-BELOW_BAND = 14.5          # lead of the edge ahead of the band, latches 15 and 16 at 0
-SAME_LSB = 0.01e-12        # the two processes run the same deck up to their first decoded cycle
 
 
 def offsets_lsb():
@@ -58,95 +49,61 @@ def band_offsets_lsb():
     return np.concatenate([code + 0.5 + BAND for code in BAND_CODES])
 
 
-def schedules(warm_up):
-    """(cut high, ref high, lead in LSB, order) for every cycle of each part, where the order
-    names the series of a measured offset and is None for a cycle that is not decoded.
+def schedule(warm_up):
+    """(cut high, ref high, lead in LSB, order) for every cycle, where the order names the
+    series of a measured offset and is None for a cycle that is not decoded.
 
-    Both parts begin with the first upward step, whose taps give the LSB. The last cycle of
-    each carries the ref edge on which the one before it is captured.
+    The first upward step, whose taps give the LSB, follows the warm-up. The band's leads
+    lie between the upward steps, in rising order, so each follows a lower lead. The last
+    cycle carries the ref edge on which the one before it is captured.
     """
     steps = offsets_lsb()
-    start = [(0.5, 0.5, 0.0, None)] * warm_up
-    upward = start + [(0.5, 0.5, offset, "up") for offset in steps]
-    upward += [(0.5, 0.5, BELOW_BAND, None)] + [(0.5, 0.5, offset, "band") for offset in band_offsets_lsb()]
-    downward = start + [(0.5, 0.5, steps[0], None), (0.5, 0.5, ABOVE_RANGE, None)]
-    downward += [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
+    upward = [(offset, "up") for offset in steps] + [(offset, "band") for offset in band_offsets_lsb()]
+    upward.sort()
+    cycles = [(0.5, 0.5, 0.0, None)] * warm_up
+    cycles += [(0.5, 0.5, offset, order) for offset, order in upward]
+    cycles += [(0.5, 0.5, ABOVE_RANGE, None)] + [(0.5, 0.5, offset, "down") for offset in steps[::-1]]
     for case, (cut_high, ref_high) in enumerate(DUTY_CASES):
-        downward += [(cut_high, ref_high, offset, "duty") for offset in duty_offsets_lsb(case)]
-    return {"up": upward + [(0.5, 0.5, 0.0, None)], "down": downward + [(0.5, 0.5, 0.0, None)]}
+        cycles += [(cut_high, ref_high, offset, "duty") for offset in duty_offsets_lsb(case)]
+    return cycles + [(0.5, 0.5, 0.0, None)]
 
 
-def stop_time(part):
-    """Past the last capture of a part that follows a trim search of every burst."""
+def stop_time():
+    """Past the last capture, after a trim search of every burst."""
     return bench.burst_edge(bench.BURSTS, 0) + bench.POWER_DOWN + bench.SETTLE + \
-        len(schedules(bench.MEASURED_EDGE)[part]) * bench.PERIOD + bench.READ_AFTER
-
-
-class Part:
-    """One process: the trim search, the restart at the best code and one part's cycles."""
-
-    def __init__(self, corner, name):
-        self.corner, self.name = corner, name
-        self.folder = corner.folder if name == "up" else os.path.join(corner.folder, name)
-
-    def run(self):
-        """Runs the part and keeps its waveforms. The band's leads are set in the LSB of the
-        first decoded cycle."""
-        os.makedirs(self.folder, exist_ok=True)
-        corner = copy.copy(self.corner)
-        corner.folder = self.folder
-        deck = bench.macro_deck(corner, "decode", bench.tap_saves() + bench.q_saves(), edges=bench.burst_edges(0))
-        visited = []
-        with bench.start(corner, "decode", deck) as session:
-            self.best, self.search_lsb, _ = bench.trim_search(session, corner, measured=0, visited=visited,
-                                                              stop=stop_time(self.name))
-            first, warm_up = bench.restart_at_code(session, corner, visited, self.best, measured=0)
-            self.cycles = schedules(warm_up)[self.name]
-            self.edges = [first + cycle * bench.PERIOD for cycle in range(len(self.cycles))]
-            self.first = warm_up
-            highs = [cut for cut, _, _, _ in self.cycles], [ref for _, ref, _, _ in self.cycles]
-            offsets = np.array([offset for _, _, offset, _ in self.cycles])
-            self.leads = offsets * self.search_lsb[self.best]
-            bench.set_clocks(session, corner, visited, self.edges, self.leads, *highs, measured=0)
-
-            # LSB OF THE FIRST DECODED CYCLE
-            session.resume_paused(self.edges[self.first] + bench.LINE_SPAN)
-            columns = session.waveforms("first.txt", bench.tap_saves())
-            self.lsb = measure.lsb_fit(measure.thresholds(*bench.tap_delays(columns, corner,
-                                                                            self.edges[self.first])))
-            band = np.array([order == "band" for _, _, _, order in self.cycles])
-            if band.any():
-                self.leads[band] = offsets[band] * self.lsb
-                bench.set_clocks(session, corner, visited, self.edges, self.leads, *highs, measured=0)
-            session.resume_paused(self.edges[-1] + bench.READ_AFTER)
-            self.columns = session.waveforms("codes.txt", bench.tap_saves() + bench.q_saves())
-
-    def measured(self):
-        return [n for n, (_, _, _, order) in enumerate(self.cycles) if order is not None]
+        len(schedule(bench.MEASURED_EDGE)) * bench.PERIOD + bench.READ_AFTER
 
 
 def main():
     corner = bench.Corner()
-    upward, downward = Part(corner, "up"), Part(corner, "down")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        second = pool.submit(downward.run)
-        try:
-            upward.run()
-        finally:
-            second.result()
-    if downward.best != upward.best or abs(downward.lsb - upward.lsb) > SAME_LSB:
-        raise measure.MeasurementError(f"the two parts differ before they part: code {downward.best} at "
-                                       f"{downward.lsb * 1e12:.4f} ps against code {upward.best} at "
-                                       f"{upward.lsb * 1e12:.4f} ps")
-    lsb = upward.lsb
+    deck = bench.macro_deck(corner, "decode", bench.tap_saves() + bench.q_saves(), edges=bench.burst_edges(0))
+    visited = []
+    with bench.start(corner, "decode", deck) as session:
+        best, search_lsb, _ = bench.trim_search(session, corner, measured=0, visited=visited, stop=stop_time())
+        first, warm_up = bench.restart_at_code(session, corner, visited, best, measured=0)
+        cycles = schedule(warm_up)
+        edges = [first + cycle * bench.PERIOD for cycle in range(len(cycles))]
+        highs = [cut for cut, _, _, _ in cycles], [ref for _, ref, _, _ in cycles]
+        offsets = np.array([offset for _, _, offset, _ in cycles])
+        leads = offsets * search_lsb[best]
+        bench.set_clocks(session, corner, visited, edges, leads, *highs, measured=0)
 
+        # LSB OF THE FIRST DECODED CYCLE, in which the band's leads are then set
+        session.resume_paused(edges[warm_up] + bench.LINE_SPAN)
+        columns = session.waveforms("first.txt", bench.tap_saves())
+        lsb = measure.lsb_fit(measure.thresholds(*bench.tap_delays(columns, corner, edges[warm_up])))
+        band = np.array([order == "band" for _, _, _, order in cycles])
+        leads[band] = offsets[band] * lsb
+        bench.set_clocks(session, corner, visited, edges, leads, *highs, measured=0)
+        session.resume_paused(edges[-1] + bench.READ_AFTER)
+        columns = session.waveforms("codes.txt", bench.tap_saves() + bench.q_saves())
+
+    measured = [n for n, (_, _, _, order) in enumerate(cycles) if order is not None]
+    codes = bench.read_codes(columns, corner, [edges[n] for n in measured])
     rows = []   # (cycles entry, lead, code, ladder)
-    for part in (upward, downward):
-        measured = part.measured()
-        codes = bench.read_codes(part.columns, corner, [part.edges[n] for n in measured])
-        for n, code in zip(measured, codes):
-            ladder = measure.thresholds(*bench.tap_delays(part.columns, corner, part.edges[n]))
-            rows.append((part.cycles[n], part.leads[n], code, ladder))
+    for n, code in zip(measured, codes):
+        ladder = measure.thresholds(*bench.tap_delays(columns, corner, edges[n]))
+        rows.append((cycles[n], leads[n], code, ladder))
     offsets = np.array([lead for _, lead, _, _ in rows])
     errors = measure.decode_errors(offsets, [code for _, _, code, _ in rows], lsb)
     orders = np.array([cycle[3] for cycle, _, _, _ in rows])
@@ -164,9 +121,9 @@ def main():
         for (cycle, lead, code, _), error in zip(rows, errors):
             cut_high, ref_high, _, order = cycle
             handle.write(f"{order},{cut_high},{ref_high},{lead / lsb:.4f},{bench.code_text(code)},{error:.4f}\n")
-    bench.figure("best_code", upward.best)
+    bench.figure("best_code", best)
     bench.figure("lsb_ps", lsb * 1e12)
-    bench.figure("search_lsb_ps", upward.search_lsb[upward.best] * 1e12)
+    bench.figure("search_lsb_ps", search_lsb[best] * 1e12)
     bench.figure("max_error_lsb", measure.worst(errors[equal]))
     for order in ("up", "down", "band"):
         bench.figure(f"{order}_max_error_lsb", measure.worst(errors[orders == order]))

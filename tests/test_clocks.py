@@ -103,7 +103,7 @@ def test_new_clocks_keep_the_bursts_and_give_each_pin_its_high_times():
 
 def test_duty_cases_spread_over_the_range():
     decode = load_decode()
-    cycles = decode.schedules(2)["down"]
+    cycles = decode.schedule(2)
     assert cycles[:2] == [(0.5, 0.5, 0.0, None)] * 2 and cycles[-1] == (0.5, 0.5, 0.0, None)
     duty = [(cut, ref, offset) for cut, ref, offset, order in cycles if order == "duty"]
     assert all((cut, ref) != (0.5, 0.5) for cut, ref, _ in duty)
@@ -115,42 +115,45 @@ def test_duty_cases_spread_over_the_range():
 
 
 def test_offsets_change_from_cycle_to_cycle():
-    for cycles in load_decode().schedules(0).values():
-        measured = [n for n, cycle in enumerate(cycles) if cycle[3] is not None]
-        assert measured[0] == 0 or cycles[measured[0] - 1][2] != cycles[measured[0]][2]
-        assert all(cycles[n - 1][2] != cycles[n][2] for n in measured[1:])
+    cycles = load_decode().schedule(0)
+    measured = [n for n, cycle in enumerate(cycles) if cycle[3] is not None]
+    assert measured[0] == 0
+    assert all(cycles[n - 1][2] != cycles[n][2] for n in measured[1:])
 
 
-def test_both_parts_begin_with_the_cycle_that_gives_the_lsb():
-    parts = load_decode().schedules(2)
-    first = [cycles[:3] for cycles in parts.values()]
-    assert [cycle[:3] for cycle in first[0]] == [cycle[:3] for cycle in first[1]]
-    assert parts["up"][2][3] == "up" and parts["down"][2][3] is None
+def test_the_first_decoded_cycle_is_the_first_upward_step():
+    decode = load_decode()
+    cycles = decode.schedule(2)
+    assert cycles[2] == (0.5, 0.5, decode.offsets_lsb()[0], "up")
 
 
 def test_steps_run_both_ways_over_the_same_offsets():
     decode = load_decode()
-    parts = decode.schedules(2)
-    steps = {order: [offset for _, _, offset, name in parts[order] if name == order] for order in ("up", "down")}
+    cycles = decode.schedule(2)
+    steps = {order: [offset for _, _, offset, name in cycles if name == order] for order in ("up", "down")}
     assert np.all(np.diff(steps["up"]) > 0) and np.all(np.diff(steps["down"]) < 0)
     assert steps["down"] == steps["up"][::-1] and len(steps["up"]) == decode.STEPS
-    cycles = parts["down"]
     first_down = next(n for n, cycle in enumerate(cycles) if cycle[3] == "down")
+    last_up = max(n for n, cycle in enumerate(cycles) if cycle[3] in ("up", "band"))
+    assert first_down == last_up + 2
     assert cycles[first_down - 1][2] > 18 and cycles[first_down - 1][3] is None
     assert min(steps["up"]) > 1 and max(steps["up"]) < 18
 
 
-def test_band_rises_just_below_the_top_codes_after_the_upward_steps():
+def test_band_rises_just_below_the_top_codes_within_the_upward_steps():
     decode = load_decode()
-    cycles = decode.schedules(2)["up"]
+    cycles = decode.schedule(2)
+    rising = [(n, cycle) for n, cycle in enumerate(cycles) if cycle[3] in ("up", "band")]
+    assert [n for n, _ in rising] == list(range(2, 2 + len(rising)))
+    assert np.all(np.diff([cycle[2] for _, cycle in rising]) > 0)
     band = [n for n, cycle in enumerate(cycles) if cycle[3] == "band"]
     offsets = np.array([cycles[n][2] for n in band])
-    assert cycles[band[0] - 2][3] == "up" and cycles[band[0] - 1][2] < offsets[0] < 15.5
-    assert np.all(np.diff(offsets) > 0) and len(offsets) == 10
+    assert len(offsets) == 10 and cycles[band[0] - 1][3] == "up" and cycles[band[0] - 1][2] < 15
     for code in (15, 16):
         near = offsets[(offsets > code) & (offsets < code + 1)]
         assert near.min() == pytest.approx(code + 0.35) and near.max() == pytest.approx(code + 0.47)
     assert all(cycles[n][:2] == (0.5, 0.5) for n in band)
+    assert len(cycles) == 2 + 18 + 10 + 1 + 18 + 12 + 1
 
 
 # CLOCKING SWEEP
