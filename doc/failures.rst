@@ -794,9 +794,9 @@ scratch deck of the macro at a fixed code.
 - **Leads just under 16.5 LSB read code 16.** The decode set its leads in the trim
   search's LSB, about 1 % above the LSB that the codes are read in, so its top offsets
   landed at 16.76 and 17.71 LSB and missed the band where latch 16 flipped after a 0. The
-  upward part now goes on after an edge at 14.5 LSB through leads 0.03 LSB apart just
-  below 15.5 and 16.5 LSB, set in the LSB of the first decoded cycle. On commit 98c96fa
-  with these leads it read 1.06 LSB at slow_cold (16.44 LSB read code 16), and 0.74 and
+  upward steps now pass through leads 0.03 LSB apart just below 15.5 and 16.5 LSB, set in
+  the LSB of the first decoded cycle (at first after the upward steps and an edge at 14.5
+  LSB). On commit 98c96fa with these leads it read 1.06 LSB at slow_cold (16.44 LSB read code 16), and 0.74 and
   0.54 LSB at typ and fast_hot. With the print step, the largest step and trtol halved it
   read 1.15 LSB at slow_cold (15.35, 15.41, 16.35 and 16.41 LSB each read one code high),
   so the band does not rest on the time step.
@@ -820,6 +820,35 @@ scratch deck of the macro at a fixed code.
   in the scratch deck, but with it the bias settled too slowly: wake-up took 159 ns at
   slow_cold and at fast_hot, and the LSB moved between the trim search and the decode, which
   then read 1.35 LSB at slow_cold. Not kept.
+- **The LSB grows with the lead at fast_hot.** The slopes in ladders.csv of the decode on
+  commit fd2eaad show where the fast_hot taps' height comes from: the fitted LSB of a
+  cycle is 10.36 ps at a lead of 1.5 LSB and rises steadily to 10.62 ps at 17.5 LSB, in
+  the upward and the downward steps alike, while the codes are read in the LSB of the
+  first cycle. At typ and slow_cold the slope bows instead (9.95 to 10.15 ps and 9.4 to
+  9.9 ps, highest mid-range). Three attempts on the control voltages, each with the
+  decode at all three corners (`signoff sim`), none kept:
+
+  1. 1 pF MIM capacitor on each of vbn_s and vbn_f to vssa, and on vbp_s and vbp_f to
+     their rails. At fast_hot the slope then stayed within 9.49 to 9.74 ps, the
+     thresholds within 0.12 LSB below and 0.33 LSB above (i + 1) LSB, and the decode read
+     0.57 LSB (band 0.15 LSB). The wake-up took 119.4 ns at each corner, pd_current was
+     176.6 nA, and model_rms 0.33 % at fast_hot and 1.88 % at slow_cold. But with the
+     slope flat the lead-in's shortfall showed alone: at slow_cold the thresholds lay 0.2
+     to 0.5 LSB low, 16.41 and 16.47 LSB read code 16 (1.09 LSB), and typ read 0.85 LSB.
+  2. The same with the gate capacitor on in_s at 0.35u and at 0.25u, to lift the
+     slow_cold thresholds most: typ 0.69 and 0.75 LSB, fast_hot 0.60 and 0.59 LSB (band
+     0.15 LSB), but at slow_cold both runs stopped on "timestep too small" at 36.2 ns,
+     at the bench's reference node, before the trim search's first burst.
+  3. MOS capacitors (20u/10u, two fingers) in place of the MIM ones, with 0.35u on in_s,
+     in case the MIM model's 55 milliohm series resistor caused the stop: the run went
+     through, but the trim search's LSB lay 2.6 to 3.0 % above the one the codes were
+     read in, as with 2 pF, and the decode read 1.45, 1.44 and 0.55 LSB at typ,
+     slow_cold and fast_hot.
+
+  The circuit stays without capacitors on the control voltages, and the fast_hot thresholds
+  from tap 11 up stay 0.35 to 0.50 LSB high. A lead-in that scales with the stages (S0 fed
+  a stage's edge rather than the gate's) would let the control voltages be decoupled
+  without the slow_cold shortfall, and needs the core redrawn.
 - **The lead-in short of one LSB.** S0 takes the input gate's sharp edge, where every later
   stage takes a stage's slower one, and the shortfall is largest at slow_cold. A gate
   capacitor of 0.35u/0.13u on in_s put the slow_cold thresholds 0.1 to 0.5 LSB above
@@ -833,11 +862,20 @@ scratch deck of the macro at a fixed code.
   ratio decks at slow_cold stopped on "timestep too small" 6 ns after the release, with
   their 1 ns largest step, and printed what they held then (-0.056 V and 31.5 %). Both now
   take 0.3 ns, as the macro's benches do, and read 0.052 V and 2.2 % there.
-- **CI slowed by the split decode.** Running the decode's two parts as two processes
-  a corner put eleven runs on eight cores, and the clean-clone run of commit 98fd0b7 took
-  far longer than 30 minutes. Not mended.
+- **CI slowed by the split decode, mended.** Running the decode's two parts as two
+  processes a corner, each with its own trim search, restart and first decoded cycle, put
+  eleven runs on eight cores, and the clean-clone run of commit 98fd0b7 took 61.4 minutes
+  and 365 core-minutes. The decode is one process again (commit fd2eaad), with the band's
+  leads among the upward steps, and reads the same figures at each corner; each corner
+  took 34 to 36 minutes of one core (`signoff sim` on that commit).
 - **Two faults failed in the same run.** The base-leg fault failed because bias_ratio
   already failed at slow_cold without it. The half-width starver fault's model bench at
   typ stopped with "latch 16: every probe read 1, so its transition lies more than 8 ps
-  from the model's 167.92 ps", so the fault no longer moved model_rms at every corner. It
-  took 61.4 minutes and 365 core-minutes in all. Not mended.
+  from the model's 167.92 ps", so the fault no longer moved model_rms at every corner. On
+  the fault's copy the trim search walks from code 3 to code 0, and the bias is still
+  settling on the first edge at code 0, where the model's thresholds that centre the
+  bisection are taken: latch 16's threshold on the third edge lay 5.4 ps below that
+  figure, and its transition 9 ps below. The bisection now moves its window by 16 ps
+  towards the transition when every probe of a window reads the same bit, at most twice
+  (commit b868d9e). On the fault's copy at typ the bench then gives 39.6 %, and on the
+  macro as it is, the same 1.7 % as before.
