@@ -71,12 +71,12 @@ edge near 9.5 LSB with a coarse delay outside the macro, so a jitter of 20 ps rm
 the range at about 4 sigma each side.
 
 The q of a cycle is read on the next rising edge of ref at the pin. In the decode runs of
-the run named below, every q had settled 6.60 ns after its own ref edge at slow_cold, and
-none moved with the next evaluation until 0.96 ns after the next edge at fast_hot. The
+the clean-clone run of commit 61de272, every q had settled 6.60 ns after its own ref edge
+at slow_cold, and none moved with the next evaluation until 0.96 ns after the next edge at fast_hot. The
 sequencer's flow constrains q at 8.04 and 0.82 ns, which hold both figures.
 
-Each trim code adds current to the fast line and moves the LSB by 0.7 to 0.9 ps. The best
-code is 3 at typ and 2 at slow_cold and fast_hot, so one code is left to spare at each end
+Each trim code adds current to the fast line and moves the LSB by 0.9 to 1.1 ps. The best
+code is 3 at typ and fast_hot and 2 at slow_cold, so one code is left to spare at each end
 of the range. The trim is static and must not change while the lines run.
 
 Acquisition
@@ -154,16 +154,16 @@ Firmware never sees the true thresholds, so per-stage errors show in the result.
 LSB the method stays within 0.3 % from 5 to 40 ps rms on an ideal converter, where the
 moments of the code histogram with Sheppard's correction were 1.7 % off at 5 ps and 4 %
 low at 40 ps. On the model of the macro at typ (doc/model_rms_sweep.png, ten seeds a
-point) the mean recovered rms reads 3.6 % low at 20 ps and at most 9.1 % low (at 10 ps),
-and comes within 1.2 % from 30 ps up, because the macro's thresholds at typ are not
+point) the mean recovered rms reads 1.3 % low at 20 ps and at most 2.4 % low (at 10 ps),
+and comes within 1.1 % from 22.5 ps up, because the macro's thresholds at typ are not
 uniform.
 
 Electrical characteristics
 --------------------------
 
 Every figure comes from one clean-clone CI run (``bash .ci/run`` in a fresh clone) of
-commit 61de272 on 2026-12-22, which ran ``signoff run`` on signoff/gunjit.toml and
-signoff/gj_core.toml in 31.9 minutes. The source column says what was simulated:
+commit fd2eaad on 2026-12-23, which ran ``signoff run`` on signoff/gunjit.toml and
+signoff/gj_core.toml in 74.3 minutes. The source column says what was simulated:
 
 - extracted: the macro with gj_core as extracted from the drawn layout (Magic's netlist,
   parallel fingers merged), the bias generator and the input gates as schematics, 40 ps
@@ -191,10 +191,10 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - Source
    * - LSB at the best trim code (code)
      - 8 to 12 ps
-     - 10.41 ps (3)
-     - 10.16 ps (2)
-     - 10.03 ps (2)
-     - 1.59 ps
+     - 9.95 ps (3)
+     - 9.54 ps (2)
+     - 10.34 ps (3)
+     - 1.54 ps
      - extracted; gj_core alone gives the same
    * - Decoding error of stepped offsets, 1.5 to 17.5 LSB, 50 % high, offsets taken in
        either order (stepped up after zero lead, and down after a lead above the range),
@@ -216,9 +216,9 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
    * - Wake-up, pd release to the first code within 1 LSB
      - 150 ns
      - 79.4 ns
-     - 89.4 ns
-     - 79.4 ns
-     - 60.6 ns
+     - 99.4 ns
+     - 119.4 ns
+     - 30.6 ns
      - extracted, pd from the sequencer
    * - Sequencer counts at 9.5 LSB against the expected ones
      - 0 errors
@@ -231,77 +231,77 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      - 200 nA
      -
      -
-     - 170.1 nA
-     - 29.9 nA
+     - 178.4 nA
+     - 21.6 nA
      - extracted
    * - Analog-supply current at 100 MHz
      - 0.6 mA
-     - 0.569 mA
+     - 0.571 mA
      -
      -
-     - 0.031 mA
+     - 0.029 mA
      - extracted
    * - Largest DNL after trim, 30 mismatch samples
      - 0.8 LSB
-     - 0.54 to 1.36 LSB
+     - 0.31 to 1.64 LSB
      -
      -
-     - unmet, 18 of 30 samples above 0.8 LSB
+     - unmet, 22 of 30 samples above 0.8 LSB
      - schematic
    * - Largest best-fit INL after trim, 30 mismatch samples
      - 1.5 LSB (1 LSB stretch)
-     - 0.36 to 1.09 LSB
+     - 0.39 to 1.16 LSB
      -
      -
-     - 0.41 LSB (stretch missed by sample 24)
+     - 0.34 LSB (stretch missed by sample 23)
      - schematic
    * - Model's rms error on a 20 ps rms input
      - 10 %
-     - 5.69 %
-     - 3.43 %
-     - 1.76 %
-     - 4.31 %
+     - 1.70 %
+     - 0.43 %
+     - 2.03 %
+     - 7.97 %
      - model
    * - Model's LSB against the macro's
      - 1 ps
-     - 0.17 ps
      - 0.09 ps
-     - 0.07 ps
+     - 0.09 ps
+     - 0.17 ps
      - 0.83 ps
      - model and extracted
    * - Sampler-referred jitter (stretch, estimate from .noise)
      - 2 ps rms
-     - 0.64 ps
+     - 0.65 ps
      - 0.32 ps
      - 1.00 ps
      - 1.00 ps
      - schematic
    * - Bias headroom, smallest Vds - Vdsat at code 7
      - 0.05 V
-     - 0.073 V
+     - 0.074 V
      - 0.052 V
      - 0.056 V
      - 2 mV
      - schematic
    * - Fast-to-slow current ratio against 44/32 at code 7
      - 4.6 %
-     - 2.06 %
-     - 2.38 %
-     - 1.70 %
-     - 2.2 %
+     - 1.91 %
+     - 2.21 %
+     - 1.58 %
+     - 2.4 %
      - schematic
    * - Shift of a latch cell's flip with its previous decision
      - 0.1 ps
      - 0 ps
-     - 0.024 ps
+     - 0 ps
      -
-     - 0.076 ps
+     - 0.1 ps
      - schematic
    * - Best trim code, one to spare at each end
      - 1 to 6
      - 3
      - 2
-     - 2
+     - 3
      - one code
      - extracted
    * - Sequencer bench failures, reset test unknown outputs
@@ -326,19 +326,19 @@ Corners are typ (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (f
      -
      - flow
 
-In the same run the power-down current splits into the bias (68.8 nA), the core (84.4 nA),
-the input gates (15.6 nA) and the reference source (1.4 nA). The model recovered 18.86,
-19.31 and 19.65 ps at typ, slow_cold and fast_hot, with the macro's first and last
-transitions at 18.6 and 158.9 ps, 17.0 and 168.5 ps, and 19.4 and 169.8 ps. Over the 30
-mismatch samples the latch offset sigma within a sample is 2.76 ps rms and the stage-step
-sigma 2.29 ps rms. The sampler-jitter estimate
-sums one stage of each line (0.117 and 0.099 ps at typ) over the 17 stages of the path to
+In the same run the power-down current splits into the bias (70.3 nA), the core (91.1 nA),
+the input gates (15.6 nA) and the reference source (1.4 nA). The model recovered 19.66,
+19.91 and 20.41 ps at typ, slow_cold and fast_hot, with the macro's first and last
+transitions at 18.7 and 167.9 ps, 17.0 and 162.4 ps, and 22.3 and 179.6 ps. Over the 30
+mismatch samples the latch offset sigma within a sample is 2.96 ps rms and the stage-step
+sigma 2.07 ps rms (pooled). The sampler-jitter estimate
+sums one stage of each line (0.117 and 0.101 ps at typ) over the 17 stages of the path to
 the last latch, both tap buffers of the latch cell and its comparator's input-referred
 noise over its integration window.
 
 The four planted faults were caught in the same run: the fast branch's base leg left out
-(bias_ratio 14.0 to 14.3 %), the rising-path starver of slow stage 8 at half width
-(model_rms 27.0 to 36.5 %), a tap wire of the array left open (gj_core's LVS), and the
+(bias_ratio 12.1 to 12.3 %), the rising-path starver of slow stage 8 at half width
+(model_rms 27.7 to 39.6 %), a tap wire of the array left open (gj_core's LVS), and the
 sequencer's counter enable stuck (217 failures of the sequencer bench).
 
 The drawn core (gj_core, both lines and the sixteen latch cells) measures 462.1 by
@@ -398,7 +398,7 @@ Plots
 -----
 
 Each plot is made by a make target from the run above, and the CSV beside it names its
-input folder and the commit that made it (61de272).
+input folder and the commit that made it (fd2eaad).
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ input folder and the commit that made it (61de272).
    * - doc/model_mismatch.png
      - model-mismatch
      - largest DNL and INL of 1000 converters drawn by the model from the spread within
-       those samples (step sigma 2.29 ps, latch offset sigma 2.76 ps): 36 % meet 0.8 LSB
+       those samples (step sigma 2.07 ps, latch offset sigma 2.96 ps): 31 % meet 0.8 LSB
        of DNL and every one meets 1.5 LSB of INL
    * - doc/datasheet_wake.png
      - datasheet-plots
@@ -446,8 +446,8 @@ input folder and the commit that made it (61de272).
 Open items
 ----------
 
-- DNL over the 30 mismatch samples misses its row (0.54 to 1.36 LSB), because the latch
-  cell's time offset (2.8 ps of sigma) and the stage pair's step (2.3 ps) exceed their
+- DNL over the 30 mismatch samples misses its row (0.31 to 1.64 LSB), because the latch
+  cell's time offset (3.0 ps of sigma) and the stage pair's step (2.1 ps) exceed their
   budgets of 1.0 and 1.4 ps. signoff/pending lists the row with its figure and the
   recorded attempts. INL is met.
 - At slow_cold the upper latches still flip more readily against their previous bit (latch
@@ -455,9 +455,13 @@ Open items
   before the rails were decoupled). Both orders and the leads just below 15.5 and 16.5 LSB
   decode within 0.74 LSB there.
 - At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just
-  below 15.5 and 16.5 LSB read one code low (0.91 LSB, the clean-clone run of commit
-  98fd0b7). The other figures of this sheet come from the run of commit 61de272 and have
-  not been run again on the present circuit.
+  below 15.5 and 16.5 LSB read one code low (0.91 LSB), and the thresholds there are not
+  within half an LSB with margin. The fitted LSB of a cycle grows with its lead at that
+  corner (10.36 ps at 1.5 LSB, 10.62 ps at 17.5 LSB). Capacitors on the control voltages
+  flattened it, but then leads just below 16.5 LSB at slow_cold read code 16 (1.09 LSB);
+  the attempts are in the failure notes.
+- The clocking sweep (Operating range) and the crossings ran on earlier circuits and have
+  not been run on the present one.
 - The bias generator and the input gates are not drawn, so only the core's area is
   known.
 - At the crossing of fast process, 1.08 V and 85 C, the bias leaves 0.016 V above Vdsat on

@@ -867,7 +867,10 @@ scratch deck of the macro at a fixed code.
   eleven runs on eight cores, and the clean-clone run of commit 98fd0b7 took 61.4 minutes
   and 365 core-minutes. The decode is one process again (commit fd2eaad), with the band's
   leads among the upward steps, and reads the same figures at each corner; each corner
-  took 34 to 36 minutes of one core (`signoff sim` on that commit).
+  took 34 to 36 minutes of one core (`signoff sim` on that commit). The clean-clone run
+  of that commit still took 74.3 minutes and 408.7 core-minutes on a machine where one
+  cycle of the macro costs about twice what it did in the run of commit 61de272, so CI
+  time stays over its bound (README, Benches).
 - **Two faults failed in the same run.** The base-leg fault failed because bias_ratio
   already failed at slow_cold without it. The half-width starver fault's model bench at
   typ stopped with "latch 16: every probe read 1, so its transition lies more than 8 ps

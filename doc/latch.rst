@@ -262,7 +262,7 @@ All figures are schematic simulations of the cell at typ unless named.
      - Run
    * - offset sigma within a sample
      - 2.76 ps rms over the 30 samples (1.55 to 3.89 ps), every sample with a figure
-     - the linearity row of the clean-clone run named in the README (commit 61de272)
+     - the linearity row of the clean-clone run of commit 61de272
    * - stage-step sigma within a sample (slow minus fast stage delay, 15 steps)
      - 2.29 ps rms over the same 30 samples (1.48 to 2.96 ps)
      - the same run

@@ -44,9 +44,11 @@ sixteen counts as firmware will. doc/datasheet.rst is the integrator's document.
 ## Results
 
 The figures below come from one clean-clone CI run (`bash .ci/run` in a fresh clone, which
-runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit 61de272 on
-2026-12-22. It took 31.9 minutes on 8 cores and 187.3 core-minutes (user and system time),
-and ended SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The macro's rows ran on
+runs `signoff run` on signoff/gunjit.toml and signoff/gj_core.toml) of commit fd2eaad on
+2026-12-23. It took 74.3 minutes on 8 cores and 408.7 core-minutes (user and system time),
+far over the 30 minutes and 200 core-minutes that CI is allowed (see Benches), and ended
+SIGNOFF OPEN for gunjit and SIGNOFF PASS for gj_core. The commits after it change
+documents only. The macro's rows ran on
 gj_core as extracted from the drawn layout (Magic's netlist with its parallel fingers
 merged), with the bias generator and the input gates as schematics; signoff's table calls
 these figures "on the schematic", because the bias is not drawn. The mismatch rows ran on
@@ -54,70 +56,58 @@ the line and latch fixtures of the schematics, at typ over 30 fixed-seed samples
 model's rows on gunjit/model.py against the extracted macro. doc/datasheet.rst gives the
 same figures with their margins and plots.
 
-The circuit has changed since that run: each line's rail carries 5 pF in the bias
-generator, the fast branch's base leg is 5 fingers, in_s carries a 0.15u/0.13u gate
-capacitor, and the decode adds leads just below 15.5 and 16.5 LSB. The decode paragraph
-below and the datasheet's decoding rows come from the clean-clone run of commit 98fd0b7
-(decode 0.63, 0.74 and 0.91 LSB at typ, slow_cold and fast_hot, decode_duty 0.07, 0.19 and
-0.05 LSB, lsb 9.95 ps (3), 9.54 ps (2) and 10.34 ps (3), wake 79.4 and 99.4 ns at typ and
-slow_cold, dnl 0.31 to 1.64 LSB with 22 samples above 0.8, inl 0.39 to 1.16 LSB). In that
-run bias_headroom and bias_ratio gave no valid figure at slow_cold, because their
-transients stopped on "timestep too small" 6 ns after the release with the decoupled rails
-(shown as -0.056 V and 31.5 %), and it took far longer than 30 minutes, because the
-decode's two processes a corner ran beside eight other runs. Both benches now take a
-largest step of 0.3 ns and give 0.052 V and 2.2 % at slow_cold (`signoff sim`). The rest of
-the table has not been run again, and the whole configuration has not had a clean-clone
-run since.
-
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| lsb (best code) | 8 to 12 ps | 10.41 ps (3) | 10.16 ps (2) | 10.03 ps (2) | met |
+| lsb (best code) | 8 to 12 ps | 9.95 ps (3) | 9.54 ps (2) | 10.34 ps (3) | met |
 | lsb of gj_core alone | 8 to 12 ps | as lsb | as lsb | as lsb | met (SIGNOFF PASS) |
-| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 2 | met |
-| decode_typ | at most 1 LSB | 0.74 LSB | | | met |
-| decode, offsets stepped up and stepped down | at most 1 LSB | 0.74 LSB | 0.74 LSB | 0.54 LSB | met |
-| decode_duty (project's own) | at most 1 LSB | 0.91 LSB | 0.82 LSB | 0.20 LSB | met, each pin at 35 % and 65 % against the other at 50 % |
-| wake | at most 150 ns | 79.4 ns | 89.4 ns | 79.4 ns | met, pd from the sequencer |
+| trim_spare (project's own) | best code 1 to 6 | 3 | 2 | 3 | met |
+| decode_typ | at most 1 LSB | 0.63 LSB | | | met |
+| decode, offsets stepped up and stepped down, and leads just below 15.5 and 16.5 LSB | at most 1 LSB | 0.63 LSB | 0.74 LSB | 0.91 LSB | met; at fast_hot leads just below 15.5 and 16.5 LSB read one code low |
+| decode_duty (project's own) | at most 1 LSB | 0.07 LSB | 0.19 LSB | 0.05 LSB | met, each pin at 35 % and 65 % against the other at 50 % |
+| wake | at most 150 ns | 79.4 ns | 99.4 ns | 119.4 ns | met, pd from the sequencer |
 | system (project's own) | 0 count errors | 0 | 0 | 0 | met |
-| pd_current | at most 200 nA | | | 170.1 nA | met, 29.9 nA of margin |
-| supply_current | at most 0.6 mA | 0.569 mA | | | met |
-| dnl (30 samples) | at most 0.8 LSB | 0.54 to 1.36 LSB, every sample with a figure, 18 above 0.8 | | | open |
-| inl (30 samples) | at most 1.5 LSB | 0.36 to 1.09 LSB | | | met |
-| inl_stretch | below 1 LSB | 1.09 LSB (sample 24) | | | stretch, not met |
-| model_rms | at most 10 % | 5.69 % | 3.43 % | 1.76 % | met |
-| model_lsb | at most 1 ps | 0.17 ps | 0.09 ps | 0.07 ps | met |
-| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.64 ps | 0.32 ps | 1.00 ps | met |
-| latch_memory (project's own) | at most 0.1 ps | 0 ps | 0.024 ps | | met |
-| bias_headroom (project's own) | at least 0.05 V | 0.073 V | 0.052 V | 0.056 V | met, 2 mV of margin at slow_cold |
-| bias_ratio (project's own) | at most 4.6 % | 2.06 % | 2.38 % | 1.70 % | met |
+| pd_current | at most 200 nA | | | 178.4 nA | met, 21.6 nA of margin |
+| supply_current | at most 0.6 mA | 0.571 mA | | | met |
+| dnl (30 samples) | at most 0.8 LSB | 0.31 to 1.64 LSB, every sample with a figure, 22 above 0.8 | | | open |
+| inl (30 samples) | at most 1.5 LSB | 0.39 to 1.16 LSB | | | met |
+| inl_stretch | below 1 LSB | 1.16 LSB (sample 23) | | | stretch, not met |
+| model_rms | at most 10 % | 1.70 % | 0.43 % | 2.03 % | met |
+| model_lsb | at most 1 ps | 0.09 ps | 0.09 ps | 0.17 ps | met |
+| sampler_jitter (stretch, estimate from .noise) | below 2 ps | 0.65 ps | 0.32 ps | 1.00 ps | met |
+| latch_memory (project's own) | at most 0.1 ps | 0 ps | 0 ps | | met |
+| bias_headroom (project's own) | at least 0.05 V | 0.074 V | 0.052 V | 0.056 V | met, 2 mV of margin at slow_cold |
+| bias_ratio (project's own) | at most 4.6 % | 1.91 % | 2.21 % | 1.58 % | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 1.403, 0.106 ns | | | met |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 2.041, 0.121 ns | | | met |
 | flow_violations | 0 | 0 | | | met |
-| base_leg fault (bias_ratio) | caught | 14.0 to 14.3 % | | | caught |
-| half_width_starver fault (model_rms) | caught | 27.0 to 36.5 % | | | caught |
+| base_leg fault (bias_ratio) | caught | 12.1 to 12.3 % | | | caught |
+| half_width_starver fault (model_rms) | caught | 27.7 to 39.6 % | | | caught |
 | open_tap fault (gj_core lvs) | caught | | | | caught |
 | counter_enable fault (sequencer_bench) | caught | 217 failures | | | caught |
 
 The flow's rows are the sequencer's routed netlist at its own slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) library corners, printed under typ. In the same run the power-down current
-splits into the bias (68.8 nA), the core (84.4 nA), the input gates (15.6 nA) and the
+splits into the bias (70.3 nA), the core (91.1 nA), the input gates (15.6 nA) and the
 reference source (1.4 nA). Over the 30 samples the latch offset sigma within a sample is
-2.76 ps rms (1.55 to 3.89 ps) and the stage-step sigma 2.29 ps rms (1.48 to 2.96 ps),
-against the 1.0 and 1.4 ps that 0.8 LSB of DNL needs (doc/latch.rst, doc/lines.rst). Rows
+2.96 ps rms and the stage-step sigma 2.07 ps rms (pooled, doc/model_mismatch.csv), and
+their best codes spread from 0 to 7, against the 1.0 and 1.4 ps that 0.8 LSB of DNL needs (doc/latch.rst, doc/lines.rst). Rows
 that are open stand in signoff/pending with their reasons, and doc/failures.rst gives the
 causes and the attempts.
 
 The decode runs its 18 offsets upwards after two edges at zero lead and downwards after
 one edge above the range, so that each latch near its flip has decided 0 on the cycle
-before in one series and 1 in the other. After the upward steps and an edge at 14.5 LSB it
-steps through ten leads 0.03 LSB apart just below 15.5 and 16.5 LSB, set in the LSB that
-the codes are read in, where a top latch that flips early after a 0 reads one code high.
+before in one series and 1 in the other. On their way the upward steps pass through ten
+leads 0.03 LSB apart just below 15.5 and 16.5 LSB, set in the LSB that the codes are read
+in, where a top latch that flips early after a 0 reads one code high.
 The stepped series read 0.63 (upwards) and 0.57 LSB (downwards) at typ, 0.74 and 0.58 LSB
 at slow_cold and 0.60 LSB at fast_hot, and the band 0.15 LSB at typ and slow_cold, so no
 lead there reads one code high. At fast_hot the band reads one code low at 15.35 to 15.41
 and 16.35 to 16.38 LSB (0.91 LSB), because the taps from 11 up sit 0.35 to 0.50 LSB above
-(i + 1) LSB there, against 0.02 to 0.18 LSB below them (ladders.csv of the decode). At
+(i + 1) LSB there (ladders.csv of the decode). There the fitted LSB of a cycle grows with
+its lead, from 10.36 ps at 1.5 LSB to 10.62 ps at 17.5 LSB, while the codes are read in
+the LSB of the first cycle; capacitors on the control voltages flattened that but cost
+the slow_cold band (doc/failures.rst). At
 slow_cold latch 16 flips at about 2.3 ps of cut lag after a 0 and 2.1 ps of cut lead after
 a 1 (a scratch deck of the macro, before the rails were decoupled), so the upper latches
 there still flip more readily against their previous bit (doc/failures.rst).
@@ -157,7 +147,7 @@ the next edge enters (doc/datasheet.rst, Operating range).
 | gj_sequencer | rtl/gj_sequencer.sv | acquisition sequencer on the reference clock: wake, wait, count into sixteen saturating 15-bit counters, power down |
 
 The fast branch carries (32 + 5 + code)/32 of the slow branch's current, so one trim code
-moves the LSB by 0.7 to 0.9 ps on the extracted core. The reference diode has 64 fingers
+moves the LSB by 0.9 to 1.1 ps on the extracted core. The reference diode has 64 fingers
 against the slow leg's 32, so every leg carries half of iref per 32 fingers, and the
 replica diodes are scaled to match. The PMOS replica diodes hang from
 each line's local rail (rail_s and rail_f), so the lines' gate drive follows the rail's
@@ -194,41 +184,43 @@ ngspice's d_cosim (doc/system.rst).
 
 | Bench | What it runs | Rows | Minutes a run in CI (typ, slow_cold, fast_hot) |
 |---|---|---|---|
-| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 3.0, 4.3, 4.2 |
-| decode | two transients side by side, each a trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges and an offset of 1.5 LSB whose taps give the LSB; the first goes on with 18 offsets from 1.5 to 17.5 LSB at 50 % high time stepped upwards, one edge at 14.5 LSB and ten offsets 0.03 LSB apart just below 15.5 and 16.5 LSB (set in the LSB of the first decoded cycle), the second with one edge at 18.6 LSB, the same 18 offsets stepped downwards and three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 17.0, 18.0, 18.5 |
-| wake | trim search on the first edge of each burst, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 6.5, 6.6, 7.5 |
-| linearity | trim search on a fixture of the bias, the input gates, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, with further rows for a cell that needs them, 30 samples | dnl, inl, inl_stretch | 1.1 to 2.8 a sample, 48.2 in all |
-| model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 3.6, 3.8, 3.7 |
-| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 5.5 (fast_hot) |
-| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 2.0 |
+| lsb | trim search on the macro, two bursts (codes 3 and 2, or 3 and 4) | lsb, trim_spare | 5.8, 6.4, 6.6 |
+| decode | trim search on the first edge of each burst, then the macro powered down, set to the best code and released, two warm-up edges, then 18 offsets from 1.5 to 17.5 LSB at 50 % high time stepped upwards, the first of which gives the LSB, with ten offsets 0.03 LSB apart just below 15.5 and 16.5 LSB among them (set in that LSB), one edge at 18.6 LSB, the same 18 offsets stepped downwards, and three offsets near the bottom, middle and top of the range for each of four cases (cut at 35 % and 65 % against ref at 50 %, ref at 35 % and 65 % against cut at 50 %), at 100 MHz, up to the last capture | decode_typ, decode, decode_duty | 40.9, 43.2, 43.7 |
+| wake | trim search on the first edge of each burst, then the sequencer through d_cosim with the clocks running: pd released just after the fourth edge, offsets of 15.1 and 16.9 LSB alternating, 15 cycles of wait, four captures at 9.5 LSB, pd and done, the counts read | wake, system | 13.0, 13.7, 14.8 |
+| linearity | trim search on a fixture of the bias, the input gates, the lines and their tap loads (first edge of a burst), then the 16 latch offsets from the comparators' early output at rows of leads 5 ps apart, with further rows for a cell that needs them, 30 samples | dnl, inl, inl_stretch | 2.5 to 5.7 a sample, 104.9 in all |
+| model | the latch fixture and the line stages' .noise in a second process, beside a trim search on the macro (first edge of a burst), then the best code, two warm-up edges, and three probes each of the first and the last code transition, bisected on consecutive cycles; the model on 16384 cycles | model_rms, model_lsb | 7.7, 8.2, 8.1 |
+| leak | pd asserted from operation with the clocks running and a decision under way, each block on its own supply, averaged 900 to 1000 ns after pd | pd_current | 11.7 (fast_hot) |
+| power | 100 MHz, cut leading by 9.5 LSB, three cycles averaged | supply_current | 4.0 |
 | headroom | the bias at code 7 with both lines idle, margin above Vdsat of every mirror device | bias_headroom | under 1 |
 | ratio | the bias at code 7 with both lines idle, fast and slow replica currents against 44/32 | bias_ratio | under 1 |
-| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | 5.0, 5.2 |
-| noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | under 1 |
-| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 2.9, 4.5, 4.3, with DRC, LVS and extraction under 1 |
-| base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | under 1 |
-| half_width_starver fault | the model bench at the three corners on a copy whose stage 8 of the slow line is drawn and extracted again with its rising-path starver at half width | faults | 7.4 for the three runs and the build, two runs at a time |
-| sequencer | Verilator bench of gj_sequencer around a model of the macro's pins, once | sequencer_bench | under 1 |
+| latch_memory | one latch cell from a slow and a fast stage at 100 MHz, its flip bisected after a 1 and after a 0 in the same 14 transients | latch_memory (typ, slow_cold) | 11.2, 12.2 |
+| noise | .noise of one stage of each line and of a latch cell's tap buffers at their threshold, each over its edge's slope, and the comparator's input-referred noise over its integration window, summed over the path to the last latch (estimates) | sampler_jitter | 1.5, 1.7, 2.8 |
+| lsb of gj_core | the lsb bench on the extracted core alone, with DRC, LVS and extraction | lsb (gj_core) | 7.0 for the three corners at once, with DRC, LVS and extraction 1.2 |
+| base_leg fault | ratio at the three corners on a copy with the fast branch's base leg left out | faults | 1.1 for the three runs |
+| half_width_starver fault | the model bench at the three corners on a copy whose stage 8 of the slow line is drawn and extracted again with its rising-path starver at half width | faults | 19.3 for the three runs and the build, two runs at a time |
+| sequencer | Verilator bench of gj_sequencer around a model of the macro's pins, once | sequencer_bench | 0.6 |
 | reset | Icarus reset test of gj_sequencer, once | sequencer_reset | under 1 |
-| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 6.2 |
+| flow | ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast corners, once | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | 15.6 |
 | counter_enable fault | the sequencer bench on a copy with the counters' enable stuck | faults | under 1 |
 
 The minutes are wall time in the CI run named above, where both configurations ran at once
-on 8 cores. signoff started the runs in the order of the rows, so the 30 linearity samples
-ran before the wake, model, flow and memory benches, and the faults ran after every row,
-two runs of a fault at a time. The whole run took 31.9 minutes and 187.3 core-minutes
-(user and system time of `.ci/run`). That is within 200 core-minutes but 1.9 minutes over
-the 30 minutes that CI is allowed on 8 cores, and well above our aim of 130 core-minutes.
-The downward steps added 19 cycles to the decode at each corner, about 6 minutes a run,
-and the rows then ended with only the flow and the memory bench running, followed by the
-faults at two runs at a time. The previous clean-clone run, of commit 61395d3 with the
-upward steps alone, took 28.1 minutes and 154.7 core-minutes. The decode bench with a
-shuffled third series as well (71 cycles) took 20.3 minutes at typ, and was not kept.
-One clock cycle of the extracted macro costs about 16 s of one core at typ with the
-merged fingers. Looser simulator settings moved the thresholds by 1.3 ps rms or more, so
-the cost comes down only with fewer cycles. The trim searches start at code 3, the best
-code at typ and one step from the best at slow_cold and fast_hot, so the present macro
-needs two bursts a search.
+on 8 cores, taken from the times of each run's files. The spec rows took 54.2 minutes and
+the faults, which signoff runs after every row, two runs of a fault at a time, 19.6
+minutes more. The whole run took 74.3 minutes and 408.7 core-minutes (user and system time
+of `.ci/run`), against the 30 minutes on 8 cores and 200 core-minutes that CI is allowed,
+and our aim of 130: CI time is not met. The decode (62 cycles after its restart, 41 to 44
+minutes a corner) and the 30 linearity samples (105 core-minutes) take more than half of
+it, and the half-width fault's three model runs keep two cores busy for 19 minutes at the
+end. In that run one clock cycle of the extracted macro cost about 30 s of one core at
+typ, where the run of commit 61de272 measured about 16 s on another machine of the same
+kind (the lsb bench at typ, whose bench has not changed since, took 5.8 minutes against
+3.0), so the cost of a bench can differ by a factor of two from machine to machine. The
+decode's two series, its band and its duty cases come from the decode rows as they stand,
+and looser simulator settings moved the thresholds by 1.3 ps rms or more, so the cost
+comes down only with fewer cycles or fewer transients, which no attempt has yet found
+without dropping a case. The trim searches start at code 3, the best code at typ and one
+step from the best at slow_cold and fast_hot, so the present macro needs two bursts a
+search.
 
 The LSB's numerical error was measured once against a run at reltol=2e-5 (typ, code 4):
 0.05 ps on the LSB and 0.35 ps rms on the thresholds, which shows as about 0.05 LSB of
@@ -270,7 +262,7 @@ first line names the input folder and the commit. `RUN` is the spec folder of a 
 | model.csv | name,value | one row each of lsb_ps (the LSB that firmware uses), slow_stage_noise_ps, fast_stage_noise_ps and latch_noise_ps (rms of one stage or latch, estimates from .noise) |
 
 The datasheet and model records in doc/ were made by these targets from the clean-clone
-run of commit 61de272, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
+run of commit fd2eaad, and each CSV says so in its first line. A mismatch sample whose bench failed leaves
 no stages.csv. The records name such samples
 and leave them out, so the spread comes from the samples that ran.
 
@@ -291,10 +283,16 @@ and leave them out, so the spread comes from the samples that ran.
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built yet, with its reason. CI prints it after the sign-off run. The largest open
-item is dnl: the latch cell's time offset (2.8 ps of sigma against a budget of 1.0 ps) and
-the stage pair's step (2.3 ps against 1.4 ps) take DNL to 1.36 LSB. A StrongARM clocked by
+item is dnl: the latch cell's time offset (3.0 ps of sigma against a budget of 1.0 ps) and
+the stage pair's step (2.1 ps against 1.4 ps) take DNL to 1.64 LSB. A StrongARM clocked by
 the ref tap alone did worse and is not drawn (doc/latch.rst), and no size of the stage pair
 within the supply row reached its budget (doc/lines.rst). At slow_cold the upper latches
 still flip more readily against their previous bit, by less than the decode rows allow
-(doc/failures.rst). At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1) LSB, so leads just below 15.5 and 16.5 LSB read one code low there (0.91 LSB); decoupling the control voltages took that out in a scratch deck but slowed the wake-up to 159 ns (doc/failures.rst). CI took far longer than its 30 minutes on 8 cores in the last clean-clone run, with the decode split into two processes a corner, and the present commit has not had a clean-clone run. In that run (commit 98fd0b7, 61.4 minutes, 365 core-minutes) the half-width starver fault's model bench stopped at typ on latch 16's bisection, so the fault did not catch (doc/failures.rst). The bias
-headroom at the crossing of fast process, 1.08 V and 85 C stays listed.
+(doc/failures.rst). At fast_hot the taps from 11 up sit 0.35 to 0.50 LSB above (i + 1)
+LSB, so leads just below 15.5 and 16.5 LSB read one code low there (0.91 LSB), and the
+thresholds are not within half an LSB with margin at that corner; capacitors on the
+control voltages took that out but put slow_cold at 1.09 LSB, and three attempts are
+recorded (doc/failures.rst). CI takes far longer than its 30 minutes on 8 cores and its
+200 core-minutes (74.3 minutes and 408.7 core-minutes in the run named above; see
+Benches). The clocking sweep and the crossings have not been run on the present circuit.
+The bias headroom at the crossing of fast process, 1.08 V and 85 C stays listed.
