@@ -94,11 +94,11 @@ def test_the_probes_follow_each_other_on_consecutive_edges():
     assert len(pauses) == transitions.PROBES * 4      # one window for latch 1, three for latch 16
 
 
-@pytest.mark.parametrize("threshold", [205.0e-12, 135.0e-12])
-def test_a_transition_beyond_the_last_window_is_refused(threshold):
+@pytest.mark.parametrize("threshold, bit", [(205.0e-12, 0), (135.0e-12, 1)])
+def test_a_transition_beyond_the_last_window_is_refused(threshold, bit):
     assert transitions.REACH == pytest.approx(34e-12)
     macro = Macro({"v(q0)": 16.3e-12, "v(q15)": threshold})
-    with pytest.raises(measure.MeasurementError, match="latch 16: every probe read"):
+    with pytest.raises(measure.MeasurementError, match=f"latch 16: every probe read {bit}, "):
         run(macro, [19.0e-12, 170.0e-12])
 
 
